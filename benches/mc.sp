@@ -1,0 +1,39 @@
+AUTIR mc: one mismatch seed - calibrate, then four empty and four 10 mV windows
+* The whole macro (spice/autir_rx.spice) at typical with the kit's mismatch models (signoff
+* draws one sample per seed), the same bench as rx (see benches/rx.sp) and the same seeded
+* noise. EN rises at 7 ns; after VALID (at most 261 ns) the windows of cycles 28 to 35 carry
+* 0 1 0 1 1 0 1 0 at 10 mV (benches/mc_stimulus.inc, generated). VTH then drops to 0 V, so
+* that the four empty windows of cycles 37 to 40 show the zero-level left by the trim.
+* Figures (measure/mc_post.py): errors (wrong or missing decisions of the eight windows; a
+* missing one - VALID low, or DOUT between 10% and 90% of VDD - counts), trim_code,
+* residual_fc (mean vip - vin at the latch over cycles 37 to 40, as charge on the nominal
+* 150 fF; the comparator's own input offset is not subtracted), q10_fc, q_th_fc.
+.include $ROOT/spice/lna.spice
+.include $ROOT/spice/autir_rx.spice
+.include $ROOT/benches/mc_stimulus.inc
+
+Vdd vdd 0 {vdd}
+Vclk clk 0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
+Vgate gate 0 PULSE(0 {vdd} 1.5n 50p 50p 0.95n 10n)
+Ven en 0 PWL(0 0 7n 0 7.05n {vdd})
+Vth vth 0 PWL(0 0.38 362n 0.38 362.1n 0)
+Vrs vrs 0 {vdd}
+Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
+Rs rf_open rfin 50
+Inrf 0 rfin trrandom(2 25p 0 3.8u 0)
+
+Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.50u n_samp=0.32u
+
+.save v(vdd) v(en) v(valid) v(dout) v(xrx.vip) v(xrx.vin) i(Vdd)
+.save v(xrx.t0) v(xrx.t1) v(xrx.t2) v(xrx.t3) v(xrx.t4) v(xrx.t5)
+.tran 10p 415n 0 50p
+
+.control
+run
+let vd = v(xrx.vip) - v(xrx.vin)
+linearize v(en) v(valid) v(dout) vd v(vdd) v(xrx.t5) v(xrx.t4) v(xrx.t3) v(xrx.t2) v(xrx.t1) v(xrx.t0)
+set wr_singlescale
+set wr_vecnames
+wrdata mc_wave.txt v(en) v(valid) v(dout) vd v(vdd) v(xrx.t5) v(xrx.t4) v(xrx.t3) v(xrx.t2) v(xrx.t1) v(xrx.t0)
+.endc
+.end

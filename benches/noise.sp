@@ -1,0 +1,44 @@
+LNA noise bench: noise figure at 4 GHz from .noise, squarer as load, source at 290 K
+* The LNA (spice/lna.spice) drives the real squarer, as in the lna bench. The source is
+* a 50 ohm resistor held at 290 K whatever the corner temperature:
+*   F = inoise^2 / (4 k 290 K 50 ohm),
+* where inoise is .noise's equivalent input noise referred to the AC source VS in series
+* with RS, so the source resistor's own 4kTR at 290 K is the reference (IEEE definition).
+* ngspice-45 applies a resistor's instance "temp=" wrongly in .noise (a resistor given
+* temp=16.85 makes the noise of 317 K), so RS is held at 290 K with dtemp, set from the
+* circuit temperature read back from RS itself. The kit's poly resistors (rppd, rhigh,
+* rsil) were checked to give 4kTR in .noise at 1 GHz (within 1e-4), so RB and RL count.
+* KLU breaks .noise: the sparse solver is used.
+* Figures: nf_db, and inoise_nv (the input-referred noise, nV/sqrt(Hz)).
+.options sparse
+.include spice/lna.spice
+
+VDDL vddl 0 {vdd}
+VDDS vdds 0 {vdd}
+INBL vdds nb_lna 100u
+INBS vdds nb_sq 50u
+
+VS vs 0 dc 0 ac 1
+RS vs rfin 50
+
+XLNA rfin sq_in nb_lna vddl 0 lna
+Xsq sq_in iop ion nb_sq vdds 0 squarer
+VIOP iop 0 0.65
+VION ion 0 0.65
+
+.control
+set num_threads=1
+op
+* hold RS at 290 K (16.85 C): dtemp = 16.85 C - circuit temperature
+let tc_rs = @rs[temp]
+let dt_rs = 16.85 - tc_rs
+alter rs dtemp = $&dt_rs
+let t_rs_k = @rs[temp] + @rs[dtemp] + 273.15
+print t_rs_k
+noise v(sq_in) vs lin 1 4e9 4e9
+let f = inoise_spectrum^2/(4*1.380649e-23*290*50)
+let nf_db = 10*log10(f)
+let inoise_nv = inoise_spectrum*1e9
+print nf_db inoise_nv
+.endc
+.end

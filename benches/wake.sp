@@ -1,0 +1,55 @@
+AUTIR wake: EN to VALID, calibration on empty windows, then 12 empty windows
+* The whole macro (spice/autir_rx.spice) with the controller in d_cosim (make rtl builds it).
+* Bench as benches/rx.sp without data: CLK 100 MHz with 50 ps edges, GATE 1.0 ns from
+* 1.5 ns after each CLK rise, IREF 50 uA from the bench's own supply through a source with
+* about 30 mV of compliance, EN rising at 7 ns (CLK low). RFIN through the 50 ohm source
+* to 0 V: every window is empty.
+* Seeded noise as in rx (design review R1): the 50 ohm source's noise times the LNA's
+* noise factor as a Norton current at RFIN (one value per 25 ps, 3.8 uA), and the macro's
+* trrandom currents at iop and ion (white 0.50 uA per 100 ps, sampled 0.32 uA per cycle).
+* VTH at 0 V: after VALID (CAL low) the threshold adds no charge and the half-LSB rounding
+* cell is off, so the empty windows after VALID show the zero-level the trim left.
+* Figures (measure/wake_post.py, run by signoff as this bench's post):
+*   t_valid_ns   EN to VALID, both at 50 % of VDD (the t_valid row, <= 300 ns)
+*   trim_code    the final code, read from the trim bits in the windows after VALID
+*   residual_fc  the mean of vip - vin 4.9 ns after each CLK rise (just before the latch)
+*                over the 12 empty windows after VALID, as charge on the nominal 150 fF
+*                integration capacitor. The comparator's own input offset is not
+*                subtracted: the residual is the level at the integrator, not the
+*                comparator's input-referred error.
+*   sigma_q_fc   the standard deviation of those 12 values (noise, with any drift)
+* One LSB as charge is not a figure here: the code can't be stepped after VALID, and a fit
+* over the search windows is biased while the zero-level still moves during the search
+* (design review R7). The review decks in benches/review/ measure it.
+.include $ROOT/spice/lna.spice
+.include $ROOT/spice/autir_rx.spice
+
+Vdd vdd 0 {vdd}
+Vclk clk 0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
+Vgate gate 0 PULSE(0 {vdd} 1.5n 50p 50p 0.95n 10n)
+Ven en 0 PWL(0 0 7n 0 7.05n {vdd})
+Vth vth 0 0
+* bench reference: own supply, 50 uA with a compliance of a few tens of mV
+Vrs vrs 0 {vdd}
+Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
+* RF source at 0 V, 50 ohm, and its seeded noise as a Norton current (as in rx)
+Rs rfin 0 50
+Inrf 0 rfin trrandom(2 25p 0 3.8u 0)
+
+Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.50u n_samp=0.32u
+
+.save v(vdd) v(en) v(valid) v(xrx.vip) v(xrx.vin) v(xrx.cal)
+.save v(xrx.t0) v(xrx.t1) v(xrx.t2) v(xrx.t3) v(xrx.t4) v(xrx.t5)
+* VALID about 261 ns; the 12th empty window after it latches at about 375 ns
+.tran 10p 378n 0 50p
+
+.control
+run
+let vd = v(xrx.vip) - v(xrx.vin)
+* waveforms for measure/wake_post.py on a 10 ps grid
+linearize v(en) v(valid) v(vdd) vd v(xrx.t5) v(xrx.t4) v(xrx.t3) v(xrx.t2) v(xrx.t1) v(xrx.t0) v(xrx.cal)
+set wr_singlescale
+set wr_vecnames
+wrdata wake_wave.txt v(en) v(valid) v(vdd) vd v(xrx.t5) v(xrx.t4) v(xrx.t3) v(xrx.t2) v(xrx.t1) v(xrx.t0) v(xrx.cal)
+.endc
+.end

@@ -1,0 +1,75 @@
+"""RF figures of the LNA from simulated node voltages and .noise output.
+
+Conventions (the specification's): a 50 ohm source of open-circuit voltage v_oc makes
+v_oc / 2 available at a matched input; gain is referred to that available voltage.
+The noise figure is the IEEE one: the source resistor at T0 = 290 K.
+"""
+import numpy as np
+import skrf
+
+K_BOLTZMANN = 1.380649e-23
+T0 = 290.0
+Z0 = 50.0
+
+
+def available_voltage(v_oc):
+    """Voltage a source of open-circuit voltage v_oc delivers into a matched load."""
+    return np.asarray(v_oc) / 2.0
+
+
+def gain_db(v_out, v_oc):
+    """Voltage gain in dB from the source's available voltage (v_oc / 2) to v_out."""
+    return 20.0 * np.log10(np.abs(v_out) / np.abs(available_voltage(v_oc)))
+
+
+def zin_from_port(v_port, v_oc, z_source=Z0):
+    """Input impedance seen at the port of a source v_oc with series z_source."""
+    v_port = np.asarray(v_port, dtype=complex)
+    return z_source * v_port / (np.asarray(v_oc, dtype=complex) - v_port)
+
+
+def s11_from_port(v_port, v_oc, z0=Z0):
+    """Complex S11 of a one-port driven by v_oc through z0, from the port voltage."""
+    zin = np.atleast_1d(zin_from_port(v_port, v_oc, z0))
+    return skrf.network.z2s(zin.reshape(-1, 1, 1), z0)[:, 0, 0]
+
+
+def s11_db(v_port, v_oc, z0=Z0):
+    """|S11| in dB from the port voltage."""
+    return 20.0 * np.log10(np.abs(s11_from_port(v_port, v_oc, z0)))
+
+
+def nf_db(inoise_v2hz, rs=Z0, t_source=T0):
+    """Noise figure in dB from .noise's equivalent input noise.
+
+    inoise_v2hz: input-referred noise PSD (V^2/Hz) referred to the source's open-circuit
+    voltage, as .noise gives it for a voltage source in series with rs. It includes the
+    source resistor's own 4 k t_source rs. The figure takes the source at T0 = 290 K: the
+    noise the circuit adds is inoise - 4 k t_source rs, and F = 1 + added / (4 k T0 rs).
+    With the source simulated at 290 K this is inoise / (4 k T0 rs).
+    """
+    source = 4.0 * K_BOLTZMANN * t_source * rs
+    reference = 4.0 * K_BOLTZMANN * T0 * rs
+    added = np.asarray(inoise_v2hz) - source
+    return 10.0 * np.log10(1.0 + added / reference)
+
+
+def nf_db_from_output(onoise_v2hz, gain_from_oc, rs=Z0, t_source=T0):
+    """Noise figure from output noise PSD and the voltage gain from v_oc to the output."""
+    return nf_db(np.asarray(onoise_v2hz) / np.abs(gain_from_oc) ** 2, rs, t_source)
+
+
+def band_worst(freq, values, f_lo, f_hi, worst="min"):
+    """Lowest (worst='min') or highest (worst='max') value with f_lo <= freq <= f_hi."""
+    freq = np.asarray(freq)
+    inside = (freq >= f_lo) & (freq <= f_hi)
+    if not inside.any():
+        raise ValueError(f"no frequency point within {f_lo:g} .. {f_hi:g} Hz")
+    picked = np.asarray(values)[inside]
+    return picked.min() if worst == "min" else picked.max()
+
+
+def group_delay(freq, v):
+    """Group delay -d(phase)/d(omega) of the complex response v over freq (seconds)."""
+    phase = np.unwrap(np.angle(np.asarray(v, dtype=complex)))
+    return -np.gradient(phase, 2.0 * np.pi * np.asarray(freq, dtype=float))

@@ -1,0 +1,58 @@
+# AUTIR: duty-cycled impulse-radio UWB receiver macro (IHP SG13G2)
+
+AUTIR is an energy-detection receiver macro for on-off keyed impulse radio, for a wearable
+vital-sign radar chip that sleeps between frames. One Gaussian monocycle (tau = 56 ps,
+spectrum peak 4 GHz, band 3.1 to 5.0 GHz) is a '1' bit, at 100 Mb/s; the target is
+error-free reception from 10 mV peak over corners and mismatch. It runs from one 1.2 V supply
+on sg13_lv MOS, wakes and calibrates its own offset after EN, and draws microamps in
+power-down. Circuits are hand-written SPICE, the calibration controller is SystemVerilog.
+
+This is the first cut (the project's first issue): every block on transistors, working at
+the typical corner. Corners, mismatch, layout, the model and the datasheet come next; what
+is open is listed in `signoff/pending`.
+
+## Block diagram
+
+```
+        bench: 50 ohm source, IREF, CLK 100 MHz, GATE 1 ns, VTH, EN
+RFIN --[band-pass LC ladder]--[lna_core]--sq_in--[squarer]==iop/ion==[integrator]==vip/vin==[comparator]--cmp--+
+        lumped L, Q = 10      cascode,        Gilbert,     ||  cap_cmim, 1 ns GATE,  ^       preamp + latch,    |
+        (lna.spice)           shunt-peaked    single-ended ||  dump after latch      |       VTH as a charge    |
+                                                        [trim_dac]<==trim[5:0]=======|=====[autir_cal (SV)]<----+
+[bias] <- IREF, EN: every bias current; all off when EN is low         CAL ----------+      -> DOUT, VALID
+```
+
+| block | file | what it is |
+|---|---|---|
+| lna_core + lna | `spice/lna_core.spice`, `spice/lna.spice` | inductively degenerated nMOS cascode, shunt-peaked load, band-pass LC-ladder match; inductors lumped (Q = 10) outside the core |
+| squarer | `spice/squarer.spice` | MOS Gilbert cell with a tail, both ports driven from sq_in through coupling capacitors |
+| integrator | `spice/integrator.spice` | differential integrate-and-dump on cap_cmim (150 fF a side), PMOS loads auto-zeroed every cycle |
+| trim_dac | `spice/trim_dac.spice` | 6-bit binary current DAC, code 32 zero, half-LSB rounding cell while CAL is high |
+| comparator | `spice/comparator.spice` | complementary preamp, StrongARM latch, SR latch; VTH as a switched-capacitor charge |
+| bias | `spice/bias.spice` | mirrors from IREF; EN low opens IREF and turns every bias off |
+| autir_cal | `rtl/autir_cal.sv` | EN synchroniser, bias wait, SAR with a redundant step and majority votes, CAL, VALID, DOUT |
+| top | `spice/autir_rx.spice` | the blocks, the EN pin gates (kit cells), the dump timing, the controller through d_cosim |
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+Requirements: ngspice 45 with XSPICE d_cosim, Icarus Verilog, Python 3 with the packages in
+`requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
+sign-off tool, on PATH. The project needs `signoff`: only a run whose last line is
+SIGNOFF PASS is signed off (SIGNOFF OPEN means everything that failed is on the pending list).
+
+    make typ     # the main job: the whole receiver at typical (rx bench), its figures, docs/rx_typ.png
+    make test    # the tests: pytest, then signoff run signoff/autir.toml, then signoff/pending
+
+`make corners` runs every bench at every corner and the mismatch bench over its 30 seeds.
+
+## Layout of the repository
+
+`spice/` blocks, one a file; `rtl/` the controller and its bench; `benches/` ngspice decks
+(one a bench, as the architecture's bench table; `benches/review/` the design review's
+runs); `measure/` post scripts; `tests/` pytest; `signoff/` the configuration, the locked
+limits and the pending list; `notes/` one note a design failure; `docs/` the review table
+and plots.

@@ -1,0 +1,14 @@
+# LNA noise figure under the kit's RF MOS model (rfmode=1): 4.9 dB (open, for the lead)
+
+- What failed: with `rfmode=1` on M1 and M2 (scratch decks, typ, same circuit), NF at
+  4 GHz reads 4.9 dB (budget 4.0 typ, row 5.0) and gain_min 20.5 dB, against 2.05 dB and
+  26.2 dB with the default model that signoff and the extracted netlist use.
+- Cause: the RF model adds a fixed gate resistance offset rgo = 40 ohm per instance (op
+  shows rg = 40.6 ohm for 54 fingers; rshg = 3 ohm/sq adds only 0.6 ohm): in .noise it is
+  the largest source after RS. My reading (not checked against kit documentation): the offset
+  models the gate feed of a fixed RF layout, not a 58-finger gate contacted at both ends
+  (hand estimate 0.6 ohm).
+- Fix: none in the netlist; the benches use the default model (rfmode=0) as extraction
+  does. The layout must keep the gate feed near that estimate (wide gate bus, both ends,
+  many contacts): each ohm of gate resistance costs about 0.06 dB of NF (the 40 ohm
+  offset's noise was 0.89 of RS's).

@@ -1,0 +1,11 @@
+# The wake bench's residual is -2.07 fC (about -13 LSB) after calibration
+
+- What failed: bench wake at typical (2026-12-20): trim_code 46, residual_fc -2.07 fC
+  (sigma 0.04 fC over 12 empty windows), against +-1/2 LSB (0.08 fC at 0.157 fC a LSB).
+  t_valid_ns 253.8 met the 300 ns row.
+- Cause: the search chased a zero-level that was still falling (see the note on the
+  zero-level drift at wake): the bit-5 window saw +2.9 fC at code 32 and kept the bit;
+  the level then fell about 18 LSB during the search, so every later trial read '0'
+  and the code ended 13 codes too high. Second, each trial's first window sees only
+  about 60 % of its step (see the note on the trim step and the auto-zero).
+- Fix: the two causes' fixes; nothing in the controller or the bench.

@@ -2,10 +2,12 @@ LNA bench: gain from the available voltage and S11 over 3.1 to 5.0 GHz, squarer 
 * The LNA (spice/lna.spice: ladder, lumped inductors, lna_core) drives the real squarer.
 * Source: 50 ohm, AC 1 V open-circuit, so the available voltage is 0.5 V and
 *   gain = V(sq_in) / 0.5,   S11 = (Zin - 50)/(Zin + 50) = 2 V(rfin) / 1 V - 1.
-* Figures: gain_min_db, s11_max_db (worst over 3.1 to 5.0 GHz, 10 MHz steps), gain_4g_db,
-* s11_4g_db, gd_4g_ps (group delay RFIN to sq_in at 4 GHz), idd_lna_ma (the LNA's own
-* supply pin at the operating point; the 100 uA into nb_lna is the bias block's),
-* vsq_dc_v (DC level at sq_in).
+* The AC sweep (1 to 8 GHz in 10 MHz steps, the band and beyond) goes to lna_ac.txt in the
+* run folder; measure/lna_post.py prints from it, through measure/rf.py: gain_min_db,
+* s11_max_db, gain_max_db (over 3.1 to 5.0 GHz), gain_4g_db, s11_4g_db and gd_4g_ps (group
+* delay RFIN to sq_in at 4 GHz, from the phase over +-10 MHz).
+* Figures printed here: idd_lna_ma (the LNA's own supply pin at the operating point; the
+* 100 uA into nb_lna is the bias block's), vsq_dc_v (DC level at sq_in).
 .include spice/lna.spice
 
 * supplies: the LNA's own pin (VDDL, measured) and one for the squarer and the bias feeds
@@ -31,22 +33,11 @@ op
 let idd_lna_ma = -i(vddl)*1e3
 let vsq_dc_v = v(sq_in)
 print idd_lna_ma vsq_dc_v
-* band: 3.1 to 5.0 GHz in 10 MHz steps
-ac lin 191 3.1e9 5.0e9
-let gdb = db(v(sq_in)/0.5)
-let sdb = db(2*v(rfin)-1)
-let gain_min_db = vecmin(gdb)
-let s11_max_db = vecmax(sdb)
-let gain_max_db = vecmax(gdb)
-print gain_min_db s11_max_db gain_max_db
-* 4 GHz: gain, S11 and group delay from the phase slope over +-10 MHz
-ac lin 3 3.99e9 4.01e9
-let g4 = db(v(sq_in)/0.5)
-let s4 = db(2*v(rfin)-1)
-let gain_4g_db = g4[1]
-let s11_4g_db = s4[1]
-let ph = unwrap(cph(v(sq_in)))
-let gd_4g_ps = -(ph[2]-ph[0])/(2*pi*0.02e9)*1e12
-print gain_4g_db s11_4g_db gd_4g_ps
+* 1 to 8 GHz in 10 MHz steps: 3.1, 4.0 and 5.0 GHz are points of the sweep
+ac lin 701 1e9 8e9
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+wrdata lna_ac.txt v(vs) v(rfin) v(sq_in)
 .endc
 .end

@@ -20,7 +20,7 @@ Vth vth 0 PWL(0 0.38 362n 0.38 362.1n 0)
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
 Rs rf_open rfin 50
-Inrf 0 rfin trrandom(2 25p 0 3.8u 0)
+Inrf 0 rfin trrandom(2 25p 0 3.2u 0)
 
 Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.50u n_samp=0.32u
 

@@ -9,7 +9,9 @@ LNA noise bench: noise figure at 4 GHz from .noise, squarer as load, source at 2
 * circuit temperature read back from RS itself. The kit's poly resistors (rppd, rhigh,
 * rsil) were checked to give 4kTR in .noise at 1 GHz (within 1e-4), so RB and RL count.
 * KLU breaks .noise: the sparse solver is used.
-* Figures: nf_db, and inoise_nv (the input-referred noise, nV/sqrt(Hz)).
+* inoise at 4 GHz, RS's temperature and resistance go to noise_4g.txt in the run folder;
+* measure/noise_post.py prints nf_db from them through measure/rf.py, and t_rs_k.
+* Figure printed here: inoise_nv (the input-referred noise, nV/sqrt(Hz)).
 .options sparse
 .include spice/lna.spice
 
@@ -33,12 +35,14 @@ op
 let tc_rs = @rs[temp]
 let dt_rs = 16.85 - tc_rs
 alter rs dtemp = $&dt_rs
-let t_rs_k = @rs[temp] + @rs[dtemp] + 273.15
-print t_rs_k
 noise v(sq_in) vs lin 1 4e9 4e9
-let f = inoise_spectrum^2/(4*1.380649e-23*290*50)
-let nf_db = 10*log10(f)
+let t_rs_k = @rs[temp] + @rs[dtemp] + 273.15
+let rs_ohm = @rs[resistance]
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+wrdata noise_4g.txt inoise_spectrum t_rs_k rs_ohm
 let inoise_nv = inoise_spectrum*1e9
-print nf_db inoise_nv
+print inoise_nv
 .endc
 .end

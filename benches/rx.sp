@@ -7,8 +7,8 @@ AUTIR rx: wake-up, calibration, then 16 PRBS bits at 10 mV and 16 at 70 mV on tr
 * the pulse centres lie 2.05 ns after the CLK rise, so that after the LNA they reach the
 * squarer late in the window, where the integrator loses least of their charge.
 * Seeded noise (design review R1): trrandom at RFIN, the 50 ohm source's noise times the
-* LNA's noise factor (NF 3.5 dB assumed from the noise bench at typical: one value per
-* 25 ps, sigma 0.19 mV); trrandom currents at iop and ion sized by the bbnoise bench at
+* LNA's noise factor (NF 2.06 dB from the noise bench at typical: one value per
+* 25 ps, sigma 0.16 mV); trrandom currents at iop and ion sized by the bbnoise bench at
 * typical (white 0.50 uA per 100 ps, sampled 0.32 uA per cycle).
 * Figures (measure/rx_post.py, run by signoff as this bench's post): errors_10mv and
 * errors_70mv (DOUT sampled mid-cycle after the register edge that follows each window; a missing decision - VALID low, or DOUT between 10% and 90% of VDD -
@@ -32,9 +32,9 @@ Vth vth 0 0.38
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
 * RF source: open-circuit PWL (rx_stimulus.inc), 50 ohm, and its seeded noise as a Norton
-* current (0.19 mV / 50 ohm = 3.8 uA; a current step has no voltage discontinuity)
+* current (0.16 mV / 50 ohm = 3.2 uA; a current step has no voltage discontinuity)
 Rs rf_open rfin 50
-Inrf 0 rfin trrandom(2 25p 0 3.8u 0)
+Inrf 0 rfin trrandom(2 25p 0 3.2u 0)
 
 Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.50u n_samp=0.32u
 

@@ -5,7 +5,7 @@ AUTIR wake: EN to VALID, calibration on empty windows, then 12 empty windows
 * about 30 mV of compliance, EN rising at 7 ns (CLK low). RFIN through the 50 ohm source
 * to 0 V: every window is empty.
 * Seeded noise as in rx (design review R1): the 50 ohm source's noise times the LNA's
-* noise factor as a Norton current at RFIN (one value per 25 ps, 3.8 uA), and the macro's
+* noise factor as a Norton current at RFIN (one value per 25 ps, 3.2 uA), and the macro's
 * trrandom currents at iop and ion (white 0.50 uA per 100 ps, sampled 0.32 uA per cycle).
 * VTH at 0 V: after VALID (CAL low) the threshold adds no charge and the half-LSB rounding
 * cell is off, so the empty windows after VALID show the zero-level the trim left.
@@ -34,7 +34,7 @@ Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
 * RF source at 0 V, 50 ohm, and its seeded noise as a Norton current (as in rx)
 Rs rfin 0 50
-Inrf 0 rfin trrandom(2 25p 0 3.8u 0)
+Inrf 0 rfin trrandom(2 25p 0 3.2u 0)
 
 Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.50u n_samp=0.32u
 

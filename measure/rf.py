@@ -3,6 +3,9 @@
 Conventions (the specification's): a 50 ohm source of open-circuit voltage v_oc makes
 v_oc / 2 available at a matched input; gain is referred to that available voltage.
 The noise figure is the IEEE one: the source resistor at T0 = 290 K.
+The benches write their vectors with ngspice's wrdata (wr_singlescale, wr_vecnames):
+read_wrdata turns such a file into arrays; the post scripts lna_post.py and
+noise_post.py print the figures.
 """
 import numpy as np
 import skrf
@@ -10,6 +13,32 @@ import skrf
 K_BOLTZMANN = 1.380649e-23
 T0 = 290.0
 Z0 = 50.0
+
+
+def read_wrdata(path, names, is_complex):
+    """Scale and vectors of an ngspice wrdata file written with wr_singlescale and
+    wr_vecnames, as (scale, {name: array}).
+
+    names: the vectors in the order written after the scale, spelled as in the file's
+    header. A complex vector takes two columns (real, imaginary) under its name twice.
+    Raises ValueError when the header differs, a row is short or a value is not finite.
+    """
+    with open(path) as fh:
+        header = fh.readline().split()
+    width = 2 if is_complex else 1
+    expected = [n for n in names for _ in range(width)]
+    if header[1:] != expected:
+        raise ValueError(f"{path}: header {header}, expected a scale and {expected}")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] == 0 or data.shape[1] != len(header):
+        raise ValueError(f"{path}: {data.shape[1]} columns in {data.shape[0]} rows, header has {len(header)}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: a value is not finite")
+    vectors = {}
+    for i, name in enumerate(names):
+        col = 1 + width * i
+        vectors[name] = data[:, col] + 1j * data[:, col + 1] if is_complex else data[:, col]
+    return data[:, 0], vectors
 
 
 def available_voltage(v_oc):

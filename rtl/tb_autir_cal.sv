@@ -337,6 +337,8 @@ module tb_autir_cal;
                  n_time, worst_t, fail_time);
 
         $display("case schedule: checked in every run above, %0d failed", fail_sched);
+        // the review case of a noisy coarse decision as a figure of its own (row coarse_recovery)
+        $display("coarse_error_failures = %0d", fail_coarse);
         $display("noise_tail_runs = %0d", noise_tail);
         $display("noise_tail_runs_of = %0d", noise_runs);
         $display("failures = %0d",

@@ -13,8 +13,11 @@ XEP1 en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XEN2 en_q en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XEP2 en_q en_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* --- reference input: 4 um switch (about 1 kOhm, 50 mV at 50 uA) opens IREF in power-down
-XSREF iref en_q n0 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* --- reference input: pMOS switch (on while en_b is low) opens IREF in power-down. A pMOS,
+* because both its ends sit at MN0's Vgs (0.55 V typical, 0.8 V at slow_cold): an nMOS
+* switch there had 0.3 V of gate drive at 1.08 V and let the pin rise into the bench
+* reference's compliance, so only 20 uA came in at slow_cold (see notes). 8 um / 0.13 um.
+XSREF n0 en_b iref vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=10.2u pd=10.2u
 * MN0: diode for 50 uA, 4 um / 1 um (long for matching to MN1; Vgs about 0.55 V)
 XMN0 n0 n0 vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPD0 n0 en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -1,5 +1,6 @@
 """Tests of measure/rf.py on small synthetic data."""
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -68,3 +69,110 @@ def test_group_delay_of_a_pure_delay():
     tau = 250e-12
     v = np.exp(-2j * np.pi * f * tau)
     assert rf.group_delay(f, v) == pytest.approx(np.full_like(f, tau), rel=1e-9)
+
+
+# The post scripts of the lna and noise benches, on tiny synthetic wrdata files.
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+
+
+def write_wrdata(path, scale_name, scale, vectors):
+    """A file as ngspice's wrdata writes it with wr_singlescale and wr_vecnames:
+    vectors is [(name, values)], a complex vector as two columns under its name."""
+    header, cols = [scale_name], [np.asarray(scale, dtype=float)]
+    for name, values in vectors:
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            header += [name, name]
+            cols += [values.real, values.imag]
+        else:
+            header.append(name)
+            cols.append(values.astype(float))
+    rows = [" ".join(f"{x: .10e}" for x in row) for row in np.column_stack(cols)]
+    path.write_text(" " + " ".join(header) + "\n" + "\n".join(rows) + "\n")
+
+
+def run_post(script, folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "measure", script)],
+                          capture_output=True, text=True, env=env, cwd=ROOT)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        assert name not in figures
+        figures[name] = float(value)
+    return done.returncode, figures
+
+
+def test_read_wrdata_pairs_complex_columns(tmp_path):
+    f = np.array([1e9, 2e9])
+    write_wrdata(tmp_path / "a.txt", "frequency", f, [("v(a)", [1 + 2j, 3 - 4j]), ("v(b)", [0.5j, 1.0])])
+    scale, v = rf.read_wrdata(tmp_path / "a.txt", ["v(a)", "v(b)"], is_complex=True)
+    assert scale == pytest.approx(f)
+    assert v["v(a)"] == pytest.approx([1 + 2j, 3 - 4j])
+    assert v["v(b)"] == pytest.approx([0.5j, 1.0])
+    # the same file read as real vectors, or under other names, is malformed
+    with pytest.raises(ValueError):
+        rf.read_wrdata(tmp_path / "a.txt", ["v(a)", "v(b)"], is_complex=False)
+    with pytest.raises(ValueError):
+        rf.read_wrdata(tmp_path / "a.txt", ["v(b)", "v(a)"], is_complex=True)
+
+
+def lna_sweep(folder):
+    """1 to 6 GHz in 10 MHz steps: S11 = 0.2, gain 20 dB from the available voltage with a
+    250 ps delay, a dip to 18.06 dB at 5.0 GHz and 0 dB outside the band."""
+    f = 1e9 + 10e6 * np.arange(501)
+    v_oc = np.ones_like(f) + 0j
+    amp = np.where((f >= 3.1e9) & (f <= 5.0e9), 10.0, 1.0)
+    amp[np.argmin(np.abs(f - 5.0e9))] = 8.0
+    v_sq = 0.5 * amp * np.exp(-2j * np.pi * f * 250e-12)
+    v_rfin = np.full_like(v_oc, 0.6)  # 2 V(rfin) - 1 = S11 = 0.2
+    v_rfin[0] = 0.95                  # S11 = 0.9 outside the band: not counted
+    write_wrdata(folder / "lna_ac.txt", "frequency", f, [("v(vs)", v_oc), ("v(rfin)", v_rfin), ("v(sq_in)", v_sq)])
+
+
+def test_lna_post_figures_from_the_sweep(tmp_path):
+    lna_sweep(tmp_path)
+    rc, fig = run_post("lna_post.py", tmp_path)
+    assert rc == 0
+    assert fig["gain_min_db"] == pytest.approx(20 * np.log10(8.0), abs=1e-4)
+    assert fig["gain_max_db"] == pytest.approx(20.0, abs=1e-4)
+    assert fig["gain_4g_db"] == pytest.approx(20.0, abs=1e-4)
+    assert fig["s11_max_db"] == pytest.approx(20 * np.log10(0.2), abs=1e-4)
+    assert fig["s11_4g_db"] == pytest.approx(20 * np.log10(0.2), abs=1e-4)
+    assert fig["gd_4g_ps"] == pytest.approx(250.0, abs=1e-3)
+
+
+def test_lna_post_fails_on_a_missing_or_malformed_file(tmp_path):
+    assert run_post("lna_post.py", tmp_path) == (1, {})
+    lna_sweep(tmp_path)
+    lines = (tmp_path / "lna_ac.txt").read_text().splitlines()
+    (tmp_path / "lna_ac.txt").write_text("\n".join(lines[:200] + [lines[200][:40]] + lines[201:]) + "\n")
+    assert run_post("lna_post.py", tmp_path) == (1, {})
+    # a sweep that stops short of the band's top edge
+    write_wrdata(tmp_path / "lna_ac.txt", "frequency", 3.0e9 + 10e6 * np.arange(150),
+                 [("v(vs)", np.ones(150) + 0j), ("v(rfin)", np.full(150, 0.6 + 0j)), ("v(sq_in)", np.full(150, 5.0 + 0j))])
+    assert run_post("lna_post.py", tmp_path) == (1, {})
+
+
+def test_noise_post_takes_the_source_at_290_k(tmp_path):
+    k, rs = rf.K_BOLTZMANN, 50.0
+    inoise = np.sqrt(2 * 4 * k * 290.0 * rs)  # the circuit adds as much as the source: F = 2
+    write_wrdata(tmp_path / "noise_4g.txt", "frequency", [4e9],
+                 [("inoise_spectrum", [inoise]), ("t_rs_k", [290.0]), ("rs_ohm", [rs])])
+    rc, fig = run_post("noise_post.py", tmp_path)
+    assert rc == 0
+    assert fig["nf_db"] == pytest.approx(10 * np.log10(2.0), abs=1e-5)
+    assert fig["t_rs_k"] == pytest.approx(290.0)
+
+
+def test_noise_post_fails_when_the_source_is_not_at_290_k_or_the_file_is_bad(tmp_path):
+    assert run_post("noise_post.py", tmp_path) == (1, {})
+    inoise = np.sqrt(2 * 4 * rf.K_BOLTZMANN * 290.0 * 50.0)
+    write_wrdata(tmp_path / "noise_4g.txt", "frequency", [4e9],
+                 [("inoise_spectrum", [inoise]), ("t_rs_k", [298.15]), ("rs_ohm", [50.0])])
+    assert run_post("noise_post.py", tmp_path) == (1, {})
+    write_wrdata(tmp_path / "noise_4g.txt", "frequency", [4e9],
+                 [("inoise_spectrum", [inoise]), ("rs_ohm", [50.0])])
+    assert run_post("noise_post.py", tmp_path) == (1, {})
+    (tmp_path / "noise_4g.txt").write_text(" frequency inoise_spectrum t_rs_k rs_ohm\n 4e9 nan 290 50\n")
+    assert run_post("noise_post.py", tmp_path) == (1, {})

@@ -41,7 +41,7 @@ Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
 * RF source at 0 V, 50 ohm, and its seeded noise as a Norton current (as in rx)
 Rs rfin 0 50
-Inrf 0 rfin trrandom(2 25p 0 3.8u 0)
+Inrf 0 rfin trrandom(2 25p 0 3.2u 0)
 
 Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.50u n_samp=0.32u
 

@@ -8,6 +8,7 @@
   decks, typ header); `dtemp=` is applied correctly, and `temper` in an instance
   expression did not evaluate to the circuit temperature either.
 - Fix: benches/noise.sp reads the corner temperature back from RS (`@rs[temp]`) after the
-  operating point, sets `alter rs dtemp = 16.85 - temp`, prints t_rs_k (290 at every
-  corner) and then runs .noise; F = inoise^2 / (4 k 290 K 50 ohm). The same check showed
+  operating point, sets `alter rs dtemp = 16.85 - temp` and runs .noise; it writes t_rs_k
+  beside inoise, and measure/noise_post.py prints it (290 at every corner), fails the run
+  unless it is 290 K, and takes F = inoise^2 / (4 k 290 K 50 ohm). The same check showed
   the kit's rppd, rhigh and rsil give 4kTR in .noise (within 1e-4 at 1 GHz, sparse solver).

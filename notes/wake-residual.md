@@ -8,4 +8,10 @@
   the level then fell about 18 LSB during the search, so every later trial read '0'
   and the code ended 13 codes too high. Second, each trial's first window sees only
   about 60 % of its step (see the note on the trim step and the auto-zero).
-- Fix: the two causes' fixes; nothing in the controller or the bench.
+- Fix: the two causes' fixes (the squarer's gate biases settle in 4 ns; the trim DAC no
+  longer steers by the code while GATE is low); nothing in the controller or the bench.
+  The wake bench's figures on the present design are in docs/review.md.
+- Rerun with both fixes in the blocks (the squarer's gate bias, the trim DAC's half cells;
+  bench wake at typical, later the same day): trim_code 32, residual_fc +0.275 fC, which
+  is +0.41 LSB at the 0.669 fC LSB of review_r7_frozen; sigma_q_fc 0.037 fC. Met at
+  typical; the other corners not run.

@@ -13,11 +13,9 @@
   switched by EN gave 2.18 fC at 120 ns with the LNA and 1.93 fC without it (sq_in held at
   0.6 V), against 2.94 fC with the bias block: neither the bias block nor the LNA is the
   main part.
-- Fix (open, the squarer's owner): settle the zero-level within the 10-cycle bias wait,
-  with equal time constants on the squarer's four gates, or a fast-settling switch across
-  their bias resistors for the first cycles after EN. A longer wait does not fit: about
-  4 more time constants (some 120 ns) put VALID beyond the 300 ns row.
-- Rerun (review_r7_frozen at typical, later the same day, with the squarer's gate bias
-  resistors at 3.1 um and g2/g4 capacitors at 16 um, and the trim DAC with half cells):
-  the zero-level is within 0.003 LSB of its final value from 60 ns on; drift_first_lsb
-  0.0003 (one LSB 0.669 fC). Closed at typical; the other corners not run.
+- Fix: 10 kOhm gate resistors and 400 fF on the idle gates too (spice/squarer.spice), so
+  that all four gates settle together in 4 ns. A scratch deck with the same blocks, code
+  frozen at 32 and no noise (typical, 2026-12-20) then gave 0.5604 fC at the first search
+  decision and 0.5598 fC from 200 ns on: 0.0004 fC, against a quarter LSB (0.16 fC at the
+  present 0.645 fC LSB). The review run review_r7_frozen gives the figure on the present
+  design (docs/review.md, R7).

@@ -86,3 +86,14 @@ def trim_code(bits_v, vdd):
     for v in bits_v:
         code = 2 * code + int(v > 0.5 * vdd)
     return code
+
+
+def print_figures(figures):
+    """Print the figures as "name = value" lines, as signoff reads them; False (and a line
+    saying so) when one of them is not a finite number."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"{name}: not measured")
+            return False
+        print(f"{name} = {float(value):.6g}")
+    return True

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import rf  # noqa: E402
+from measure import decisions as d, rf  # noqa: E402
 
 NAMES = ["v(vs)", "v(rfin)", "v(sq_in)"]
 F_LO, F_HI = 3.1e9, 5.0e9   # the band
@@ -65,12 +65,7 @@ def main():
     except (OSError, ValueError) as e:
         print(f"lna_post: {e}", file=sys.stderr)
         return 1
-    for name, value in out.items():
-        if not np.isfinite(value):
-            print(f"{name}: not measured", file=sys.stderr)
-            return 1
-        print(f"{name} = {float(value):.6g}")
-    return 0
+    return 0 if d.print_figures(out) else 1
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import rf  # noqa: E402
+from measure import decisions as d, rf  # noqa: E402
 
 NAMES = ["inoise_spectrum", "t_rs_k", "rs_ohm"]
 F_SPOT = 4.0e9      # the specification's frequency
@@ -42,12 +42,7 @@ def main():
     except (OSError, ValueError) as e:
         print(f"noise_post: {e}", file=sys.stderr)
         return 1
-    for name, value in out.items():
-        if not np.isfinite(value):
-            print(f"{name}: not measured", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return 0 if d.print_figures(out) else 1
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 """Plots an rx run: RFIN, sq_in, vip - vin and DOUT against time (make typ).
 
-Usage: python3 measure/plot_rx.py RUN_FOLDER/rx_wave.txt OUT.png
-The title names the run folder the waveforms came from.
+Usage: python3 measure/plot_rx.py RUN_FOLDER/rx_wave.txt OUT.png [TITLE]
+The title names the run the waveforms came from (by default, the run folder).
 """
 import sys
 from pathlib import Path
@@ -16,7 +16,7 @@ from measure.rx_post import NAMES  # noqa: E402
 from measure import decisions as d  # noqa: E402
 
 
-def main(wave, out):
+def main(wave, out, title=None):
     w = d.read_wrdata(wave, NAMES)
     fig, ax = plt.subplots(4, 1, figsize=(8, 6.4), sharex=True)
     for a, (name, label, scale) in zip(ax, [("rfin", "RFIN (mV)", 1e3), ("sq_in", "sq_in (mV)", 1e3),
@@ -32,10 +32,10 @@ def main(wave, out):
     ax[3].legend(fontsize=7, loc="upper left")
     ax[3].set_xlabel("time (ns)")
     ax[0].set_xlim(300, 660)
-    fig.suptitle(f"rx bench at typical: {Path(wave).parent}", fontsize=8)
+    fig.suptitle(title or f"rx bench at typical: {Path(wave).parent}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(*sys.argv[1:4])

@@ -113,7 +113,7 @@ def main():
     if fn is None:
         print(f"usage: review_post.py frozen|glitch|r3 (got '{mode}')")
         return 2
-    return 0 if wp.print_figures(fn()) else 1
+    return 0 if d.print_figures(fn()) else 1
 
 
 if __name__ == "__main__":

@@ -61,12 +61,7 @@ def main(argv):
     }
     print("bits read:     " + "".join("x" if g < 0 else str(g) for g in got))
     print("bits expected: " + "".join(map(str, bits)))
-    for name, value in figures.items():
-        if isinstance(value, float) and not np.isfinite(value):
-            print(f"{name}: not measured")
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return 0 if d.print_figures(figures) else 1
 
 
 if __name__ == "__main__":

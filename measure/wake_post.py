@@ -61,22 +61,12 @@ def wake_figures(t, w, n_after=N_AFTER, en_edge=1):
     }, t_en, t_valid
 
 
-def print_figures(figures):
-    """Print name = value lines; False when one of them is not a finite number."""
-    for name, value in figures.items():
-        if isinstance(value, float) and not np.isfinite(value):
-            print(f"{name}: not measured")
-            return False
-        print(f"{name} = {value:.6g}")
-    return True
-
-
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     t_w = d.read_wrdata(run / "wake_wave.txt", NAMES)
     t = t_w["en"][0]
     figures, _, _ = wake_figures(t, t_w)
-    return 0 if print_figures(figures) else 1
+    return 0 if d.print_figures(figures) else 1
 
 
 if __name__ == "__main__":

@@ -35,7 +35,41 @@ RFIN --[band-pass LC ladder]--[lna_core]--sq_in--[squarer]==iop/ion==[integrator
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run: `bash .ci/run` on a fresh clone on 2026-12-20 (its
+`signoff run signoff/autir.toml -j 8`, ending SIGNOFF OPEN: every specification row that is
+built is met; what is open stands in `signoff/pending`), on the schematic (no block is drawn
+yet), at the four corners typ (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -20 C), slow_hot
+(ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C).
+
+| row (specification) | limit | typ | slow_cold | slow_hot | fast_hot | state |
+|---|---|---|---|---|---|---|
+| gain, source's available voltage to sq_in, lowest over 3.1 to 5.0 GHz | >= 10 dB | 26.15 | 26.23 | 24.67 | 24.51 | met (schematic) |
+| S11, highest over 3.1 to 5.0 GHz | <= -7 dB | -12.49 | -12.36 | -12.45 | -12.00 | met (schematic) |
+| noise figure at 4 GHz, squarer as load | <= 5.0 dB | 2.06 | 1.79 | 2.47 | 2.41 | met (schematic) |
+| bit errors, 16 PRBS bits at 10 mV | 0 | 0 | 0 | 0 | 0 | met |
+| bit errors, 16 PRBS bits at 70 mV | 0 | 0 | 0 | 0 | 0 | met |
+| mismatch bench, wrong decisions of 8 windows, 30 seeds at typ | 0 | 0 in every seed | | | | met |
+| EN to VALID | <= 300 ns | 253.8 | 253.9 | 253.9 | 253.8 | met |
+| power-down supply current | <= 10 uA | | | | 1.88 | met |
+| active power (VDD pin, controller not included) | <= 20 mW | 7.55 | 5.67 | 5.81 | 9.74 | met at typ (the row's corner) |
+| model against transistors | <= 15 % | | | | | not built (third issue) |
+| stretch: NF at typical | <= 3.5 dB | 2.06 | | | | met |
+| stretch: model BER 1e-3 amplitude | <= 5 mV | | | | | not built (third issue) |
+
+The architecture's window budget, as the project's own rows (rx and wake, same run):
+
+| budget | limit | typ | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| Q10, a 10 mV pulse's charge on the integration capacitor | >= 6 fC | 5.96 | 5.08 | 2.89 | 3.92 |
+| spread of empty windows after calibration (injected noise) | <= 0.5 fC | 0.036 | 0.045 | 0.048 | 0.042 |
+| trim code after calibration (mismatch: 30 seeds at typ, codes 29 to 34) | 2 to 61 | 32 | 32 | 32 | 32 |
+
+Q10 misses its budget at every corner (the integrator keeps under half of the squarer's
+charge, `notes/integrator-charge-loss.md`); at slow_hot a 10 mV '1' clears the threshold
+by only 0.12 fC. Closing the corners is the second issue. `docs/review.md` has the design
+review's tests and runs, `docs/rx_typ.png` the rx bench at typical from the same run:
+
+![rx at typical](docs/rx_typ.png)
 
 ## Commands
 

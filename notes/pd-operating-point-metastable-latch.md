@@ -13,3 +13,7 @@
   idd_early_ua (50 to 100 ns) beside it to show that it had settled. Proposed to the
   comparator's owner: a power-down state for the SR latch (for example pdx holding one side),
   so that there is no symmetric state to converge on and cmp is defined at wake-up.
+- Done since: the comparator's SR latch now has a power-down state (an nMOS driven by pdx
+  holds q low, notes/comparator-powerdown-sr-latch-state.md): the operating point under pd
+  at fast_hot has q = 0 and cmp = 0 and draws 1.51 uA; the bench still takes idd_ua from the
+  transient.

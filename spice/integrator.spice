@@ -1,79 +1,142 @@
-* integrator: differential integrate-and-dump on cap_cmim with auto-zeroed PMOS loads.
-* iop/ion are the squarer's outputs (and the trim DAC's). Phases, from the pin `gate`
-* (the gated GATE) through a local non-overlap:
-*   az  (gate low, and 40 ps past its fall): each PMOS load is diode-connected to its
-*        squarer output, so it carries that side's idle current; its gate voltage is held
-*        on a cap_cmim when az falls. This cancels the squarer's DC imbalance and sets the
-*        common mode every cycle (design review R2, R4).
-*   phi (gate high, from 40 ps after its rise): vip/vin join iop/ion and integrate the
-*        difference between the held load currents and the squarer's (the signal).
+* integrator: differential integrate-and-dump on cap_cmim behind a folded cascode.
+* iop/ion are the squarer's outputs (and the trim DAC's): each is the source of a pMOS
+* cascode MC, fed from VDD by a fixed pMOS source MP, so iop/ion stay at a low impedance
+* near VDD - 0.3 V and whatever the squarer sinks there leaves the cascode's drain xp/xn.
+* xp/xn carry the integration capacitors while GATE is high; each is sunk by a fixed nMOS
+* source MF and by a small auto-zeroed nMOS MA. The output conductance and capacitance of
+* iop/ion (squarer quad, MP, trim cells) no longer sit on the integration capacitor, so the
+* whole gate weighs alike (design review F1).
+* Phases, from the pin `gate` (the gated GATE) through a local non-overlap:
+*   az  (gate low, and 40 ps past its fall): MA is diode-connected to its drain xp/xn, so it
+*        carries what MP leaves after the squarer, the trim cells and MF; its gate is held on
+*        CHA when az falls. This cancels the squarer's and the sources' DC imbalance every
+*        cycle (design review R2). MA is small, of low gm (0.8 mS): its sampled gate noise is
+*        a small part of the window's noise (design review G2).
+*   phi (gate high, from 40 ps after its rise): vip/vin join xp/xn and integrate the
+*        difference between the held currents and the squarer's (the signal).
 *   hold: phi low, vip/vin float until the comparator has latched.
-*   dump (pin, high after the latch): vip/vin are tied to the diode-connected iop/ion,
-*        which returns them to the zero-level before the next gate. (No vip-vin equaliser:
-*        it would short the two diode nodes and spoil each side's auto-zero.)
-.subckt integrator iop ion vip vin gate dump vdd vss
+*   dump (pin, high after the latch): vip and vin are shorted together and to vcm, a
+*        replica of MA's diode voltage, so each window starts from vip = vin at the
+*        common mode that xp/xn will have.
+* Bias: nb_int takes 20 uA from the bias block into the diode MNB; in power-down the bias
+* block pulls nb_int to VSS, every mirror here stops, and MP's gate line is pulled to VDD
+* by its own diode (no current).
+* Headroom at slow_cold (1.08 V), from VSS up: the squarer's tail, lower pair and quad
+* under iop/ion need about 3 x (0.15 + 0.05) = 0.60 V; MP keeps 0.30 V from VDD, so
+* iop/ion sit near 0.78 V; MC's drain xp/xn sits at MA's diode voltage, about 0.5 V, which
+* leaves MC about 0.28 V and MA/MF 0.5 V.
+.subckt integrator iop ion vip vin gate dump nb_int vdd vss
 
-* --- phase logic: 2-inverter delay, NAND for phi, NOR for az -------------------------
-* minimum inverters (0.5/0.13 n, 1/0.13 p): about 20 ps each, 40 ps of non-overlap
-XGD1N gb gate vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XGD1P gb gate vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XGD2N gd gb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XGD2P gd gb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* phi_b = NAND(gate, gd); phi = not phi_b. 1 um nMOS stack, 1 um pMOS: drives 4 switch gates
-XPN1 phi_b gate pn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPN2 pn1 gd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPP1 phi_b gate vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPP2 phi_b gd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPIN phi phi_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPIP phi phi_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* az = NOR(gate, gd); az_b = not az
+* --- phase logic ------------------------------------------------------------------------
+* A chain of ten minimum inverters (0.5/0.13 n, 1/0.13 p; about 20 ps each at typical)
+* gives the gate delayed by 4 (g4), 8 (g8) and 10 (g10) stages.
+*   phi = OR(g4, g8): the integration switch closes about 0.1 ns after the gate rises and
+*         opens about 0.2 ns after it falls. The extra 0.1 ns at the end lets the charge that
+*         the squarer delivers late in the gate (held on iop/ion's 0.3 pF, which MC drains
+*         with about 75 ps) reach the integration capacitor before the switch opens, so the
+*         window weighs the whole gate alike (int_weight bench).
+*   az  = NOR(gate, g10): the auto-zero opens with the gate's rise, before phi closes, and
+*         closes two stages after phi has opened.
+XGD1N g1 gate vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XGD1P g1 gate vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGD2N g2 g1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XGD2P g2 g1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGD3N g3 g2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XGD3P g3 g2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGD4N g4 g3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XGD4P g4 g3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGD5N g5 g4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XGD5P g5 g4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGD6N g6 g5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XGD6P g6 g5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGD7N g7 g6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XGD7P g7 g6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGD8N g8 g7 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XGD8P g8 g7 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGD9N g9 g8 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XGD9P g9 g8 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGD10N g10 g9 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XGD10P g10 g9 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* phi_b = NOR(g4, g8); phi = not phi_b, 4/8 um: drives the two 16 um switch gates with a sharp edge
+XPN1 phi_b g4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPN2 phi_b g8 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPP1 pp1 g4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPP2 phi_b g8 pp1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPIN phi phi_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.9p ad=0.9p ps=6.2u pd=6.2u
+XPIP phi phi_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=10.2u pd=10.2u
+* az = NOR(gate, g10); az_b = not az
 XAN1 az gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XAN2 az gd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XAN2 az g10 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XAP1 ap1 gate vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XAP2 az gd ap1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XAP2 az g10 ap1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XAIN az_b az vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XAIP az_b az vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* dump_b for the pMOS halves of the dump gates
-XDIN dump_b dump vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDIP dump_b dump vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* --- auto-zeroed PMOS loads ----------------------------------------------------------
-* 0.5 mA each (the squarer's side current): 40 um / 0.26 um, ng=8. L of 0.26 um for output
-* resistance (droop in the hold) and matching; Vsg about 0.6 V at typical.
-XMLP iop gp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=10.9p ad=10.9p ps=52u pd=52u
-XMLN ion gn vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=10.9p ad=10.9p ps=52u pd=52u
-* Hold capacitors, gate to VDD: 2 pF (36 x 36 um cap_cmim). The sampled noise
-* (the gate's noise held at the window's start, 140 uV rms on 1 pF by the bbnoise bench) times
-* the load gm (2.6 mS) over the 1 ns window is 0.36 fC a side on 1 pF, 0.25 fC on 2 pF.
-XCHP vdd gp cap_cmim w=36u l=36u
-XCHN vdd gn cap_cmim w=36u l=36u
-* Auto-zero transmission gates, gate to drain while az: 1 um n + 2 um p, a few kOhm,
-* 2 pF through them settles in a few ns of the 8 ns az phase; small, for little injection.
-XAZNP gp az iop vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XAZPP gp az_b iop vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XAZNN gn az ion vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XAZPN gn az_b ion vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* --- bias from nb_int (20 uA) ----------------------------------------------------------
+* MNB: reference diode, 4 um / 2 um (long for matching and output resistance)
+XMNB nb_int nb_int vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* MNP: 20 uA into the pMOS diode MPB that sets MP
+XMNP pb nb_int vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* MPB: pMOS diode, one unit of MP (5 um / 0.5 um)
+XMPB pb pb vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* MNC: 20 uA into MBC, the cascode's gate bias
+XMNC vbc nb_int vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* MBC: pMOS diode at a high current density, so that vbc sits 0.3 V (MP's Vsd) plus MC's
+* Vsg below VDD: iop/ion = vbc + Vsg(MC)
+XMBC vbc vbc vdd vdd sg13_lv_pmos w=1.8u l=1u ng=1 as=0.61p ad=0.61p ps=4.28u pd=4.28u
+* MNR: 20 uA into MAR, the replica of MA that gives the dump's common mode vcm
+XMNR nr nb_int vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMPR vcm nr vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNRD nr nr vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* MAR: MA at 1/5 (2 um / 1 um at 20 uA): MA's current density
+XMAR vcm vcm vss vss sg13_lv_nmos w=8u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* CCM: 1 pF holds vcm while a dump returns the integration capacitors' charge
+XCCM vcm vss cap_cmim w=25.8u l=25.8u
+
+* --- fixed sources -------------------------------------------------------------------
+* MP: 30 units of 5 um / 0.5 um, 0.6 mA a side: the squarer's 0.4 mA plus MC's 0.2 mA
+XMPP iop pb vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32 as=54.4p ad=54.4p ps=354u pd=354u
+XMPN ion pb vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32 as=54.4p ad=54.4p ps=354u pd=354u
+* MC: cascode, 40 um / 0.26 um at about 0.18 mA (gm about 3 mS, so iop/ion see about
+* 300 ohm against the squarer's and MP's output resistance)
+XMCP xp vbc iop vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=66u pd=66u
+XMCN xn vbc ion vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=66u pd=66u
+* MF: fixed sinks, 5 times MNB: 0.1 mA a side; L = 2 um for output resistance at xp/xn
+XMFP xp nb_int vss vss sg13_lv_nmos w=50u l=2u ng=10 as=8.5p ad=8.5p ps=60u pd=60u
+XMFN xn nb_int vss vss sg13_lv_nmos w=50u l=2u ng=10 as=8.5p ad=8.5p ps=60u pd=60u
+* MA: auto-zeroed sinks, 10 um / 1 um: about 0.1 mA nominal, gm about 0.8 mS
+XMAP xp gap vss vss sg13_lv_nmos w=40u l=2u ng=2 as=3.4p ad=3.4p ps=22u pd=22u
+XMAN xn gan vss vss sg13_lv_nmos w=40u l=2u ng=2 as=3.4p ad=3.4p ps=22u pd=22u
+* Hold capacitors, gate to VSS: 1 pF (25.8 x 25.8 um cap_cmim). Held noise: 0.8 mS x
+* sqrt(kT / 1 pF) x 1 ns is about 0.05 fC a side.
+XCHP gap vss cap_cmim w=25.8u l=25.8u
+XCHN gan vss cap_cmim w=25.8u l=25.8u
+* Auto-zero transmission gates, MA's gate to its drain while az: 1 um n + 2 um p
+XAZNP gap az xp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XAZPP gap az_b xp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XAZNN gan az xn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XAZPN gan az_b xn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * --- integration switches and capacitors ---------------------------------------------
-* nMOS 4 um / 0.13 um: about 300 Ohm at 0.6 V, 45 ps with 150 fF, small against 1 ns
-XSIP vip phi iop vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.9p ad=0.9p ps=6.2u pd=6.2u
-XSIN vin phi ion vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.9p ad=0.9p ps=6.2u pd=6.2u
-* Integration capacitors 150 fF a side (10 x 10 um cap_cmim): 1 fC is 6.7 mV
-XCIP vip vss cap_cmim w=10u l=10u
-XCIN vin vss cap_cmim w=10u l=10u
+* nMOS 8 um / 0.13 um: about 1 kOhm at xp/xn's 0.5 V at slow_cold; with the series
+* capacitance of xp and C_int (about 40 fF) 40 ps, small against 1 ns
+XSIP vip phi xp vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=30.5u pd=30.5u
+XSIN vin phi xn vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=30.5u pd=30.5u
+* Integration capacitors 250 fF a side (12.9 x 12.9 um cap_cmim): 1 fC is 4 mV
+XCIP vip vss cap_cmim w=28.3u l=28.3u
+XCIN vin vss cap_cmim w=28.3u l=28.3u
 
 * --- dump --------------------------------------------------------------------------
-* vip/vin to the diode-connected iop/ion: transmission gates of
-* 4 um n + 8 um p, well under 1 kOhm: a saturated window's swing settles to below 0.1 fC
-* in the 4 ns dump (R C about 0.15 ns)
-XDNP vip dump iop vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.9p ad=0.9p ps=6.2u pd=6.2u
-XDPP vip dump_b iop vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=10.2u pd=10.2u
-XDNN vin dump ion vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.9p ad=0.9p ps=6.2u pd=6.2u
-XDPN vin dump_b ion vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=10.2u pd=10.2u
+* vip to vin (equaliser) and both to vcm: nMOS 4 um, well under 1 kOhm at 0.5 V
+XDEQ vip dump vin vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=30.5u pd=30.5u
+XDCP vip dump vcm vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.9p ad=0.9p ps=6.2u pd=6.2u
+XDCN vin dump vcm vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.9p ad=0.9p ps=6.2u pd=6.2u
 
 * Estimated wire capacitance before layout (the integrator nets run to the comparator)
 cw_iop iop vss 25f
 cw_ion ion vss 25f
+cw_xp xp vss 10f
+cw_xn xn vss 10f
 cw_vip vip vss 15f
 cw_vin vin vss 15f
 .ends integrator

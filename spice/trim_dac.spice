@@ -22,7 +22,7 @@
 
 * --- reference: 10 units in parallel, 10 uA -> 1 uA a unit. Unit 0.5 um / 2 um: long
 * for matching and output resistance.
-XMREF nb_dac nb_dac vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=10 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMREF nb_dac nb_dac vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=25 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * --- bit cells: half A (2^i units) to iop (bit 1) or bus a0 (bit 0); half B to bus b1
 *     (bit 1) or ion (bit 0); separate instances per half, m within a half. Bit switches

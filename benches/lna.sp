@@ -6,16 +6,26 @@ LNA bench: gain from the available voltage and S11 over 3.1 to 5.0 GHz, squarer 
 * run folder; measure/lna_post.py prints from it, through measure/rf.py: gain_min_db,
 * s11_max_db, gain_max_db (over 3.1 to 5.0 GHz), gain_4g_db, s11_4g_db and gd_4g_ps (group
 * delay RFIN to sq_in at 4 GHz, from the phase over +-10 MHz).
-* Figures printed here: idd_lna_ma (the LNA's own supply pin at the operating point; the
-* 100 uA into nb_lna is the bias block's), vsq_dc_v (DC level at sq_in).
+* The LNA and the squarer take their bias from the bias block, as in the receiver, with EN
+* high and the bench's 50 uA reference into IREF from a supply of its own through a source
+* with about 30 mV of compliance (as in the pd bench). nb_cmp and nb_dac are left unloaded:
+* their consumers are not in this bench, and their mirrors do not touch nb_lna or nb_sq.
+* Figures printed here, at the operating point: idd_lna_ma (the LNA's own supply pin),
+* idd_bias_ua (the bias block's own supply pin; IREF not included), inb_lna_ua (the current
+* the bias block sources into nb_lna), vsq_dc_v (DC level at sq_in).
 .include spice/lna.spice
 
-* supplies: the LNA's own pin (VDDL, measured) and one for the squarer and the bias feeds
+* supplies: the LNA's own pin (VDDL, measured), the bias block's (VDDB, measured) and one
+* for the squarer
 VDDL vddl 0 {vdd}
+VDDB vddb 0 {vdd}
 VDDS vdds 0 {vdd}
-* bias feeds: ideal current sources from vdd into the nb_* ports
-INBL vdds nb_lna 100u
-INBS vdds nb_sq 50u
+* bias block, EN high; Vml meters the current into nb_lna
+VEN en 0 {vdd}
+Vrs vrs 0 {vdd}
+Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
+Xbias iref en nbl nb_sq nb_cmp nb_dac vddb 0 bias
+Vml nbl nb_lna 0
 
 * 50 ohm source at RFIN
 VS vs 0 dc 0 ac 1
@@ -31,8 +41,10 @@ VION ion 0 0.65
 set num_threads=1
 op
 let idd_lna_ma = -i(vddl)*1e3
+let idd_bias_ua = -i(vddb)*1e6
+let inb_lna_ua = i(vml)*1e6
 let vsq_dc_v = v(sq_in)
-print idd_lna_ma vsq_dc_v
+print idd_lna_ma idd_bias_ua inb_lna_ua vsq_dc_v
 * 1 to 8 GHz in 10 MHz steps: 3.1, 4.0 and 5.0 GHz are points of the sweep
 ac lin 701 1e9 8e9
 set wr_singlescale

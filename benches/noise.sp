@@ -1,6 +1,7 @@
 LNA noise bench: noise figure at 4 GHz from .noise, squarer as load, source at 290 K
-* The LNA (spice/lna.spice) drives the real squarer, as in the lna bench. The source is
-* a 50 ohm resistor held at 290 K whatever the corner temperature:
+* The LNA (spice/lna.spice) drives the real squarer, both biased by the bias block, as in
+* the lna bench. The source is a 50 ohm resistor held at 290 K whatever the corner
+* temperature:
 *   F = inoise^2 / (4 k 290 K 50 ohm),
 * where inoise is .noise's equivalent input noise referred to the AC source VS in series
 * with RS, so the source resistor's own 4kTR at 290 K is the reference (IEEE definition).
@@ -16,9 +17,14 @@ LNA noise bench: noise figure at 4 GHz from .noise, squarer as load, source at 2
 .include spice/lna.spice
 
 VDDL vddl 0 {vdd}
+VDDB vddb 0 {vdd}
 VDDS vdds 0 {vdd}
-INBL vdds nb_lna 100u
-INBS vdds nb_sq 50u
+* bias block as in the lna bench: EN high, the bench's 50 uA reference into IREF from its
+* own supply; its devices' noise at nb_lna and nb_sq counts
+VEN en 0 {vdd}
+Vrs vrs 0 {vdd}
+Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
+Xbias iref en nb_lna nb_sq nb_cmp nb_dac vddb 0 bias
 
 VS vs 0 dc 0 ac 1
 RS vs rfin 50

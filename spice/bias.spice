@@ -1,10 +1,22 @@
-* bias: mirror distribution from the bench's 50 uA reference, with power-down.
+* bias: bias distribution from the bench's 50 uA reference, with power-down.
 * IREF (current into the pin) -> switch -> nMOS diode MN0 -> MN1 -> pMOS diode MP0 ->
-* pMOS mirrors that source each consumer's current into its own nMOS diode (nb_*).
+* pMOS mirrors that source the squarer's, comparator's and trim DAC's currents into their
+* own nMOS diodes (nb_sq, nb_cmp, nb_dac).
+* The LNA (nb_lna) has a replica loop instead of a plain mirror: it holds the current of the
+* LNA's input device M1 at 58 x 11/3 x IREF/2 (5.2 mA at typical), whatever its drain
+* voltage. A plain mirror into the LNA's replica diode MB set MB's current, but MB's drain
+* sits at its gate while M1's sits under the cascode, 0.15 to 0.3 V apart, and M1's short
+* channel turned the same 100 uA into 4.2 mA at slow_cold and 6.2 mA at fast_hot. Over the
+* four corners the LNA's lowest in-band gain peaks near one M1 current, 5.0 to 5.3 mA
+* (sweeps of the replica current at each corner); a constant-gm or PTAT current lowers it
+* at the hot corners (notes/lna-bias-constant-gm.md).
 * EN low (en_q low): the IREF switch opens (no path from the pin), MN0's gate and every
-* nb_* go to VSS and the pMOS gate line to VDD, so nothing here conducts.
-* Currents at typical: nb_lna 100 uA, nb_sq 50 uA, nb_cmp 20 uA, nb_dac 10 uA, plus the
-* 50 uA of MP0's branch: 230 uA from VDD (0.28 mW); IREF itself comes from the bench.
+* nb_* go to VSS, the pMOS gate line p0 and the loop's gate k to VDD, so nothing here
+* conducts; the loop has no start-up path of its own (MS from IREF's MN0 starts it).
+* Currents at typical (lna bench, 2026-12-20): nb_lna 101 uA, nb_sq 49 uA, nb_cmp 20 uA,
+* nb_dac 10 uA, the replica 93 uA, the loop's comparison 25 uA, MP0's branch 50 uA:
+* 318 uA from VDD with both unloaded outputs at zero in that bench (0.38 mW); IREF itself
+* comes from the bench.
 .subckt bias iref en nb_lna nb_sq nb_cmp nb_dac vdd vss
 
 * --- EN buffer: en_b = not EN, en_q = EN, minimum inverters (the nets switch once a frame)
@@ -28,14 +40,46 @@ XMN1 p0 n0 vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 XMP0 p0 p0 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * pulls the gate line to VDD in power-down (on while en_q is low)
 XPU0 p0 en_q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* outputs: 10, 5, 2 and 1 units
-XMPL nb_lna p0 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* outputs: 5, 2 and 1 units
 XMPS nb_sq p0 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPC nb_cmp p0 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPD nb_dac p0 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* every consumer's diode to VSS in power-down
+* every consumer's diode to VSS in power-down (nb_lna's too: it stops the replica MR)
 XPDL nb_lna en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPDS nb_sq en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPDC nb_cmp en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPDD nb_dac en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* --- LNA: replica loop holding M1's current ---------------------------------------------
+* MR, MR2: a 1/58 replica of the LNA's cascode (M1, M2 of lna_core), so that MR's drain
+* sits where M1's does and MR's current times 58 is M1's (55.7 to 56.3 over the four
+* corners, lna bench operating points; 58 less the drop on Ls's series loss). MR is one
+* 5 um / 0.13 um finger like M1's and MB's; its gate is nb_lna, which is M1's gate at DC
+* (RB carries no DC current). MR2 is M2 / 58: 2.07 um / 0.13 um, gate on VDD as M2's, so
+* MR's drain dr follows M1's drain (35 to 40 mV under it at every corner).
+XMR dr nb_lna vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMR2 q vdd dr vss sg13_lv_nmos w=2.07u l=0.13u ng=1 as=0.70p ad=0.70p ps=4.82u pd=4.82u
+* MD: pMOS diode that takes the replica's current, 11 units of 8 um / 0.5 um: wide, so its
+* Vsg stays low and q (MR2's drain) keeps MR2 saturated at slow_cold (q 0.56 V, MR2 50 mV
+* above Vdsat), standing in for the LNA's load, which drops only 0.3 V.
+XMD q q vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=11 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* MDC: 3 units of MD, so it sources 3/11 of the replica's current into k.
+XMDC k q vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* MS1, MS2: two MN0 units (4 um / 1 um) in series on MN0's gate sink IREF/2 = 25 uA from k.
+* k balances where 3/11 of the replica's current is 25 uA: 91.7 uA in MR, M1 at 5.2 mA.
+* In series rather than one unit, so the sink's own drain (k, 0.54 to 0.95 V over the
+* corners, against MN0's 0.47 to 0.56 V) moves its current less: the replica current stays
+* within 89 to 96 uA over the four corners.
+XMS1 k n0 ms vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS2 ms n0 vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* MPO: sources the LNA replica diode MB's current (88 to 112 uA) into nb_lna, gate on k:
+* more replica current raises k and turns MPO down (the loop's one inversion). 11 units as
+* MD, so that k sits near q and MDC and MD see the same Vds.
+XMPO nb_lna k vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=11 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* CK: 0.15 pF (cap_cmim 10 x 10 um) from k to VDD, beside MPO's and MDC's gates: k is the
+* loop's one slow node (a step drawn from nb_lna settles without overshoot at typ,
+* slow_cold and fast_hot, scratch transient), and the cap holds MPO's Vsg on a supply step.
+XCK k vdd cap_cmim w=10u l=10u
+* k to VDD in power-down (on while en_q is low): MPO off
+XPUK k en_q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends bias

@@ -34,7 +34,9 @@
   (spice/bias.spice). lna and noise benches, four corners, 2026-12-20, before (the
   mirror) and after: gain_min_db 26.11 / 25.90 / 24.60 / 24.32 -> 26.11 / 26.58 / 24.62
   / 24.66 (typ, slow_cold, slow_hot, fast_hot), the LNA's current 5.12 / 4.18 / 4.35 /
-  6.20 -> 5.20 / 5.00 / 5.08 / 5.37 mA.
+  6.20 -> 5.20 / 5.00 / 5.08 / 5.37 mA. rx at slow_hot and fast_hot (2026-12-20) against
+  the README's CI run: q10_fc 2.89 -> 2.98 and 3.92 -> 4.04 fC, power_mw 5.81 -> 6.74 and
+  9.74 -> 8.79, no bit errors, t_valid_ns 253.9 and 253.8.
 - Still open, outside the bias: the 1.5 dB from typical to the hot corners lives in
   lna_core's load and cascode. Scratch what-ifs at slow_hot: RL held at 25 C gives
   25.43 dB at 115 uA, RL and M2 held 25.77 dB; at fast_hot 25.39 and 26.12 dB. RL in

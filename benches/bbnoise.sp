@@ -1,129 +1,169 @@
-AUTIR bbnoise: baseband .noise of squarer, integrator loads and trim DAC (design review R1)
+AUTIR bbnoise: one window's noise referred to C_int at the latch (design review R1, F4, G2)
+* Squarer, integrator, trim DAC (code 32, CAL high) and comparator as in the receiver, with
+* ideal bias currents; sq_in is AC ground (the LNA's output noise is the noise bench's).
 * ngspice transients carry no device noise, so the receiving benches inject seeded noise
-* currents at the integrator's inputs; this bench sizes them and gives sigma_n, one
-* window's noise charge (before the integrator's charge sharing, which acts on signal and
-* noise alike).
-* 1. Operating point in the auto-zero state (gate low): iop/ion sit at the loads' diode
-*    voltage vx.
-* 2. Window noise: dump high ties vip/vin to iop/ion, and ideal sources hold them at vx,
-*    so each load's gate (through its auto-zero gate) and drain are held, as they are
-*    during the window; the short-circuit differential current iop - ion is read through
-*    noiseless CCVS. Its density at 300 MHz (flat from 100 MHz to 1 GHz, the window's band)
-*    is white_a2hz; one window integrates sigma^2 = S T / 2 with T = 1 ns.
-* 3. Sampled noise: in the auto-zero state the load gate's integrated noise voltage, held
-*    when the window opens, times the load's transconductance (from a 1 mV step of vx)
-*    is a current constant over the window: samp_a per side. (The load's gm is the current
-*    step through the probe over the step it makes at iop, with its gate tied to iop.)
-* sigma_n_fc combines both (the comparator's noise is not included here). sat_min_mv: see R4
-* below.
+* currents at iop/ion; this bench sizes them, and gives sigma_n as charge on the
+* integration capacitor C_int at the latch, with the weighting of the signal (int_weight).
+* 1. Window: a short transient of one GATE pulse gives the integration switch's window
+*    t_w (phi at VDD/2), over which the white noise integrates.
+* 2. Auto-zero state (GATE low): operating point; .noise of MA's gate (gap), whose value is
+*    held on CHA when the auto-zero opens: held_uv; times MA's gm it is a current constant
+*    over the window (the sampled noise, per side).
+* 3. Window state (GATE high): MA's gates held by ideal sources at their auto-zero values,
+*    xp/xn held at their auto-zero levels through 0 V probes: .noise of the differential
+*    short-circuit current into xp/xn (squarer, MP, MC, MF, MA, trim cells): white_a2hz at
+*    300 MHz (flat from 100 MHz to 1 GHz, the window's band); an AC source at iop/ion gives
+*    the transfer tr from the squarer's outputs to xp/xn; the admittance of xp/xn gives
+*    their capacitance c_x_ff (C_int, comparator and switches included) and resistance.
+*    The charge at xp reaches C_int by kept_x = C_int / C_x times the window's average
+*    decay (t / (R C) over the window).
+* 4. Comparator: .noise of its preamp (reset state) at op - om over the gain from vip - vin:
+*    cmp_uv, input-referred; as charge, times C_int.
+* sigma_n_fc = sqrt(white + held + comparator), each as charge on C_int:
+*    white   kept_x sqrt(white_a2hz t_w / 2)
+*    held    kept_x sqrt(2) gm_MA held_uv t_w
+*    cmp     cmp_uv C_int
+* Injection sizes for the receiving benches, at each of iop and ion (trrandom, gaussian):
+*    inj_white_ua  one value per 100 ps: sqrt(white_a2hz / tr^2 / 4 / 100 ps)
+*    inj_samp_ua   one value per cycle, held and comparator parts together:
+*                  sqrt(held^2 + cmp^2) / (kept_x tr t_w sqrt(2))
 .options sparse
 Vdd vdd 0 {vdd}
 Isq vdd nb_sq 50u
+Iint vdd nb_int 20u
 Idac vdd nb_dac 10u
-Vin sq_in 0 0 ac 1
-Vgate gate 0 0
+Icmp vdd nb_cmp 20u
+Vin sq_in 0 dc 0.9 ac 1
+Vgate gate 0 PULSE(0 {vdd} 1n 50p 50p 0.95n 20n)
 Vdump dump 0 0
-Vt5 t5 0 {vdd}
-Vt0 t0 0 0
+Vclk clk 0 {vdd}
 Vcal cal 0 {vdd}
+Vvth vth 0 0
+Vt5 t5 0 {vdd}
+Vt0 tlo 0 0
+Vhalf vhalf 0 {vdd / 2}
 Xsq sq_in iop ion nb_sq vdd 0 squarer
-Xint iop ion vipx vinx gate dump vdd 0 integrator
-Xdac t0 t0 t0 t0 t0 t5 cal gate iop ion nb_dac vdd 0 trim_dac
-Vpp vipx vcm 0
-Vpn vinx vcm 0
-Vcm vcm 0 0.57
-Hd hd 0 CCVS Vpp 1
-Hn hn 0 CCVS Vpn 1
+Xint iop ion vip vin gate dump nb_int vdd 0 integrator
+Xdac tlo tlo tlo tlo tlo t5 cal gate iop ion nb_dac vdd 0 trim_dac
+Xcmp vip vin vth cal clk dump cmp nb_cmp vdd 0 comparator
+* the window state's holds: ideal sources through resistors of 1 Tohm, altered to 1 ohm
+Vhgp hgp 0 0
+Vhgn hgn 0 0
+Rhgp xint.gap hgp 1e12
+Rhgn xint.gan hgn 1e12
+Vhxp hxp 0 0
+Vhxn hxn 0 0
+Rhxp xint.xp pxp 1e12
+Rhxn xint.xn pxn 1e12
+Vpxp pxp hxp 0
+Vpxn pxn hxn 0
+Hd hd 0 CCVS Vpxp 1
+Hn hn 0 CCVS Vpxn 1
 Ed dd 0 hd hn 1
 Rld dd 0 1G
+* AC probes: differential current at iop/ion, differential voltage at vip/vin
+Iacp iop 0 dc 0 ac 0
+Iacn 0 ion dc 0 ac 0
+Eid vdiff 0 vip vin 1
+Rid vdiff 0 1G
+Eod odiff 0 xcmp.op xcmp.om 1
+Rod odiff 0 1G
+* the corner's own C_int: an equal cap_cmim, read by its admittance
+Vcr cr 0 dc 0 ac 1
+XCdum cr 0 cap_cmim w=20u l=20u
+
 .control
-* 3a: gate noise of the diode-connected load, auto-zero state
+* 1. the integration switch's window
+tran 5p 3n 0 5p
+meas tran t_on when v(xint.phi) = v(vhalf) rise=1
+meas tran t_off when v(xint.phi) = v(vhalf) fall=1
+let tw = t_off - t_on
+set tws = "$&tw"
+* the corner's C_int
+ac lin 1 1e8 1e8
+let c_int = abs(imag(i(Vcr))) / (2 * pi * 1e8)
+set cints = "$&c_int"
+* 2. auto-zero state
+alter Vgate dc = 0
 op
-* saturation margin (design review R4): the smallest |Vds| - |Vdsat| of the squarer's devices
-* and the loads at this operating point (static; the window's signal swing is not included)
-let sat_min_mv = 1e9
-let m = (abs(@n.xsq.xm1.nsg13_lv_nmos[vds]) - abs(@n.xsq.xm1.nsg13_lv_nmos[vdss])) * 1e3
-if m < sat_min_mv
-  let sat_min_mv = m
-end
-let m = (abs(@n.xsq.xm2.nsg13_lv_nmos[vds]) - abs(@n.xsq.xm2.nsg13_lv_nmos[vdss])) * 1e3
-if m < sat_min_mv
-  let sat_min_mv = m
-end
-let m = (abs(@n.xsq.xm3.nsg13_lv_nmos[vds]) - abs(@n.xsq.xm3.nsg13_lv_nmos[vdss])) * 1e3
-if m < sat_min_mv
-  let sat_min_mv = m
-end
-let m = (abs(@n.xsq.xm4.nsg13_lv_nmos[vds]) - abs(@n.xsq.xm4.nsg13_lv_nmos[vdss])) * 1e3
-if m < sat_min_mv
-  let sat_min_mv = m
-end
-let m = (abs(@n.xsq.xm5.nsg13_lv_nmos[vds]) - abs(@n.xsq.xm5.nsg13_lv_nmos[vdss])) * 1e3
-if m < sat_min_mv
-  let sat_min_mv = m
-end
-let m = (abs(@n.xsq.xm6.nsg13_lv_nmos[vds]) - abs(@n.xsq.xm6.nsg13_lv_nmos[vdss])) * 1e3
-if m < sat_min_mv
-  let sat_min_mv = m
-end
-let m = (abs(@n.xsq.xmt.nsg13_lv_nmos[vds]) - abs(@n.xsq.xmt.nsg13_lv_nmos[vdss])) * 1e3
-if m < sat_min_mv
-  let sat_min_mv = m
-end
-let m = (abs(@n.xint.xmlp.nsg13_lv_pmos[vds]) - abs(@n.xint.xmlp.nsg13_lv_pmos[vdss])) * 1e3
-if m < sat_min_mv
-  let sat_min_mv = m
-end
-let m = (abs(@n.xint.xmln.nsg13_lv_pmos[vds]) - abs(@n.xint.xmln.nsg13_lv_pmos[vdss])) * 1e3
-if m < sat_min_mv
-  let sat_min_mv = m
-end
-set sats = "$&sat_min_mv"
-let vx = v(iop)
-set vxs = "$&vx"
-let vddv = v(vdd)
-set vdds = "$&vddv"
-noise v(xint.gp) Vin dec 20 1e3 1e11
-let vgp = onoise_total
-set vgps = "$&vgp"
-* 2: window state
-alter Vcm dc = $vxs
-alter Vdump dc = $vdds
+let vv = v(vdd)
+set vdds = "$&vv"
+let gm_ma = @n.xint.xmap.nsg13_lv_nmos[gm]
+set gms = "$&gm_ma"
+let v1 = v(xint.gap)
+set gaps = "$&v1"
+let v1 = v(xint.gan)
+set gans = "$&v1"
+let v1 = v(xint.xp)
+set xps = "$&v1"
+let v1 = v(xint.xn)
+set xns = "$&v1"
+noise v(xint.gap) Vin dec 20 1e7 1e11
+let held_v = onoise_total
+set helds = "$&held_v"
+* 3. window state: MA's gates and xp/xn held at their auto-zero values
+alter Vgate dc = $vdds
+alter Vhgp dc = $gaps
+alter Vhgn dc = $gans
+alter Vhxp dc = $xps
+alter Vhxn dc = $xns
+alter Rhgp = 1
+alter Rhgn = 1
+alter Rhxp = 1
+alter Rhxn = 1
 op
-let i0 = i(Vpp)
-set i0s = "$&i0"
-let x0 = v(iop)
-set x0s = "$&x0"
-let vx1 = $vxs + 1e-3
-alter Vcm dc = vx1
-op
-let gm_load = abs((i(Vpp) - $i0s) / (v(iop) - $x0s))
-set gms = "$&gm_load"
-alter Vcm dc = $vxs
 noise v(dd) Vin dec 20 1e6 1e10
 setplot previous
 let white_a2hz = onoise_spectrum[50]^2
 let freq_hz = frequency[50]
-let gm_load_ms = $gms * 1e3
-let samp_a = $gms * $vgps
-let sig_white_fc = sqrt(white_a2hz * 1e-9 / 2) * 1e15
-let sig_samp_fc = sqrt(2) * samp_a * 1e-9 * 1e15
-let sigma_n_fc = sqrt(sig_white_fc^2 + sig_samp_fc^2)
-* the rx, wake and mc benches inject, at each of iop and ion, trrandom gaussian currents:
-* white: one value per 100 ps, sigma = sqrt((white_a2hz / 2) / (2 * 100 ps));
-* sampled: one value per 10 ns, sigma = samp_a
-let inj_white_ua = sqrt(white_a2hz / 2 / 2e-10) * 1e6
-let inj_samp_ua = samp_a * 1e6
-let vgp_rms_uv = $vgps * 1e6
-print freq_hz
-print vgp_rms_uv
-print gm_load_ms
-print sig_white_fc
-print sig_samp_fc
-print sigma_n_fc
-print inj_white_ua
-print inj_samp_ua
-let sat_min_mv = $sats
-print sat_min_mv
+set whites = "$&white_a2hz"
+set freqs = "$&freq_hz"
+* transfer from iop/ion to the xp/xn probes, at 300 MHz
+alter Iacp acmag = 0.5
+alter Iacn acmag = 0.5
+ac lin 1 3e8 3e8
+let tr = abs(i(Vpxp) - i(Vpxn))
+set trs = "$&tr"
+alter Iacp acmag = 0
+alter Iacn acmag = 0
+* admittance of xp/xn: differential AC on their holds, at 100 MHz
+alter Vhxp acmag = 0.5
+alter Vhxn acmag = -0.5
+ac lin 1 1e8 1e8
+let y = -(i(Vhxp) - i(Vhxn))
+let c_x = imag(y) / (2 * pi * 1e8)
+let g_x = real(y)
+set cxs = "$&c_x"
+set gxs = "$&g_x"
+* 4. comparator preamp gain (op - om over vip - vin), then its own noise at op - om
+ac lin 1 1e6 1e6
+let gain = abs(v(odiff) / v(vdiff))
+set gains = "$&gain"
+alter Vhxp acmag = 0
+alter Vhxn acmag = 0
+noise v(odiff) Vin dec 20 1e6 1e11
+let cmp_out = onoise_total
+set cmpouts = "$&cmp_out"
+* figures
+let t_w_ns = $tws * 1e9
+let c_int_ff = $cints * 1e15
+let c_x_ff = $cxs * 1e15
+let r_x_kohm = 1 / $gxs / 1e3
+let tau = $cxs / $gxs
+let decay = tau / $tws * (1 - exp(-$tws / tau))
+let kept_x = $cints / $cxs * decay
+let tr = $trs
+let gm_ma_ms = $gms * 1e3
+let held_uv = $helds * 1e6
+let cmp_uv = $cmpouts / $gains * 1e6
+let white_a2hz = $whites
+let sig_white_fc = kept_x * sqrt(white_a2hz * $tws / 2) * 1e15
+let sig_held_fc = kept_x * sqrt(2) * $gms * $helds * $tws * 1e15
+let sig_cmp_fc = cmp_uv * 1e-6 * $cints * 1e15
+let sigma_n_fc = sqrt(sig_white_fc^2 + sig_held_fc^2 + sig_cmp_fc^2)
+let inj_white_ua = sqrt(white_a2hz / tr^2 / 4 / 100p) * 1e6
+let inj_samp_ua = sqrt(sig_held_fc^2 + sig_cmp_fc^2) * 1e-15 / (kept_x * tr * $tws * sqrt(2)) * 1e6
+print t_w_ns c_int_ff c_x_ff r_x_kohm kept_x tr gm_ma_ms held_uv cmp_uv
+print white_a2hz sig_white_fc sig_held_fc sig_cmp_fc sigma_n_fc inj_white_ua inj_samp_ua
 .endc
 .end

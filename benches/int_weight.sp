@@ -20,6 +20,13 @@ AUTIR int_weight: the integrator's weight over the gate, and its droop to the la
 *                 capacitor of the same size ramped 1 V/ns gives it (c_int_ff).
 *   kept_min, kept_max, flatness = kept_min / kept_max, over the six
 *   droop        1 - charge at the latch / charge 50 ps after the window's end, spread case
+* The charge is read on the integration node: C_int is the capacitance that holds vip - vin
+* at the latch, the cap_cmim CI with what sits in parallel with it there (the comparator's
+* input and threshold capacitor, the switches' junctions). A reference charge of 10 fC put
+* straight on vip/vin in the hold of cycle 16 (at 4.0 ns, between the window's end and the
+* latch) gives it: c_int_ff = 10 fC / |change of vip - vin|. The cap_cmim alone is printed as
+* c_ci_ff (a dummy of the same size ramped 1 V/ns), and kept_ci_min, the smallest kept
+* fraction counted on it alone, as a figure.
 .param qtest=10f
 * window at the integration switch, from the GATE pin's rise at 1.525 ns (set by the first run)
 .param ton=0.1n toff=1.1n
@@ -61,7 +68,11 @@ Bqn 0 ion I = {qtest} / 10p * v(tp) / 2 + {qtest} / tw * v(sp) / 2
 
 * the corner's own C_int: an equal cap_cmim ramped at 1 V/ns for 1 ns
 Vramp rmp 0 PWL(0 0 1n 0 2n 1)
-XCdum rmp 0 cap_cmim w=28.3u l=28.3u
+* the reference charge: 10 fC in 20 ps onto vip (out of vin), in cycle 16's hold
+Vrf rf 0 PWL(0 0 163.995n 0 164.005n 1 164.015n 1 164.025n 0)
+Brp 0 vip I = 10f / 20p * v(rf) / 2
+Brn vin 0 I = 10f / 20p * v(rf) / 2
+XCdum rmp 0 cap_cmim w=20u l=20u
 
 .save v(vip) v(vin) v(gate) v(xint.phi) v(vhalf) i(Vramp)
 
@@ -81,11 +92,11 @@ set toffs = "$&toff_s"
 set tonps = "$&t_on_ps"
 set toffps = "$&t_off_ps"
 reset
-tran 5p 160n 0 20p
+tran 5p 180n 0 20p
 let vd = v(vip) - v(vin)
 meas tran iramp avg i(Vramp) from=1.3n to=1.9n
-let c_int = abs(iramp) / 1e9
-let c_int_ff = c_int * 1e15
+let c_ci = abs(iramp) / 1e9
+let c_ci_ff = c_ci * 1e15
 * vip - vin at the latch, cycles 3 to 15
 meas tran v3 find vd at=34.9n
 meas tran v4 find vd at=44.9n
@@ -100,6 +111,10 @@ meas tran v12 find vd at=124.9n
 meas tran v13 find vd at=134.9n
 meas tran v14 find vd at=144.9n
 meas tran v15 find vd at=154.9n
+meas tran v16 find vd at=164.9n
+meas tran v17 find vd at=174.9n
+let c_int = 10f / abs(v16 - (v15 + v17) / 2)
+let c_int_ff = c_int * 1e15
 let t14e = 141.575n + $toffs
 meas tran v14e find vd at=$&t14e
 * injected as sunk from iop: vip falls, so the kept charge is minus the change
@@ -112,12 +127,13 @@ let kept_spread = -(v14 - (v13 + v15) / 2) * c_int / 10f
 let droop = 1 - (v14 - (v13 + v15) / 2) / (v14e - (v13 + v15) / 2)
 let kept_min = min(min(min(kept_01, kept_03), min(kept_05, kept_07)), min(kept_09, kept_spread))
 let kept_max = max(max(max(kept_01, kept_03), max(kept_05, kept_07)), max(kept_09, kept_spread))
+let kept_ci_min = kept_min * c_ci / c_int
 let flatness = kept_min / kept_max
 let zero_fc = v13 * c_int * 1e15
 let t_on_ps = $tonps
 let t_off_ps = $toffps
-print t_on_ps t_off_ps c_int_ff zero_fc
+print t_on_ps t_off_ps c_ci_ff c_int_ff zero_fc
 print kept_01 kept_03 kept_05 kept_07 kept_09 kept_spread
-print kept_min kept_max flatness droop
+print kept_min kept_max flatness droop kept_ci_min
 .endc
 .end

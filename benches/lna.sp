@@ -24,7 +24,7 @@ VDDS vdds 0 {vdd}
 VEN en 0 {vdd}
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
-Xbias iref en nbl nb_sq nb_cmp nb_dac vddb 0 bias
+Xbias iref en nbl nb_sq nb_cmp nb_dac nb_int vddb 0 bias
 Vml nbl nb_lna 0
 
 * 50 ohm source at RFIN

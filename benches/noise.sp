@@ -24,7 +24,7 @@ VDDS vdds 0 {vdd}
 VEN en 0 {vdd}
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
-Xbias iref en nb_lna nb_sq nb_cmp nb_dac vddb 0 bias
+Xbias iref en nb_lna nb_sq nb_cmp nb_dac nb_int vddb 0 bias
 
 VS vs 0 dc 0 ac 1
 RS vs rfin 50

@@ -27,10 +27,10 @@ Xdly3 clk_d3 clk_d2 vdd vss sg13g2_dlygate4sd3_1
 Xdump dump clk_g clk_d3 vdd vss sg13g2_nor2_1
 
 * --- analog chain -------------------------------------------------------------------
-Xbias iref en nb_lna nb_sq nb_cmp nb_dac vdd vss bias
+Xbias iref en nb_lna nb_sq nb_cmp nb_dac nb_int vdd vss bias
 Xlna rfin sq_in nb_lna vdd vss lna
 Xsq sq_in iop ion nb_sq vdd vss squarer
-Xint iop ion vip vin gate_g dump vdd vss integrator
+Xint iop ion vip vin gate_g dump nb_int vdd vss integrator
 Xdac t0 t1 t2 t3 t4 t5 cal gate_g iop ion nb_dac vdd vss trim_dac
 Xcmp vip vin vth cal clk_g dump cmp nb_cmp vdd vss comparator
 

@@ -1,7 +1,7 @@
 * bias: bias distribution from the bench's 50 uA reference, with power-down.
 * IREF (current into the pin) -> switch -> nMOS diode MN0 -> MN1 -> pMOS diode MP0 ->
 * pMOS mirrors that source the squarer's, comparator's and trim DAC's currents into their
-* own nMOS diodes (nb_sq, nb_cmp, nb_dac).
+* own nMOS diodes (nb_sq, nb_cmp, nb_dac, nb_int).
 * The LNA (nb_lna) has a replica loop instead of a plain mirror: it holds the current of the
 * LNA's input device M1 at 58 x 11/3 x IREF/2 (5.2 mA at typical), whatever its drain
 * voltage. A plain mirror into the LNA's replica diode MB set MB's current, but MB's drain
@@ -14,10 +14,10 @@
 * nb_* go to VSS, the pMOS gate line p0 and the loop's gate k to VDD, so nothing here
 * conducts; the loop has no start-up path of its own (MS from IREF's MN0 starts it).
 * Currents at typical (lna bench, 2026-12-20): nb_lna 101 uA, nb_sq 49 uA, nb_cmp 20 uA,
-* nb_dac 10 uA, the replica 93 uA, the loop's comparison 25 uA, MP0's branch 50 uA:
+* nb_dac 10 uA, nb_int 20 uA (added with the folded integrator), the replica 93 uA, the loop's comparison 25 uA, MP0's branch 50 uA:
 * 318 uA from VDD with both unloaded outputs at zero in that bench (0.38 mW); IREF itself
 * comes from the bench.
-.subckt bias iref en nb_lna nb_sq nb_cmp nb_dac vdd vss
+.subckt bias iref en nb_lna nb_sq nb_cmp nb_dac nb_int vdd vss
 
 * --- EN buffer: en_b = not EN, en_q = EN, minimum inverters (the nets switch once a frame)
 XEN1 en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -40,15 +40,18 @@ XMN1 p0 n0 vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 XMP0 p0 p0 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * pulls the gate line to VDD in power-down (on while en_q is low)
 XPU0 p0 en_q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* outputs: 5, 2 and 1 units
+* outputs: 5, 2, 1 and 2 units
 XMPS nb_sq p0 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPC nb_cmp p0 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPD nb_dac p0 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* nb_int: 20 uA into the integrator's reference diode (its cascode, fixed sources, replica)
+XMPI nb_int p0 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * every consumer's diode to VSS in power-down (nb_lna's too: it stops the replica MR)
 XPDL nb_lna en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPDS nb_sq en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPDC nb_cmp en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPDD nb_dac en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPDI nb_int en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * --- LNA: replica loop holding M1's current ---------------------------------------------
 * MR, MR2: a 1/58 replica of the LNA's cascode (M1, M2 of lna_core), so that MR's drain

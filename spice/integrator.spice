@@ -29,14 +29,18 @@
 
 * --- phase logic ------------------------------------------------------------------------
 * A chain of ten minimum inverters (0.5/0.13 n, 1/0.13 p; about 20 ps each at typical)
-* gives the gate delayed by 4 (g4), 8 (g8) and 10 (g10) stages.
+* gives the gate delayed by 4 (g4), 8 (g8) and 10 (g10) stages; four slow inverters
+* (L = 0.5 um, about 0.1 ns each) delay it further (g14).
 *   phi = OR(g4, g8): the integration switch closes about 0.1 ns after the gate rises and
 *         opens about 0.2 ns after it falls. The extra 0.1 ns at the end lets the charge that
 *         the squarer delivers late in the gate (held on iop/ion's 0.3 pF, which MC drains
 *         with about 75 ps) reach the integration capacitor before the switch opens, so the
 *         window weighs the whole gate alike (int_weight bench).
-*   az  = NOR(gate, g10): the auto-zero opens with the gate's rise, before phi closes, and
-*         closes two stages after phi has opened.
+*   az  = NOR(gate, g14): the auto-zero opens with the gate's rise, before phi closes, and
+*         closes about 0.4 ns after phi has opened.
+*   xr  = NOR(phi, az, gate): between phi's opening and az's closing, xp/xn are returned to
+*         vcm, so that a strong window's swing on xp/xn is not shared into the held gates
+*         when the auto-zero closes (it would leave a memory of the window in the next one).
 XGD1N g1 gate vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XGD1P g1 gate vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XGD2N g2 g1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -57,6 +61,14 @@ XGD9N g9 g8 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XGD9P g9 g8 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XGD10N g10 g9 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XGD10P g10 g9 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGD11N g11 g10 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XGD11P g11 g10 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGD12N g12 g11 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XGD12P g12 g11 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGD13N g13 g12 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XGD13P g13 g12 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGD14N g14 g13 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XGD14P g14 g13 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * phi_b = NOR(g4, g8); phi = not phi_b, 4/8 um: drives the two 16 um switch gates with a sharp edge
 XPN1 phi_b g4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPN2 phi_b g8 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -64,13 +76,20 @@ XPP1 pp1 g4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XPP2 phi_b g8 pp1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPIN phi phi_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.9p ad=0.9p ps=6.2u pd=6.2u
 XPIP phi phi_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=10.2u pd=10.2u
-* az = NOR(gate, g10); az_b = not az
+* az = NOR(gate, g14); az_b = not az
 XAN1 az gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XAN2 az g10 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XAN2 az g14 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XAP1 ap1 gate vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XAP2 az g10 ap1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XAP2 az g14 ap1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XAIN az_b az vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XAIP az_b az vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* xr = NOR(phi, az, gate): three 1 um nMOS, three 2 um pMOS in series
+XRN1 xr phi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRN2 xr az vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRN3 xr gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRP1 rp1 phi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRP2 rp2 az rp1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRP3 xr gate rp2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * --- bias from nb_int (20 uA) ----------------------------------------------------------
 * MNB: reference diode, 4 um / 2 um (long for matching and output resistance)
@@ -83,34 +102,34 @@ XMPB pb pb vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=2
 XMNC vbc nb_int vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * MBC: pMOS diode at a high current density, so that vbc sits 0.3 V (MP's Vsd) plus MC's
 * Vsg below VDD: iop/ion = vbc + Vsg(MC)
-XMBC vbc vbc vdd vdd sg13_lv_pmos w=1.8u l=1u ng=1 as=0.61p ad=0.61p ps=4.28u pd=4.28u
+XMBC vbc vbc vdd vdd sg13_lv_pmos w=2.3u l=1u ng=1 as=0.78p ad=0.78p ps=5.28u pd=5.28u
 * MNR: 20 uA into MAR, the replica of MA that gives the dump's common mode vcm
 XMNR nr nb_int vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMPR vcm nr vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNRD nr nr vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * MAR: MA at 1/5 (2 um / 1 um at 20 uA): MA's current density
-XMAR vcm vcm vss vss sg13_lv_nmos w=8u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMAR vcm vcm vss vss sg13_lv_nmos w=6u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * CCM: 1 pF holds vcm while a dump returns the integration capacitors' charge
 XCCM vcm vss cap_cmim w=25.8u l=25.8u
 
 * --- fixed sources -------------------------------------------------------------------
 * MP: 30 units of 5 um / 0.5 um, 0.6 mA a side: the squarer's 0.4 mA plus MC's 0.2 mA
-XMPP iop pb vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32 as=54.4p ad=54.4p ps=354u pd=354u
-XMPN ion pb vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32 as=54.4p ad=54.4p ps=354u pd=354u
+XMPP iop pb vdd vdd sg13_lv_pmos w=260u l=0.5u ng=26 as=44.2p ad=44.2p ps=288u pd=288u
+XMPN ion pb vdd vdd sg13_lv_pmos w=260u l=0.5u ng=26 as=44.2p ad=44.2p ps=288u pd=288u
 * MC: cascode, 40 um / 0.26 um at about 0.18 mA (gm about 3 mS, so iop/ion see about
 * 300 ohm against the squarer's and MP's output resistance)
 XMCP xp vbc iop vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=66u pd=66u
 XMCN xn vbc ion vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=66u pd=66u
 * MF: fixed sinks, 5 times MNB: 0.1 mA a side; L = 2 um for output resistance at xp/xn
-XMFP xp nb_int vss vss sg13_lv_nmos w=50u l=2u ng=10 as=8.5p ad=8.5p ps=60u pd=60u
-XMFN xn nb_int vss vss sg13_lv_nmos w=50u l=2u ng=10 as=8.5p ad=8.5p ps=60u pd=60u
+XMFP xp nb_int vss vss sg13_lv_nmos w=25u l=2u ng=5 as=4.25p ad=4.25p ps=30u pd=30u
+XMFN xn nb_int vss vss sg13_lv_nmos w=25u l=2u ng=5 as=4.25p ad=4.25p ps=30u pd=30u
 * MA: auto-zeroed sinks, 10 um / 1 um: about 0.1 mA nominal, gm about 0.8 mS
-XMAP xp gap vss vss sg13_lv_nmos w=40u l=2u ng=2 as=3.4p ad=3.4p ps=22u pd=22u
-XMAN xn gan vss vss sg13_lv_nmos w=40u l=2u ng=2 as=3.4p ad=3.4p ps=22u pd=22u
+XMAP xp gap vss vss sg13_lv_nmos w=30u l=2u ng=2 as=3.4p ad=3.4p ps=22u pd=22u
+XMAN xn gan vss vss sg13_lv_nmos w=30u l=2u ng=2 as=3.4p ad=3.4p ps=22u pd=22u
 * Hold capacitors, gate to VSS: 1 pF (25.8 x 25.8 um cap_cmim). Held noise: 0.8 mS x
 * sqrt(kT / 1 pF) x 1 ns is about 0.05 fC a side.
-XCHP gap vss cap_cmim w=25.8u l=25.8u
-XCHN gan vss cap_cmim w=25.8u l=25.8u
+XCHP gap vss cap_cmim w=44.7u l=44.7u
+XCHN gan vss cap_cmim w=44.7u l=44.7u
 * Auto-zero transmission gates, MA's gate to its drain while az: 1 um n + 2 um p
 XAZNP gap az xp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XAZPP gap az_b xp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -123,8 +142,12 @@ XAZPN gan az_b xn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XSIP vip phi xp vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=30.5u pd=30.5u
 XSIN vin phi xn vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=30.5u pd=30.5u
 * Integration capacitors 250 fF a side (12.9 x 12.9 um cap_cmim): 1 fC is 4 mV
-XCIP vip vss cap_cmim w=28.3u l=28.3u
-XCIN vin vss cap_cmim w=28.3u l=28.3u
+XCIP vip vss cap_cmim w=20u l=20u
+XCIN vin vss cap_cmim w=20u l=20u
+
+* --- xp/xn reset to vcm while xr: 8 um nMOS, about 1 kOhm at 0.45 V (slow_cold) on xp's 0.1 pF
+XRSP xp xr vcm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=10.2u pd=10.2u
+XRSN xn xr vcm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=10.2u pd=10.2u
 
 * --- dump --------------------------------------------------------------------------
 * vip to vin (equaliser) and both to vcm: nMOS 4 um, well under 1 kOhm at 0.5 V

@@ -22,7 +22,7 @@ VDDS vdds 0 {vdd}
 VEN en 0 PULSE(0 {vdd} 20n 50p 50p 1 2)
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
-Xbias iref en nb_lna nb_sq nb_cmp nb_dac vddb 0 bias
+Xbias iref en nb_lna nb_sq nb_cmp nb_dac nb_int vddb 0 bias
 
 RS rfin 0 50
 XLNA rfin sq_in nb_lna vddl 0 lna

@@ -4,16 +4,26 @@
 #   make corners  every bench at every corner, and the mismatch bench over its 30 seeds
 #   make test     pytest, then signoff run (the sign-off, whose last line is the verdict),
 #                 then the list of what is still open (signoff/pending)
+#   make layout   the drawn cells (layout/CELL.tcl, Magic Tcl from the kit's generators)
+#                 to build/layout/CELL.gds
+#   make extract  each drawn cell checked (DRC, LVS, extraction and its own row, in
+#                 signoff/CELL.toml), and the LNA's benches rerun on the extracted core
+#   make layout-png  docs/CELL_layout.png of each drawn cell
 # signoff (on PATH) is the project's sign-off tool; only SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
 CONFIG := signoff/autir.toml
 CORNERS := typ,slow_cold,slow_hot,fast_hot
 SIM_BENCHES := lna noise bbnoise cmp_block wake rx pd
+# The drawn cells: layout/CELL.tcl, each with its configuration signoff/CELL.toml.
+DRAWN := lna_core
+# The benches whose rows are judged on the extracted cores.
+EXTRACTED_BENCHES := lna noise
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 include rtl/rtl.mk
 
-.PHONY: typ corners test pytest signoff pending stimulus
+.PHONY: typ corners test pytest signoff pending stimulus layout extract layout-png
 
 typ: rtl
 	signoff sim $(CONFIG) rx --corner typ
@@ -29,8 +39,29 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG) -j 8
+	$(foreach cell,$(DRAWN),signoff run signoff/$(cell).toml -j 8 &&) true
+
+# Magic in batch writes the GDS; KLayout then adds the EXTBlock that Magic leaves out of
+# rppd resistors (layout/extblock.py). build/layout/ is never committed.
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.magic.log 2>&1 < /dev/null
+	@test -s $@ || { cat build/layout/$*.magic.log; echo "make: Magic wrote no $@" >&2; exit 1; }
+	klayout -b -r layout/extblock.py -rd gds=$@
+
+extract: layout
+	signoff extract $(CONFIG) $(DRAWN)
+	$(foreach cell,$(DRAWN),signoff run signoff/$(cell).toml -j 8 &&) true
+	signoff sim $(CONFIG) $(EXTRACTED_BENCHES) --corner $(CORNERS)
+
+# The committed pictures of the drawn cells (generated: layout/plot_layout.py).
+layout-png: layout
+	$(foreach cell,$(DRAWN),KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_layout.py -rd gds=build/layout/$(cell).gds -rd png=docs/$(cell)_layout.png &&) true
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="

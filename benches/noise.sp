@@ -9,9 +9,19 @@ LNA noise bench: noise figure at 4 GHz from .noise, squarer as load, source at 2
 * circuit temperature read back from RS itself. The kit's poly resistors (rppd, rhigh,
 * rsil) were checked to give 4kTR in .noise at 1 GHz (within 1e-4), so RB and RL count.
 * KLU breaks .noise: the sparse solver is used.
-* inoise at 4 GHz, RS's temperature and resistance go to noise_4g.txt in the run folder;
-* measure/noise_post.py prints nf_db from them through measure/rf.py, and t_rs_k.
-* Figure printed here: inoise_nv (the input-referred noise, nV/sqrt(Hz)).
+* spice/lna.spice holds RG, the drawn gate's resistance computed from the layout (the
+* extraction is capacitance only), in series with the gate: nf_db counts it.
+* A second .noise gives nf_rf_db, a printed figure that gates nothing: every sg13_lv_nmos
+* of the deck (LNA and squarer) on the kit's RF MOS model (rfmode=1, re-read by
+* alterparam and reset), and RG taken out (1 mOhm), as that model brings its own gate
+* resistance: a fixed offset rgo (40 ohm for the lv nMOS) per instance plus rshg over
+* the fingers. The extracted core has one instance a finger (58 offsets in parallel for
+* M1), the schematic one instance of 58 fingers (one offset), so the figure depends on
+* how the netlist splits the gate; design review F5 has the schematic's 4.9 dB.
+* inoise at 4 GHz, RS's temperature and resistance go to noise_4g.txt (and the RF model's
+* to noise_4g_rf.txt) in the run folder; measure/noise_post.py prints nf_db and nf_rf_db
+* from them through measure/rf.py, and t_rs_k.
+* Figures printed here: inoise_nv and inoise_rf_nv (the input-referred noise, nV/sqrt(Hz)).
 .options sparse
 .include spice/lna.spice
 
@@ -44,5 +54,19 @@ set numdgt=10
 wrdata noise_4g.txt inoise_spectrum t_rs_k rs_ohm
 let inoise_nv = inoise_spectrum*1e9
 print inoise_nv
+* the kit's RF MOS model in place of RG
+alterparam sg13_lv_nmos rfmode=1
+reset
+alter r.xlna.rg resistance=1e-3
+op
+let tc_rs = @rs[temp]
+let dt_rs = 16.85 - tc_rs
+alter rs dtemp = $&dt_rs
+noise v(sq_in) vs lin 1 4e9 4e9
+let t_rs_k = @rs[temp] + @rs[dtemp] + 273.15
+let rs_ohm = @rs[resistance]
+wrdata noise_4g_rf.txt inoise_spectrum t_rs_k rs_ohm
+let inoise_rf_nv = inoise_spectrum*1e9
+print inoise_rf_nv
 .endc
 .end

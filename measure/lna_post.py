@@ -2,9 +2,12 @@
 
 Run by signoff after each lna run (cwd: the project's root, run folder in $SIGNOFF_DIR,
 default '.'). lna_ac.txt holds V(vs) (the source's open-circuit voltage), V(rfin) and
-V(sq_in) over the AC sweep of benches/lna.sp. Figures, through measure/rf.py:
+V(sq_in) over the AC sweep of benches/lna.sp (and of benches/lna_core.sp, which writes the
+same file). Figures, through measure/rf.py:
 gain_min_db, s11_max_db, gain_max_db (over 3.1 to 5.0 GHz; gain from the source's
-available voltage), gain_4g_db, s11_4g_db, gd_4g_ps (group delay RFIN to sq_in at 4 GHz).
+available voltage), gain_4g_db, s11_4g_db, gd_4g_ps (group delay RFIN to sq_in at 4 GHz),
+and pulse_gain_db: the gain of the monocycle's energy, |gain|^2 weighted by the pulse's
+spectrum |P(f)|^2 over the whole sweep (Q10 follows it; architecture, the signal).
 Exits non-zero when the file is missing or malformed or does not cover the band.
 """
 import os
@@ -19,6 +22,7 @@ from measure import decisions as d, rf  # noqa: E402
 NAMES = ["v(vs)", "v(rfin)", "v(sq_in)"]
 F_LO, F_HI = 3.1e9, 5.0e9   # the band
 F_MID = 4.0e9               # spot figures
+TAU = 56e-12                # the monocycle's tau (specification)
 STEP = 10e6                 # the sweep's step: no coarser grid is accepted
 TOL = 1.0                   # Hz, to find a frequency point
 
@@ -47,6 +51,9 @@ def figures(freq, v):
     gain = rf.gain_db(v_sq, v_oc)
     s11 = rf.s11_db(v_rfin, v_oc)
     gd = rf.group_delay(freq, v_sq / v_oc)
+    # P(t) = (t/tau) exp(-(t/tau)^2) has |P(f)| proportional to f exp(-(pi f tau)^2)
+    weight = (freq * np.exp(-(np.pi * freq * TAU) ** 2)) ** 2
+    pulse_gain = 10.0 * np.log10(np.sum(10.0 ** (gain / 10.0) * weight) / np.sum(weight))
     return {
         "gain_min_db": rf.band_worst(freq, gain, F_LO, F_HI, "min"),
         "s11_max_db": rf.band_worst(freq, s11, F_LO, F_HI, "max"),
@@ -54,6 +61,7 @@ def figures(freq, v):
         "gain_4g_db": gain[i4],
         "s11_4g_db": s11[i4],
         "gd_4g_ps": gd[i4] * 1e12,
+        "pulse_gain_db": pulse_gain,
     }
 
 

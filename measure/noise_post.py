@@ -3,9 +3,10 @@
 Run by signoff after each noise run (cwd: the project's root, run folder in $SIGNOFF_DIR,
 default '.'). noise_4g.txt holds .noise's equivalent input noise at 4 GHz (V/sqrt(Hz),
 referred to the source VS in series with RS), RS's temperature (K) and its resistance,
-from benches/noise.sp. Figures: nf_db, through measure/rf.py with the source at
-T0 = 290 K, and t_rs_k, the source resistor's temperature in the run, as a check.
-Exits non-zero when the file is missing or malformed, or RS was not held at 290 K.
+from benches/noise.sp; noise_4g_rf.txt the same from the bench's second .noise, on the
+kit's RF MOS model. Figures: nf_db and nf_rf_db, through measure/rf.py with the source at
+T0 = 290 K, and t_rs_k, the source resistor's temperature in the first run, as a check.
+Exits non-zero when a file is missing or malformed, or RS was not held at 290 K.
 """
 import os
 import sys
@@ -34,11 +35,19 @@ def figures(freq, v):
     return {"nf_db": float(rf.nf_db(inoise**2, rs, t_source=t_rs)), "t_rs_k": t_rs}
 
 
+FILES = {"": "noise_4g.txt", "_rf": "noise_4g_rf.txt"}   # figure suffix: file
+
+
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    out = {}
     try:
-        freq, v = rf.read_wrdata(run / "noise_4g.txt", NAMES, is_complex=False)
-        out = figures(freq, v)
+        for suffix, name in FILES.items():
+            freq, v = rf.read_wrdata(run / name, NAMES, is_complex=False)
+            one = figures(freq, v)
+            out[f"nf{suffix}_db"] = one["nf_db"]
+            if not suffix:
+                out["t_rs_k"] = one["t_rs_k"]
     except (OSError, ValueError) as e:
         print(f"noise_post: {e}", file=sys.stderr)
         return 1

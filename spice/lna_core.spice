@@ -15,7 +15,8 @@
 
 * --- bias -----------------------------------------------------------------------------
 * MB: replica of M1 at 1/58 (one 5 um finger against 58): 100 uA -> about 5.1 mA in M1 at
-* typical. Same L and finger width as M1 so the ratio holds over corners.
+* typical. Same L and finger width as M1 so the ratio holds over corners; drawn with M1's
+* finger geometry (both gate ends contacted), orientation and y, 6 um from its last finger.
 XMB nb_lna nb_lna vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * RB: about 3.0 kOhm (rppd 0.5 x 5.5 um) from the replica into the gate. With the
 * replica's 1/gm (about 1 kOhm) and CC + Cgs (about 1.6 pF) the gate settles with a 6 ns
@@ -30,7 +31,8 @@ XCC in g cap_cmim w=28.3u l=28.3u
 
 * --- cascode ---------------------------------------------------------------------------
 * M1: input device, 290 um / 0.13 um, 58 fingers of 5 um (short fingers keep the gate
-* resistance low: about 0.6 ohm estimated for 58 fingers contacted at both ends). 5.1 mA
+* resistance low: 1.08 ohm computed from the drawn gate, every finger contacted at both
+* ends; it stands as RG in spice/lna.spice, as extraction is capacitance only). 5.1 mA
 * puts it at 18 uA/um, moderate inversion: gm about 56 mS, gate capacitance about 0.37 pF
 * (1.27 fF/um), fT about 24 GHz. Cgs with CC and Lg + Ls is the ladder's series resonator;
 * gm Ls / Cgs sets the gate loop's real part near 50 ohm.
@@ -42,27 +44,25 @@ XM1 dm g src vss sg13_lv_nmos w=290u l=0.13u ng=58 as=56.6p ad=55.1p ps=322.64u 
 XM2 out vdd dm vss sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u
 
 * --- shunt-peaked load -----------------------------------------------------------------
-* RL: 44.5 ohm (rsil 4 x 24.2 um, 4 um wide for 6 mA at fast_hot). With Ll (6.4 nH, 16 ohm
-* series loss) across the output's 0.24 pF it sets the load's Q near 2 (resonance near
-* 4.1 GHz) over 3.1 to 5.0 GHz; only 0.31 V drops at DC, so sq_in sits near 0.89 V.
-XRL pk out vss rsil w=4u l=24.2u
+* RL: 44.5 ohm, two rsil strips of 8 x 24.2 um in series (22.3 ohm each: 7 ohm/sq over
+* 3.02 squares plus 2 x 0.56 ohm of head). With Ll (5.6 nH, 14 ohm series loss) across
+* the output's capacitance it sets the load's Q near 2 over 3.1 to 5.0 GHz; only 0.3 V
+* drops at DC, so sq_in sits near 0.9 V.
+* Layout: the whole LNA current (5.1 mA at typ, about 6 mA at fast_hot) enters and leaves
+* through RL's end contacts, 0.3 mA a contact at most (SG13G2 process specification,
+* current densities). One 4 um strip has one row of 11 contacts a head (3.3 mA), so the
+* drawn RL is 8 um wide (23 contacts, 6.9 mA), and as one 8 um strip would be 49.6 um
+* long it is folded into two strips of half the length joined at their bottom heads (rlm).
+XRL1 pk rlm vss rsil w=8u l=24.2u
+XRL2 rlm out vss rsil w=8u l=24.2u
 
 * --- supply decoupling -----------------------------------------------------------------
-* CDEC: 2 pF (cap_cmim 36.5 x 36.5 um) from vdd to vss at the core: the AC ground of the
-* cascode gate and of the peaking inductor's supply end.
-XCDEC vdd vss cap_cmim w=36.5u l=36.5u
+* CDEC: 2 pF from vdd to vss at the core: the AC ground of the cascode gate and of the
+* peaking inductor's supply end. Drawn as two cap_cmim of 25.8 x 25.8 um (m=2, the same
+* 1332 um2 as one 36.5 um square): the kit's Magic generator bounds a MIM side at 30 um,
+* where a wider Metal5 plate would need slits (the kit's rule Slt.c: 30 um).
+XCDEC vdd vss cap_cmim w=25.8u l=25.8u m=2
 
-* --- estimated wire capacitance before layout (to vss) --------------------------------
-* in: pad of the Lg connection and the CC top plate feed, about 40 um of wide metal
-cw_in in vss 15f
-* g: gate bus over 58 fingers (about 60 um) and CC bottom plate edge
-cw_g g vss 25f
-* src: source bus and the Ls connection, wide metal about 60 um
-cw_src src vss 20f
-* dm: short drain-source strap between M1 and M2
-cw_dm dm vss 15f
-* out: drain bus, the RL end and the route to the squarer's coupling capacitors
-cw_out out vss 30f
-* pk: RL's other end to the Ll connection
-cw_pk pk vss 10f
+* Wire capacitances come from the extraction of layout/lna_core.tcl (capacitance only);
+* the estimated cw_* loads of the schematic before layout are gone.
 .ends lna_core

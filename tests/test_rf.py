@@ -140,6 +140,18 @@ def test_lna_post_figures_from_the_sweep(tmp_path):
     assert fig["s11_max_db"] == pytest.approx(20 * np.log10(0.2), abs=1e-4)
     assert fig["s11_4g_db"] == pytest.approx(20 * np.log10(0.2), abs=1e-4)
     assert fig["gd_4g_ps"] == pytest.approx(250.0, abs=1e-3)
+    # the pulse's energy gain lies between the gain outside the band and inside it
+    assert 0.0 < fig["pulse_gain_db"] < 20.0
+
+
+def test_lna_post_pulse_gain_of_a_flat_gain_is_that_gain(tmp_path):
+    f = 1e9 + 10e6 * np.arange(701)
+    v_oc = np.ones_like(f) + 0j
+    write_wrdata(tmp_path / "lna_ac.txt", "frequency", f,
+                 [("v(vs)", v_oc), ("v(rfin)", np.full_like(v_oc, 0.6)), ("v(sq_in)", 0.5 * 10.0 * v_oc)])
+    rc, fig = run_post("lna_post.py", tmp_path)
+    assert rc == 0
+    assert fig["pulse_gain_db"] == pytest.approx(20.0, abs=1e-6)
 
 
 def test_lna_post_fails_on_a_missing_or_malformed_file(tmp_path):
@@ -154,19 +166,32 @@ def test_lna_post_fails_on_a_missing_or_malformed_file(tmp_path):
     assert run_post("lna_post.py", tmp_path) == (1, {})
 
 
+def noise_point(path, factor, t_rs=290.0, rs=50.0):
+    """A .noise point at 4 GHz whose circuit adds (factor - 1) times the source's noise."""
+    inoise = np.sqrt(factor * 4 * rf.K_BOLTZMANN * 290.0 * rs)
+    write_wrdata(path, "frequency", [4e9], [("inoise_spectrum", [inoise]), ("t_rs_k", [t_rs]), ("rs_ohm", [rs])])
+
+
 def test_noise_post_takes_the_source_at_290_k(tmp_path):
-    k, rs = rf.K_BOLTZMANN, 50.0
-    inoise = np.sqrt(2 * 4 * k * 290.0 * rs)  # the circuit adds as much as the source: F = 2
-    write_wrdata(tmp_path / "noise_4g.txt", "frequency", [4e9],
-                 [("inoise_spectrum", [inoise]), ("t_rs_k", [290.0]), ("rs_ohm", [rs])])
+    noise_point(tmp_path / "noise_4g.txt", 2.0)      # the circuit adds as much as the source: F = 2
+    noise_point(tmp_path / "noise_4g_rf.txt", 4.0)   # the RF model's run: F = 4
     rc, fig = run_post("noise_post.py", tmp_path)
     assert rc == 0
     assert fig["nf_db"] == pytest.approx(10 * np.log10(2.0), abs=1e-5)
+    assert fig["nf_rf_db"] == pytest.approx(10 * np.log10(4.0), abs=1e-5)
     assert fig["t_rs_k"] == pytest.approx(290.0)
+
+
+def test_noise_post_fails_without_the_rf_model_run(tmp_path):
+    noise_point(tmp_path / "noise_4g.txt", 2.0)
+    assert run_post("noise_post.py", tmp_path) == (1, {})
+    noise_point(tmp_path / "noise_4g_rf.txt", 4.0, t_rs=298.15)
+    assert run_post("noise_post.py", tmp_path) == (1, {})
 
 
 def test_noise_post_fails_when_the_source_is_not_at_290_k_or_the_file_is_bad(tmp_path):
     assert run_post("noise_post.py", tmp_path) == (1, {})
+    noise_point(tmp_path / "noise_4g_rf.txt", 2.0)   # the RF model's run is fine; the first is not
     inoise = np.sqrt(2 * 4 * rf.K_BOLTZMANN * 290.0 * 50.0)
     write_wrdata(tmp_path / "noise_4g.txt", "frequency", [4e9],
                  [("inoise_spectrum", [inoise]), ("t_rs_k", [298.15]), ("rs_ohm", [50.0])])

@@ -82,10 +82,15 @@ SIGNOFF PASS is signed off (SIGNOFF OPEN means everything that failed is on the 
     make test    # the tests: pytest, then signoff run signoff/autir.toml, then signoff/pending
 
 `make corners` runs every bench at every corner and the mismatch bench over its 30 seeds.
+`make layout` draws the LNA core (`layout/lna_core.tcl`, Magic Tcl from the kit's device
+generators, Magic and KLayout on PATH) into `build/layout/`; `make extract` checks it
+(`signoff run signoff/lna_core.toml`: DRC, LVS, extraction and the core's own gain row) and
+reruns the LNA's benches on the extracted core; `make layout-png` redraws
+`docs/lna_core_layout.png`. `make test` draws the layout before the sign-off.
 
 ## Layout of the repository
 
-`spice/` blocks, one a file; `rtl/` the controller and its bench; `benches/` ngspice decks
+`spice/` blocks, one a file; `layout/` the drawn cores (Magic Tcl); `rtl/` the controller and its bench; `benches/` ngspice decks
 (one a bench, as the architecture's bench table; `benches/review/` the design review's
 runs); `measure/` post scripts; `tests/` pytest; `signoff/` the configuration, the locked
 limits and the pending list; `notes/` one note a design failure; `docs/` the review table

@@ -12,3 +12,15 @@
   does. The layout must keep the gate feed near that estimate (wide gate bus, both ends,
   many contacts): each ohm of gate resistance costs about 0.06 dB of NF (the 40 ohm
   offset's noise was 0.89 of RS's).
+
+## Drawn gate (second issue, 2026-12-20)
+
+- The drawn gate's resistance, computed from layout/lna_core.tcl (58 fingers of
+  5 x 0.13 um contacted at both ends, salicided poly 7 ohm/sq, contacts, vias and the M2
+  gate ring, formula beside RG in spice/lna.spice), is 1.08 ohm: RG in series with the
+  gate, in every bench. The noise bench prints nf_db with it (2.15 dB at typ, extracted)
+  and nf_rf_db with rfmode=1 on every lv nMOS and RG taken out (2.05 dB at typ).
+- The RF model's offset rgo is per instance. The extracted core has one instance a
+  finger, so M1's 58 offsets of 40 ohm are in parallel (0.69 ohm), while the schematic's
+  one instance of 58 fingers gets 40 ohm once: nf_rf_db is 2.05 dB on the extracted core
+  and was 4.9 dB on the schematic. Neither reading describes the drawn gate; RG does.

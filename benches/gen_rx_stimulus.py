@@ -4,6 +4,7 @@ benches/rx_stimulus.inc: 16 PRBS7 bits at 10 mV, then 16 at 70 mV (available pea
 CLK cycle from cycle 32 on.
 benches/mc_stimulus.inc: four empty and four 10 mV windows, interleaved, from cycle 28 on.
 benches/rx_late_stimulus.inc: the rx data set from cycle 100 (1 us) on (design review R7).
+benches/sat_stimulus.inc: a 70 mV '1' in each of cycles 2 to 13 (the sat bench's bias shift).
 Each '1' is one monocycle centred OFFSET after its cycle's CLK rising edge; the source is
 50 ohm and swings twice the available voltage.
 Run: python3 benches/gen_rx_stimulus.py  (from the project root)
@@ -23,6 +24,8 @@ SETS = {
     "mc": (28, [0, 1, 0, 1, 1, 0, 1, 0], [0.010] * 8),
     # review run of design review R7: the rx data set from 1 us on
     "rx_late": (100, prbs7(32, state=0x5A), [0.010] * 16 + [0.070] * 16),
+    # the sat bench: a 70 mV '1' every cycle from cycle 2 to 13, for the bias shift (F2)
+    "sat": (2, [1] * 12, [0.070] * 12),
 }
 
 

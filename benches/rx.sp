@@ -27,7 +27,7 @@ Vdd vdd 0 {vdd}
 Vclk clk 0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
 Vgate gate 0 PULSE(0 {vdd} 1.5n 50p 50p 0.95n 10n)
 Ven en 0 PWL(0 0 7n 0 7.05n {vdd})
-Vth vth 0 0.38
+Vth vth 0 0.30
 * bench reference: own supply, 50 uA with a compliance of a few tens of mV
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
@@ -36,14 +36,20 @@ Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
 Rs rf_open rfin 50
 Inrf 0 rfin trrandom(2 25p 0 3.2u 0)
 
-Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.50u n_samp=0.32u
+Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=1.2u n_samp=0.4u
+* the corner's own C_int (the integrator's cap_cmim, 20 x 20 um): an equal one ramped at 1 V/ns
+Vramp rmp 0 PWL(0 0 1n 0 2n 1)
+XCdum rmp 0 cap_cmim w=20u l=20u
 
-.save v(vdd) v(en) v(clk) v(valid) v(dout) v(rfin) v(xrx.sq_in) v(xrx.vip) v(xrx.vin) v(xrx.cmp) i(Vdd)
+.save i(Vramp) v(vdd) v(en) v(clk) v(valid) v(dout) v(rfin) v(xrx.sq_in) v(xrx.vip) v(xrx.vin) v(xrx.cmp) i(Vdd)
 .save v(xrx.t0) v(xrx.t1) v(xrx.t2) v(xrx.t3) v(xrx.t4) v(xrx.t5)
 .tran 10p 660n 0 50p
 
 .control
 run
+meas tran iramp avg i(Vramp) from=1.3n to=1.9n
+let c_int_ff = abs(iramp) / 1e9 * 1e15
+print c_int_ff
 let vd = v(xrx.vip) - v(xrx.vin)
 let vcm = (v(xrx.vip) + v(xrx.vin)) / 2
 let idd = i(Vdd)

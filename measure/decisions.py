@@ -88,6 +88,16 @@ def trim_code(bits_v, vdd):
     return code
 
 
+def deck_figure(path, name):
+    """The value a deck printed as "name = number" in its log (ngspice's print), or an
+    error when it is missing: a post script's figures may rest on one of the deck's."""
+    import re
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", open(path).read(), re.M)
+    if not found:
+        raise ValueError(f"{path}: no line '{name} = number'")
+    return float(found[-1])
+
+
 def print_figures(figures):
     """Print the figures as "name = value" lines, as signoff reads them; False (and a line
     saying so) when one of them is not a finite number."""

@@ -40,7 +40,8 @@ def main(argv):
     t_en = d.crossing(t, w["en"][1], vdd / 2)
     t_valid = d.crossing(t, w["valid"][1], vdd / 2, after=t_en)
     power_mw = -d.average(t, w["idd"][1], first * 10e-9, (first + 32) * 10e-9) * vdd * 1e3
-    q = d.window_charge_fc(t, w["vd"][1], first, 16)
+    c_int = d.deck_figure(run / "run.log", "c_int_ff") * 1e-15
+    q = d.window_charge_fc(t, w["vd"][1], first, 16, c_int=c_int)
     b = bits[:16]
     q1, q0 = q[b == 1], q[b == 0]
     code = d.trim_code([d.sample(t, w[n][1], (first - 0.5) * 10e-9) for n in ["t5", "t4", "t3", "t2", "t1", "t0"]], vdd)

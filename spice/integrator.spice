@@ -102,7 +102,7 @@ XMPB pb pb vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=2
 XMNC vbc nb_int vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * MBC: pMOS diode at a high current density, so that vbc sits 0.3 V (MP's Vsd) plus MC's
 * Vsg below VDD: iop/ion = vbc + Vsg(MC)
-XMBC vbc vbc vdd vdd sg13_lv_pmos w=2.3u l=1u ng=1 as=0.78p ad=0.78p ps=5.28u pd=5.28u
+XMBC vbc vbc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * MNR: 20 uA into MAR, the replica of MA that gives the dump's common mode vcm
 XMNR nr nb_int vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMPR vcm nr vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

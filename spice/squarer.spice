@@ -14,14 +14,13 @@
 * nb_sq's 50 uA enters the port (the upper gate bias), drops across RSU to nbl (the lower
 * gate bias), across RST to nbt and ends in the tail replica diode MBT.
 * MBT: tail replica at 1/16 of MT, same L
-XMBT nbt nbt vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMBT nbl nbl vss vss sg13_lv_nmos w=5.3u l=0.13u ng=1 as=1.8p ad=1.8p ps=11.3u pd=11.3u
 * RST: 50 uA x 5.2 kOhm = 0.26 V (rppd, low temperature coefficient): the lower pair runs
 * at MBT's current density, so the tail node s sits about 0.26 V (less the lower pair's
 * body effect) above VSS: the tail's Vds
-XRST nbl nbt vss rppd w=0.5u l=12.6u
 * RSU: another 0.26 V for the upper gates: the lower pair's Vds, with the quad's Vgs
 * about the lower pair's
-XRSU nb_sq nbl vss rppd w=0.5u l=10u
+XRSU nb_sq nbl vss rppd w=0.5u l=9.6u
 
 * Bias resistors into the gates: 10 kOhm (rhigh 0.5 x 3.1 um). With 400 fF on every gate
 * (coupling capacitor or AC ground) all four gates settle together with 4 ns, so the
@@ -43,10 +42,9 @@ XCG4 g4 vss cap_cmim w=16u l=16u
 
 * --- Gilbert core -------------------------------------------------------------------
 * Lower pair M1 (driven) and M2 (idle), 0.4 mA each: 32 um / 0.26 um, MBT's density.
-XM1 d1 g1 s vss sg13_lv_nmos w=32u l=0.13u ng=4 as=5.44p ad=5.44p ps=20.7u pd=20.7u
-XM2 d2 g2 s vss sg13_lv_nmos w=32u l=0.13u ng=4 as=5.44p ad=5.44p ps=20.7u pd=20.7u
+XM1 d1 g1 vss vss sg13_lv_nmos w=32u l=0.13u ng=4 as=5.44p ad=5.44p ps=20.7u pd=20.7u
+XM2 d2 g2 vss vss sg13_lv_nmos w=32u l=0.13u ng=4 as=5.44p ad=5.44p ps=20.7u pd=20.7u
 * Tail: 64 um / 0.26 um, 16 times MBT: 0.8 mA.
-XMT s nbt vss vss sg13_lv_nmos w=128u l=0.13u ng=16 as=21.8p ad=21.8p ps=141u pd=141u
 * Upper quad, 0.2 mA each at balance: 24 um / 0.13 um, moderate inversion
 * (gm/Id about 12): sets the conversion (gm/Id)u/2 and the noise gm.
 * M3, M6 gates take sq_in (g3); M4, M5 gates are the idle inputs (g4).
@@ -61,5 +59,4 @@ cw_g1 g1 vss 8f
 cw_g3 g3 vss 12f
 cw_d1 d1 vss 10f
 cw_d2 d2 vss 10f
-cw_s s vss 10f
 .ends squarer

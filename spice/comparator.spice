@@ -1,6 +1,6 @@
 * comparator: preamplified latched comparator with a switched-capacitor threshold
 *
-* vip, vin   integrator outputs (about 150 fF each to vss), common mode 0.4 to 0.8 V
+* vip, vin   integrator outputs (about 150 fF each to vss), common mode 0.35 to 0.8 V
 * vth        threshold reference, a voltage referred to vss; one value for every corner
 * cal        high during calibration: the threshold reference is vss, switches still toggle
 * clk        reset while high, decides at the falling edge
@@ -10,9 +10,14 @@
 *
 * Preamplifier: complementary input (nMOS pair MN1/MN2 and pMOS pair MP1/MP2, the pMOS
 * currents folded by nMOS mirrors) into resistor loads, so that at least one pair conducts
-* from 0.4 to 0.8 V input common mode at every corner. Static, it isolates the latch:
-* the latch's kick reaches vip/vin only through the pair's gate-drain overlap, attenuated
-* by the preamp's output nodes.
+* from 0.35 to 0.8 V input common mode at every corner. No node of it ever runs out of
+* current: each fold diode carries a fixed keep-alive current besides its pair's, so a
+* pair device cut off by an input at a rail, or the pMOS pair idle at high common mode,
+* leaves no slow node to recover after the window. A small common-mode sense pair on the
+* nMOS tail feeds part of the nMOS pair's current to the outputs from pMOS sources, so the
+* loads can be large (gain) without pushing the nMOS pair out of saturation at 0.8 V.
+* Static, it isolates the latch: the latch's kick reaches vip/vin only through the
+* pair's gate-drain overlap, attenuated by the preamp's output nodes.
 * Latch: StrongARM, nMOS input, evaluates while clk is low (tail on clkb), precharged
 * high while clk is high; an SR latch (NOR pair behind inverters) holds the decision
 * between evaluations. The latch's own common-mode kick on the preamp outputs (tail and
@@ -34,14 +39,19 @@
 *** bias: all currents mirror from nb_cmp (20 uA); L = 1 um for mirror accuracy
 * reference diode, 20 uA at about 0.1 V overdrive
 XMNB  nb_cmp nb_cmp vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* nMOS pair tail, 1:1, 20 uA
-XMN0  tn nb_cmp vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* nMOS tail, 2.2:1, 44 uA: 35 uA to the pair, 9 uA to the sense pair (W 12 : 3)
+XMN0  tn nb_cmp vss vss sg13_lv_nmos w=8.8u l=1u ng=1 as=2.99p ad=2.99p ps=18.3u pd=18.3u
 * sink for the pMOS bias diode, 1:2, 10 uA
 XMNPB pb nb_cmp vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * pMOS bias diode, 10 uA
 XMPB  pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* pMOS pair tail, 1:2 of XMPB, 20 uA
-XMP0  tp pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* pMOS pair tail, 3:1 of XMPB, 30 uA (gain at 0.35 V, where this pair works alone)
+XMP0  tp pb vdd vdd sg13_lv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.7u pd=24.7u
+* fold keep-alive sources, 1:2 of XMPB, 5 uA into each fold diode (see the fold mirrors)
+XMKA  fa pb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMKB  fb pb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* sense-mirror keep-alive, 1:4, about 4.5 uA out of cq (see the sense pair)
+XMQK  cq nb_cmp vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 *** power-down detector: pdx high only when nb_cmp carries no current; it holds the latch
 * in precharge (see clkb) and the SR latch at cmp = 0 (XSPD). XMNE sinks about 5 uA when
@@ -51,26 +61,62 @@ XMNE  pdx nb_cmp vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68
 XMPE  pdx vss vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 *** preamplifier
-* nMOS pair: 10 uA a side near weak inversion (gm/I about 15 /V); 1.8 um^2 a device,
-* sigma Vt about 2.9 mV, and about 25 fF of gate load on each integrator node with the pMOS;
-* conducts for input common mode above about 0.5 V
+* nMOS pair: 17 to 20 uA a side near weak inversion (gm/I about 14 /V); 1.8 um^2 a device,
+* sigma Vt about 2.9 mV; with the pMOS pair, the sense device and the overlap seen through
+* the gain, the cell puts about 45 fF on each integrator node besides C_th (block bench,
+* node_cap_ff 222 to 227 fF on its 150 fF, every corner); conducts for input common mode
+* above about 0.45 V
 XMN1  om vip tn vss sg13_lv_nmos w=6u l=0.3u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 XMN2  op vin tn vss sg13_lv_nmos w=6u l=0.3u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 * pMOS pair, bodies tied to the tail (own n-well) to lower Vt: conducts for input common
-* mode below about 0.7 V; same size and current as the nMOS pair
+* mode below about 0.55 V at the slow corners (0.8 V and more at fast_hot); same size as
+* the nMOS pair, 15 uA a side
 XMP1  fa vip tp tp sg13_lv_pmos w=6u l=0.3u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 XMP2  fb vin tp tp sg13_lv_pmos w=6u l=0.3u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 * fold mirrors 1:1: the vin-side pMOS current pulls om, the vip-side pulls op, so both
-* pairs move om down when vip rises; L = 0.5 um for matching at little extra capacitance
+* pairs move om down when vip rises; L = 0.5 um for matching at little extra capacitance.
+* Each diode also carries the 5 uA of XMKA/XMKB, so it never falls below 5 uA: without
+* it, an input at a rail cut one pMOS device off and its diode collapsed toward vss, and
+* at 0.7 to 0.8 V input common mode the idle pMOS pair left both diodes at 0.17 uA and
+* 5 nA (slow_cold); recovering at such currents took nanoseconds, and 3.8 ns into the
+* dump after a saturated window fa - fb was still 21 to 78 mV and op - om 8 to 9 mV. With
+* the keep-alive they are 0.05 mV and under 1 mV there (block bench stimulus, slow_cold,
+* 0.7 V, 2026-12-20). The mirrors copy the 5 uA into op/om too; XMQ1/XMQ2 return it
 XMD1  fa fa vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMF1  op fa vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMD2  fb fb vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMF2  om fb vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* loads 30 kohm (116 squares of rppd, low temperature coefficient): gain 5.1 to 7 from
-* 0.4 to 0.8 V input common mode (one pair conducting at the ends, both in the middle);
-* output common mode vdd - 0.3 to 0.6 V
-XRL1  vdd op vss rppd w=0.5u l=58u
-XRL2  vdd om vss rppd w=0.5u l=58u
+* power-down: pdx pulls the fold diodes to vss, so that XMF1/XMF2 (drains near vdd) do not
+* leak more: the pMOS leakage through XMKA/XMKB would lift fa/fb to 65 mV at fast_hot, and
+* the cell drew 622 nA in power-down (block bench deck without these, fast_hot), against
+* 351 nA before the keep-alive and 383 nA with them (idd_pd_na, signoff sim, fast_hot,
+* 2026-12-20). Active, pdx sits at 60 to 100 mV: under 50 nA, 1 % of the keep-alive.
+* L = 0.5 um, minimum width
+XMZA  fa pdx vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMZB  fb pdx vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* common-mode sense pair: one small device on each input, on the nMOS tail, drains joined
+* at cq, so its current follows the nMOS pair's common-mode current and not the
+* difference (none reaches cq). The pMOS mirror XMQD to XMQ1/XMQ2 (1 : 1.7) sources it
+* into op and om, so that part of the nMOS pair's current no longer drops across the
+* loads: the outputs stay at 0.60 to 0.82 V over 0.35 to 0.8 V input common mode and every
+* corner (operating point, clk high), and at 0.8 V and slow_hot the nMOS pair keeps 0.35 V
+* of Vds, where without XMQ1's 17 uA the loads would drop 0.55 V more. At
+* 0.8 V and slow_hot the sense devices themselves reach triode (cq about 0.43 V), which
+* caps their share. XMQK keeps cq at about 4.5 uA when the nMOS pair is off (low common
+* mode), so the mirror has no idle node either; copied 1.7 times into each output, its
+* 7.7 uA returns the fold's 5 uA of keep-alive and lifts the outputs by about 0.1 V.
+* Typical, operating point: XMQ1 12 uA at 0.35 V, 21 uA at 0.6 V, 19 uA at 0.8 V
+XMN3A cq vip tn vss sg13_lv_nmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMN3B cq vin tn vss sg13_lv_nmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMQD  cq cq vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMQ1  op cq vdd vdd sg13_lv_pmos w=3.4u l=0.5u ng=1 as=1.16p ad=1.16p ps=7.48u pd=7.48u
+XMQ2  om cq vdd vdd sg13_lv_pmos w=3.4u l=0.5u ng=1 as=1.16p ad=1.16p ps=7.48u pd=7.48u
+* loads 32 kohm (124 squares of rppd, low temperature coefficient): gain 5.35 to 8.3 over
+* 0.35 to 0.8 V input common mode at every corner, least at 0.8 V slow_hot (5.35) and
+* 0.35 V slow_cold (5.46), one pair conducting at the ends, both in the middle (block
+* bench, signoff sim at the four corners, 2026-12-20)
+XRL1  vdd op vss rppd w=0.5u l=62u
+XRL2  vdd om vss rppd w=0.5u l=62u
 * preamp outputs run to the latch
 cw_op op vss 2f
 cw_om om vss 2f

@@ -8,17 +8,22 @@ comparator block bench: resolution, resolve time, kickback, current, threshold c
 * falling at 5 ns, 50 ps edges; dump high 6.0 to 10.1 ns. nb_cmp is fed 20 uA from an
 * ideal source on its own supply, so idd_ua is the cell's own vdd pin.
 * Runs (one transient each, in the control section):
-*  A  cal high (threshold reference at vss), at input common modes 0.4 to 0.8 V: cycles of
+*  A  cal high (threshold reference at vss), at input common modes 0.35 to 0.8 V: cycles of
 *     +-0.5, +-1, +-2, +-5, +-20 mV, a window with vin pulled to the rail then a -1 mV
 *     window, a window with vip pulled to the rail then a -1 mV window.
 *  B  cal low, VTH = 0.3 V, common mode 0.6 V: empty windows (read 0), 1.5 and 0.5 times
-*     the threshold charge (read 1 and 0), a saturated window, an empty window.
+*     the threshold charge (read 1 and 0), a saturated window, an empty window. C_th is
+*     about 30 fF, so 0.3 V sets about 9 fC: a = 6.75 and 2.25 uA (13.5 and 4.5 fC).
 *  D  power-down: nb_cmp pulled to vss, clk and dump held low; vdd current after settling.
 * Printed figures:
 *  min_input_mv        smallest |vip - vin| at the latch resolved right at both signs, cm 0.6 V
 *  min_input_mv_cmNN   the same at common mode 0.NN V; decisions_ok_cmNN 1 when every window
 *                      of run A decides right there; cm_lo_v, cm_hi_v the lowest and highest
-*                      such common mode, cm_failures how many of the five do not
+*                      such common mode, cm_failures how many of the six do not
+*  memory_mv_cmNN      how far a saturated window moves the next one: vip - vin at the latch
+*                      in the two -1 mV windows after a rail (vin, then vip) minus that of
+*                      the -1 mV window after +1 mV, the larger in size; memory_mv the largest
+*                      over the common modes (positive pushes toward 1)
 *  t_resolve_ns        CLK fall (50 %) to cmp settled (90 % or 10 % of vdd), +-1 mV windows, cm 0.6 V
 *  t_resolve_max_ns    the worst over every window that changed cmp, every common mode
 *  kickback_fc         largest charge moved onto vip or vin by the latch event (4.9 to 5.9 ns,
@@ -70,8 +75,8 @@ VanA anA 0 PWL(0 0 10.5n 0 10.51n 0.04 20.5n 0.04 20.51n -0.04 30.5n -0.04 30.51
 + 40.5n 0.08 40.51n -0.08 50.5n -0.08 50.51n 0.17 60.5n 0.17 60.51n -0.17 70.5n -0.17 70.51n 0.42
 + 80.5n 0.42 80.51n -0.42 90.5n -0.42 90.51n 1.7 100.5n 1.7 100.51n -1.7 110.5n -1.7 110.51n 150
 + 120.5n 150 120.51n -0.08 130.5n -0.08 130.51n 0 140.5n 0 140.51n -0.08)
-VapB apB 0 PWL(0 0 30.5n 0 30.51n 2.25 40.5n 2.25 40.51n 0.75 50.5n 0.75 50.51n 0 60.5n 0 60.51n 0)
-VanB anB 0 PWL(0 0 30.5n 0 30.51n 2.25 40.5n 2.25 40.51n 0.75 50.5n 0.75 50.51n 150 60.5n 150 60.51n 0)
+VapB apB 0 PWL(0 0 30.5n 0 30.51n 6.75 40.5n 6.75 40.51n 2.25 50.5n 2.25 50.51n 0 60.5n 0 60.51n 0)
+VanB anB 0 PWL(0 0 30.5n 0 30.51n 6.75 40.5n 6.75 40.51n 2.25 50.5n 2.25 50.51n 150 60.5n 150 60.51n 0)
 Bap    ap   0 V = v(sel) > 0.5 ? v(apB) : v(apA)
 Ban    an   0 V = v(sel) > 0.5 ? v(anB) : v(anA)
 * currents, clamped 50 mV inside the rails
@@ -93,6 +98,7 @@ let half = 0
 let cm_lo = 9
 let cm_hi = 0
 let cm_fail = 0
+let memall = 0
 let tres_all = 0
 let tres_all_ns = 0
 let minres60 = -1
@@ -132,7 +138,7 @@ let expB = vector(7) * 0
 let expB[3] = 1
 let expB[5] = 1
 
-foreach cmval 0.4 0.5 0.6 0.7 0.8
+foreach cmval 0.35 0.4 0.5 0.6 0.7 0.8
   alter Vcm dc = $cmval
   tran 5p 150n 0 20p
   linearize v(vdd) v(vip) v(vin) v(cmp) v(xdut.op) v(xdut.om) i(Vdd)
@@ -217,6 +223,16 @@ foreach cmval 0.4 0.5 0.6 0.7 0.8
   let i8 = floor(84.9e-9 / dt + 0.5)
   let gain = ((v(xdut.op)[i7] - v(xdut.om)[i7]) - (v(xdut.op)[i8] - v(xdut.om)[i8])) / (vdw[7] - vdw[8])
   echo "preamp_gain_cm$&tag = $&gain"
+  let mema = 1000 * (vdw[12] - vdw[4])
+  let memb = 1000 * (vdw[14] - vdw[4])
+  let mem = mema
+  if abs(memb) > abs(mema)
+    let mem = memb
+  end
+  if abs(mem) > abs(memall)
+    let memall = mem
+  end
+  echo "memory_mv_cm$&tag = $&mem"
   let allok_print = allok
   echo "min_input_mv_cm$&tag = $&minres"
   echo "decisions_ok_cm$&tag = $&allok_print"
@@ -305,6 +321,7 @@ echo "t_resolve_max_ns = $&tres_all_ns"
 echo "cm_lo_v = $&cm_lo"
 echo "cm_hi_v = $&cm_hi"
 echo "cm_failures = $&cm_fail"
+echo "memory_mv = $&memall"
 echo "kickback_fc = $&kick60"
 echo "kickback_diff_fc = $&kickd60"
 echo "node_cap_ff = $&csd60"

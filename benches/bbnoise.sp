@@ -5,10 +5,19 @@ AUTIR bbnoise: one window's noise referred to C_int at the latch (design review 
 * currents at iop/ion; this bench sizes them, and gives sigma_n as charge on the
 * integration capacitor C_int at the latch, with the weighting of the signal (int_weight).
 * 1. Window: a short transient of one GATE pulse gives the integration switch's window
-*    t_w (phi at VDD/2), over which the white noise integrates.
-* 2. Auto-zero state (GATE low): operating point; .noise of MA's gate (gap), whose value is
-*    held on CHA when the auto-zero opens: held_uv; times MA's gm it is a current constant
-*    over the window (the sampled noise, per side).
+*    t_w (phi at VDD/2), over which the white noise integrates, and the integration node's
+*    capacitance C_int at the latch (the cap_cmim with the comparator's input and the
+*    switches in parallel): a reference charge of 10 fC put on vip/vin in the hold after
+*    the window, over the change of vip - vin it makes.
+* 2. Auto-zero state (GATE low): operating point, MA's gm. While the auto-zero is closed,
+*    MA's gate follows the noise current of everything on xp/xn (squarer, MP, MC, MF, MA)
+*    below the loop's bandwidth (about 15 MHz), so the value held when it opens cancels that
+*    slow part of the same currents in the window: the held gate adds no noise of its own
+*    but the hold capacitor's kT/C (its switch's noise, sampled), held_uv = sqrt(k T / C_hold),
+*    a current gm_MA x held_uv constant over the window (per side). The window's white
+*    noise below counts the slow part without that cancellation, so the sum is an upper
+*    bound.
+*    (The charges here are on that node, as in int_weight and the receiving benches.)
 * 3. Window state (GATE high): MA's gates held by ideal sources at their auto-zero values,
 *    xp/xn held at their auto-zero levels through 0 V probes: .noise of the differential
 *    short-circuit current into xp/xn (squarer, MP, MC, MF, MA, trim cells): white_a2hz at
@@ -21,10 +30,12 @@ AUTIR bbnoise: one window's noise referred to C_int at the latch (design review 
 *    cmp_uv, input-referred; as charge, times C_int.
 * sigma_n_fc = sqrt(white + held + comparator), each as charge on C_int:
 *    white   kept_x sqrt(white_a2hz t_w / 2)
-*    held    kept_x sqrt(2) gm_MA held_uv t_w
+*    held    kept_x sqrt(2) gm_MA held_uv t_w, held_uv = sqrt(k T / C_hold)
 *    cmp     cmp_uv C_int
 * Injection sizes for the receiving benches, at each of iop and ion (trrandom, gaussian):
-*    inj_white_ua  one value per 100 ps: sqrt(white_a2hz / tr^2 / 4 / 100 ps)
+*    inj_white_ua  one value per 250 ps: sqrt(white_a2hz / tr^2 / 4 / 250 ps) (a window of
+*                  about 1.2 ns integrates about five values: its charge's variance is
+*                  the white noise's, whatever the step)
 *    inj_samp_ua   one value per cycle, held and comparator parts together:
 *                  sqrt(held^2 + cmp^2) / (kept_x tr t_w sqrt(2))
 .options sparse
@@ -35,7 +46,8 @@ Idac vdd nb_dac 10u
 Icmp vdd nb_cmp 20u
 Vin sq_in 0 dc 0.9 ac 1
 Vgate gate 0 PULSE(0 {vdd} 1n 50p 50p 0.95n 20n)
-Vdump dump 0 0
+* dump high at the start (vip/vin at vcm, no floating node in the operating points), off at 0.5 ns
+Vdump dump 0 PULSE({vdd} 0 0.5n 50p 50p 10n 20n)
 Vclk clk 0 {vdd}
 Vcal cal 0 {vdd}
 Vvth vth 0 0
@@ -68,22 +80,32 @@ Eid vdiff 0 vip vin 1
 Rid vdiff 0 1G
 Eod odiff 0 xcmp.op xcmp.om 1
 Rod odiff 0 1G
-* the corner's own C_int: an equal cap_cmim, read by its admittance
-Vcr cr 0 dc 0 ac 1
-XCdum cr 0 cap_cmim w=20u l=20u
+* the reference charge: 10 fC in 20 ps onto vip (out of vin), at 3.0 ns
+Vrf rf 0 PWL(0 0 2.995n 0 3.005n 1 3.015n 1 3.025n 0)
+Brp 0 vip I = 10f / 20p * v(rf) / 2
+Brn vin 0 I = 10f / 20p * v(rf) / 2
+Vch ch 0 dc 0 ac 0
+XChdum ch 0 cap_cmim w=25.8u l=25.8u
+Btk tk 0 V = temper + 273.15
 
 .control
 * 1. the integration switch's window
-tran 5p 3n 0 5p
+tran 5p 4n 0 5p
 meas tran t_on when v(xint.phi) = v(vhalf) rise=1
 meas tran t_off when v(xint.phi) = v(vhalf) fall=1
 let tw = t_off - t_on
 set tws = "$&tw"
-* the corner's C_int
-ac lin 1 1e8 1e8
-let c_int = abs(imag(i(Vcr))) / (2 * pi * 1e8)
+meas tran vr0 find v(vdiff) at=2.9n
+meas tran vr1 find v(vdiff) at=3.5n
+let c_int = 10f / abs(vr1 - vr0)
 set cints = "$&c_int"
-* 2. auto-zero state
+* the corner's hold capacitor (the integrator's CHA, 25.8 x 25.8 um)
+alter Vch acmag = 1
+ac lin 1 1e8 1e8
+let c_hold = abs(imag(i(Vch))) / (2 * pi * 1e8)
+set choldf = "$&c_hold"
+alter Vch acmag = 0
+* 2. auto-zero state (dump high: vip/vin at vcm)
 alter Vgate dc = 0
 op
 let vv = v(vdd)
@@ -98,11 +120,12 @@ let v1 = v(xint.xp)
 set xps = "$&v1"
 let v1 = v(xint.xn)
 set xns = "$&v1"
-noise v(xint.gap) Vin dec 20 1e7 1e11
-let held_v = onoise_total
+* the hold capacitor's kT/C, at the corner's temperature (the B source reads it)
+let held_v = sqrt(1.380649e-23 * v(tk) / $choldf)
 set helds = "$&held_v"
 * 3. window state: MA's gates and xp/xn held at their auto-zero values
 alter Vgate dc = $vdds
+alter Vdump dc = 0
 alter Vhgp dc = $gaps
 alter Vhgn dc = $gans
 alter Vhxp dc = $xps
@@ -155,15 +178,16 @@ let kept_x = $cints / $cxs * decay
 let tr = $trs
 let gm_ma_ms = $gms * 1e3
 let held_uv = $helds * 1e6
+let c_hold_pf = $choldf * 1e12
 let cmp_uv = $cmpouts / $gains * 1e6
 let white_a2hz = $whites
 let sig_white_fc = kept_x * sqrt(white_a2hz * $tws / 2) * 1e15
 let sig_held_fc = kept_x * sqrt(2) * $gms * $helds * $tws * 1e15
 let sig_cmp_fc = cmp_uv * 1e-6 * $cints * 1e15
 let sigma_n_fc = sqrt(sig_white_fc^2 + sig_held_fc^2 + sig_cmp_fc^2)
-let inj_white_ua = sqrt(white_a2hz / tr^2 / 4 / 100p) * 1e6
+let inj_white_ua = sqrt(white_a2hz / tr^2 / 4 / 250p) * 1e6
 let inj_samp_ua = sqrt(sig_held_fc^2 + sig_cmp_fc^2) * 1e-15 / (kept_x * tr * $tws * sqrt(2)) * 1e6
-print t_w_ns c_int_ff c_x_ff r_x_kohm kept_x tr gm_ma_ms held_uv cmp_uv
+print t_w_ns c_int_ff c_hold_pf c_x_ff r_x_kohm kept_x tr gm_ma_ms held_uv cmp_uv
 print white_a2hz sig_white_fc sig_held_fc sig_cmp_fc sigma_n_fc inj_white_ua inj_samp_ua
 .endc
 .end

@@ -20,6 +20,8 @@ AUTIR int_weight: the integrator's weight over the gate, and its droop to the la
 *                 capacitor of the same size ramped 1 V/ns gives it (c_int_ff).
 *   kept_min, kept_max, flatness = kept_min / kept_max, over the six
 *   droop        1 - charge at the latch / charge 50 ps after the window's end, spread case
+*   lsb_fc       the trim DAC's step on the integration node: code 33 in cycle 18 against
+*                32 in cycles 17 and 19 (the window's charge falls by one LSB)
 * The charge is read on the integration node: C_int is the capacitance that holds vip - vin
 * at the latch, the cap_cmim CI with what sits in parallel with it there (the comparator's
 * input and threshold capacitor, the switches' junctions). A reference charge of 10 fC put
@@ -43,13 +45,14 @@ Vdump dump 0 PULSE(0 {vdd} 6n 50p 50p 3.95n 10n)
 Vcal cal 0 {vdd}
 Vhalf vhalf 0 {vdd / 2}
 Vvth vth 0 0
-* code 32: t5 high, the others low
+* code 32 (t5 high, the others low), and 33 in cycle 18 (t0 high) for the trim step
 Vt5 t5 0 {vdd}
 Vt0 tlo 0 0
+Vtz t0 0 PWL(0 0 180.2n 0 180.25n {vdd} 189.8n {vdd} 189.85n 0)
 
 Xsq sq_in iop ion nb_sq vdd 0 squarer
 Xint iop ion vip vin gate dump nb_int vdd 0 integrator
-Xdac tlo tlo tlo tlo tlo t5 cal gate iop ion nb_dac vdd 0 trim_dac
+Xdac t0 tlo tlo tlo tlo t5 cal gate iop ion nb_dac vdd 0 trim_dac
 Xcmp vip vin vth cal clk dump cmp nb_cmp vdd 0 comparator
 
 * test charges: 20 ps triangles of area q (peak q / 10 ps), half from iop and half into ion,
@@ -92,7 +95,7 @@ set toffs = "$&toff_s"
 set tonps = "$&t_on_ps"
 set toffps = "$&t_off_ps"
 reset
-tran 5p 180n 0 20p
+tran 5p 200n 0 20p
 let vd = v(vip) - v(vin)
 meas tran iramp avg i(Vramp) from=1.3n to=1.9n
 let c_ci = abs(iramp) / 1e9
@@ -114,6 +117,9 @@ meas tran v15 find vd at=154.9n
 meas tran v16 find vd at=164.9n
 meas tran v17 find vd at=174.9n
 let c_int = 10f / abs(v16 - (v15 + v17) / 2)
+meas tran v18 find vd at=184.9n
+meas tran v19 find vd at=194.9n
+let lsb_fc = -(v18 - (v17 + v19) / 2) * c_int * 1e15
 let c_int_ff = c_int * 1e15
 let t14e = 141.575n + $toffs
 meas tran v14e find vd at=$&t14e
@@ -134,6 +140,6 @@ let t_on_ps = $tonps
 let t_off_ps = $toffps
 print t_on_ps t_off_ps c_ci_ff c_int_ff zero_fc
 print kept_01 kept_03 kept_05 kept_07 kept_09 kept_spread
-print kept_min kept_max flatness droop kept_ci_min
+print kept_min kept_max flatness droop kept_ci_min lsb_fc
 .endc
 .end

@@ -20,9 +20,16 @@ Vth vth 0 PWL(0 0.38 362n 0.38 362.1n 0)
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
 Rs rf_open rfin 50
-Inrf 0 rfin trrandom(2 25p 0 3.2u 0)
 
-Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.50u n_samp=0.32u
+Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.73u n_samp=0.27u
+* C_int, the integration node's capacitance at the latch (the integrator's cap_cmim with the
+* comparator's input and the switches in parallel on vip/vin): a reference charge of 50 fC (large against the windows' noise) put
+* on vip/vin in the hold of the empty window of cycle 27 (at 274.0 ns, after the window and
+* before the latch), over the change of vip - vin against cycles 26 and 28
+Vqr qr 0 PWL(0 0 273.995n 0 274.005n 1 274.015n 1 274.025n 0)
+Bqrp 0 xrx.vip I = 50f / 20p * v(qr) / 2
+Bqrn xrx.vin 0 I = 50f / 20p * v(qr) / 2
+
 
 .save v(vdd) v(en) v(valid) v(dout) v(xrx.vip) v(xrx.vin) i(Vdd)
 .save v(xrx.t0) v(xrx.t1) v(xrx.t2) v(xrx.t3) v(xrx.t4) v(xrx.t5)
@@ -30,6 +37,11 @@ Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.50u n_samp=0.3
 
 .control
 run
+meas tran vqa find v(xrx.vip,xrx.vin) at=264.9n
+meas tran vqr find v(xrx.vip,xrx.vin) at=274.9n
+meas tran vqb find v(xrx.vip,xrx.vin) at=284.9n
+let c_int_ff = 50 / abs(vqr - (vqa + vqb) / 2)
+print c_int_ff
 let vd = v(xrx.vip) - v(xrx.vin)
 linearize v(en) v(valid) v(dout) vd v(vdd) v(xrx.t5) v(xrx.t4) v(xrx.t3) v(xrx.t2) v(xrx.t1) v(xrx.t0)
 set wr_singlescale

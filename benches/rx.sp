@@ -28,28 +28,40 @@ Vclk clk 0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
 Vgate gate 0 PULSE(0 {vdd} 1.5n 50p 50p 0.95n 10n)
 Ven en 0 PWL(0 0 7n 0 7.05n {vdd})
 Vth vth 0 0.30
+Vhalf vhalf 0 {vdd / 2}
 * bench reference: own supply, 50 uA with a compliance of a few tens of mV
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
 * RF source: open-circuit PWL (rx_stimulus.inc), 50 ohm, and its seeded noise as a Norton
 * current (0.16 mV / 50 ohm = 3.2 uA; a current step has no voltage discontinuity)
 Rs rf_open rfin 50
-Inrf 0 rfin trrandom(2 25p 0 3.2u 0)
 
-Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=1.2u n_samp=0.4u
-* the corner's own C_int (the integrator's cap_cmim, 20 x 20 um): an equal one ramped at 1 V/ns
-Vramp rmp 0 PWL(0 0 1n 0 2n 1)
-XCdum rmp 0 cap_cmim w=20u l=20u
+Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.73u n_samp=0.27u
+* C_int, the integration node's capacitance at the latch (the integrator's cap_cmim with the
+* comparator's input and the switches in parallel on vip/vin): a reference charge of 50 fC (large against the windows' noise) put
+* on vip/vin in the hold of the empty window of cycle 29 (at 294.0 ns, after the window and
+* before the latch), over the change of vip - vin against cycles 28 and 30
+Vqr qr 0 PWL(0 0 293.995n 0 294.005n 1 294.015n 1 294.025n 0)
+Bqrp 0 xrx.vip I = 50f / 20p * v(qr) / 2
+Bqrn xrx.vin 0 I = 50f / 20p * v(qr) / 2
 
-.save i(Vramp) v(vdd) v(en) v(clk) v(valid) v(dout) v(rfin) v(xrx.sq_in) v(xrx.vip) v(xrx.vin) v(xrx.cmp) i(Vdd)
+.save v(vhalf) v(gate) v(xrx.xint.phi) v(vdd) v(en) v(clk) v(valid) v(dout) v(rfin) v(xrx.sq_in) v(xrx.vip) v(xrx.vin) v(xrx.cmp) i(Vdd)
 .save v(xrx.t0) v(xrx.t1) v(xrx.t2) v(xrx.t3) v(xrx.t4) v(xrx.t5)
 .tran 10p 660n 0 50p
 
 .control
 run
-meas tran iramp avg i(Vramp) from=1.3n to=1.9n
-let c_int_ff = abs(iramp) / 1e9 * 1e15
+meas tran vqa find v(xrx.vip,xrx.vin) at=284.9n
+meas tran vqr find v(xrx.vip,xrx.vin) at=294.9n
+meas tran vqb find v(xrx.vip,xrx.vin) at=304.9n
+let c_int_ff = 50 / abs(vqr - (vqa + vqb) / 2)
 print c_int_ff
+* the gate path: GATE pin to the integration switch (phi), both at VDD/2, first data cycle
+* (phi's first rise is cycle 1's: EN holds the gated GATE low in cycle 0)
+meas tran tg when v(gate) = v(vhalf) rise=33
+meas tran tp when v(xrx.xint.phi) = v(vhalf) rise=32
+let t_gate_switch_ps = (tp - tg) * 1e12
+print t_gate_switch_ps
 let vd = v(xrx.vip) - v(xrx.vin)
 let vcm = (v(xrx.vip) + v(xrx.vin)) / 2
 let idd = i(Vdd)

@@ -34,17 +34,31 @@ Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
 * RF source at 0 V, 50 ohm, and its seeded noise as a Norton current (as in rx)
 Rs rfin 0 50
-Inrf 0 rfin trrandom(2 25p 0 3.2u 0)
 
-Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.50u n_samp=0.32u
+Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.73u n_samp=0.27u
+* C_int, the integration node's capacitance at the latch (the integrator's cap_cmim with the
+* comparator's input and the switches in parallel on vip/vin): a reference charge of 50 fC (large against the windows' noise) put
+* on vip/vin in the hold of the empty window of cycle 40 (at 404.0 ns, after the window and
+* before the latch), over the change of vip - vin against cycles 39 and 41 (after the 12
+* empty windows that the figures use)
+Vqr qr 0 PWL(0 0 403.995n 0 404.005n 1 404.015n 1 404.025n 0)
+Bqrp 0 xrx.vip I = 50f / 20p * v(qr) / 2
+Bqrn xrx.vin 0 I = 50f / 20p * v(qr) / 2
+
 
 .save v(vdd) v(en) v(valid) v(xrx.vip) v(xrx.vin) v(xrx.cal)
 .save v(xrx.t0) v(xrx.t1) v(xrx.t2) v(xrx.t3) v(xrx.t4) v(xrx.t5)
-* VALID about 261 ns; the 12th empty window after it latches at about 375 ns
-.tran 10p 378n 0 50p
+* VALID about 261 ns; the 12th empty window after it latches at about 375 ns, the
+* reference charge's windows at 395 to 415 ns
+.tran 10p 418n 0 50p
 
 .control
 run
+meas tran vqa find v(xrx.vip,xrx.vin) at=394.9n
+meas tran vqr find v(xrx.vip,xrx.vin) at=404.9n
+meas tran vqb find v(xrx.vip,xrx.vin) at=414.9n
+let c_int_ff = 50 / abs(vqr - (vqa + vqb) / 2)
+print c_int_ff
 let vd = v(xrx.vip) - v(xrx.vin)
 * waveforms for measure/wake_post.py on a 10 ps grid
 linearize v(en) v(valid) v(vdd) vd v(xrx.t5) v(xrx.t4) v(xrx.t3) v(xrx.t2) v(xrx.t1) v(xrx.t0) v(xrx.cal)

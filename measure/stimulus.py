@@ -48,3 +48,30 @@ def pwl_card(name, node_p, node_n, pts):
     """An ngspice PWL voltage source card with continuation lines."""
     body = "\n".join(f"+ {t:.5e} {v:.6e}" for t, v in pts)
     return f"{name} {node_p} {node_n} PWL(\n{body}\n+ )\n"
+
+
+def pwl_points_noisy(centres, amps, noise_sigma, seed, span=4.0, step=4e-12,
+                     noise_span=0.75e-9, noise_step=12.5e-12, tau=TAU):
+    """As pwl_points, with seeded gaussian noise added around each pulse.
+
+    Around every pulse of non-zero amplitude, over +-noise_span of its centre, the noise is
+    the linear interpolation of independent gaussian samples of standard deviation
+    noise_sigma (V) taken every noise_step; elsewhere the source is the bare pulse train (0 V
+    between pulses). The points are the union of the pulse's own grid and the noise grid.
+    seed names a numpy generator seed, so that every run sees the same noise.
+    """
+    rng = np.random.default_rng(seed)
+    pts = [(0.0, 0.0)]
+    for c, a in zip(centres, amps):
+        if a == 0:
+            continue
+        tn = np.arange(-noise_span, noise_span + noise_step / 2, noise_step) + c
+        vn = rng.normal(0.0, noise_sigma, len(tn))
+        vn[0] = vn[-1] = 0.0            # the noise starts and ends at 0 V, as the source does
+        tp = np.arange(-span * tau, span * tau + step / 2, step) + c
+        t = np.union1d(np.round(tn, 15), np.round(tp, 15))
+        if t[0] <= pts[-1][0]:
+            raise ValueError("pulses overlap or are not in order")
+        v = monocycle(t, a, c, tau) + np.interp(t, tn, vn)
+        pts += list(zip(t, v))
+    return pts

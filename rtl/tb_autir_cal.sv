@@ -14,9 +14,11 @@
 //                window and low from E25, VALID at E26, DOUT low before VALID
 //   convergence  no noise, Z from -31.5 to +30.5 LSB: |residual| <= 0.5 LSB, code 0..63;
 //                beyond the range the code stops at 0 or 63
-//   noise        sigma 0.3 LSB, random Z: |residual| <= 1 LSB; share within 0.5 LSB.
-//                A run beyond 1 LSB is the known noise tail, a listed miss that is not
-//                in failures: printed as noise_tail_runs (of noise_tail_runs_of) before
+//   noise        sigma 0.42 LSB (the receiver's largest sigma_n / LSB over the corners),
+//                4000 runs of random Z: the residual's 99.9 % point, printed as
+//                residual_999_lsb (it bounds the threshold from below); share within
+//                0.5 LSB. A run beyond 1 LSB is the known noise tail, a listed miss that is
+//                not in failures: printed as noise_tail_runs (of noise_tail_runs_of) before
 //                the last line. A run that doesn't complete stays a failure.
 //   coarse_error the bit-5 decision forced wrong (review case), and each coarse bit
 //                forced wrong when its level is within 1.5 LSB: |residual| <= 0.5 LSB
@@ -58,6 +60,11 @@ module tb_autir_cal;
 
     integer fail_sched = 0, fail_conv = 0, fail_noise = 0, fail_coarse = 0;
     integer noise_tail = 0, noise_runs = 0;   // the noise case's runs beyond 1 LSB, and all
+    // the noise case: runs, and sigma_n / LSB (see the case); its residuals and 99.9 % point
+    localparam int  NOISE_RUNS = 4000;
+    localparam real NOISE_SIGMA = 0.42;
+    real    noise_res [0:NOISE_RUNS-1];
+    real    res999 = 0.0;
     integer fail_glitch = 0, fail_dout = 0, fail_time = 0;
     integer n_dout_checks = 0;
 
@@ -170,7 +177,7 @@ module tb_autir_cal;
     endtask
 
     // ---- cases ----------------------------------------------------------------------
-    integer i, n, n_in_half, n_time;
+    integer i, j, k, n, n_in_half, n_time;
     real    zz, res, ph, worst_res, worst_t;
     bit     ok;
 
@@ -209,25 +216,37 @@ module tb_autir_cal;
         $display("case convergence: %0d runs (z -31.5..+30.5 LSB by 0.05, 6 beyond), max |residual| %0.3f LSB, %0d failed",
                  n, worst_res, fail_conv);
 
-        // noisy decisions, sigma 0.3 LSB
+        // noisy decisions at the receiver's largest sigma_n / LSB over the four corners:
+        // sigma_n 0.521 fC (bbnoise, slow_hot) over one LSB of 1.256 fC (int_weight, slow_hot),
+        // 0.415, rounded up to 0.42 (runs of 2026-12-20). The residual's 99.9 % point bounds
+        // the threshold from below (architecture, window budget; design review G5).
         seed = 7;
         n = 0; n_in_half = 0; worst_res = 0.0;
-        for (i = 0; i < 3000; i = i + 1) begin
+        for (i = 0; i < NOISE_RUNS; i = i + 1) begin
             zz = -31.0 + 61.0 * ($random(seed) & 32'hffff) / 65535.0;
-            calibrate(zz, 0.3, 1.1 + (i % 9), i % 2, res, ok);
+            calibrate(zz, NOISE_SIGMA, 1.1 + (i % 9), i % 2, res, ok);
             n = n + 1;
             if (res < 0) res = -res;
+            noise_res[i] = res;
             if (res > worst_res) worst_res = res;
             if (res <= 0.5) n_in_half = n_in_half + 1;
             if (!ok || res > 1.0) begin
                 if (!ok) fail_noise = fail_noise + 1;
                 else     noise_tail = noise_tail + 1;
-                $display("  noise: z %0.3f code %0d |residual| %0.3f", zz, code, res);
             end
         end
         noise_runs = n;
-        $display("case noise: %0d runs, sigma 0.3 LSB, max |residual| %0.3f LSB, within 0.5 LSB in %0d (%0.1f%%), beyond 1 LSB in %0d (listed miss, not in failures), %0d failed",
-                 n, worst_res, n_in_half, 100.0 * n_in_half / n, noise_tail, fail_noise);
+        // the 99.9 % point of |residual|: the smallest value that at most 0.1 % of the runs
+        // exceed (with 4000 runs, the fifth largest)
+        res999 = 1.0e9;
+        for (i = 0; i < NOISE_RUNS; i = i + 1) begin
+            k = 0;
+            for (j = 0; j < NOISE_RUNS; j = j + 1)
+                if (noise_res[j] > noise_res[i]) k = k + 1;
+            if (k <= NOISE_RUNS / 1000 && noise_res[i] < res999) res999 = noise_res[i];
+        end
+        $display("case noise: %0d runs, sigma %0.2f LSB, max |residual| %0.3f LSB, 99.9 %% point %0.3f LSB, within 0.5 LSB in %0d (%0.1f%%), beyond 1 LSB in %0d (listed miss, not in failures), %0d failed",
+                 n, NOISE_SIGMA, worst_res, res999, n_in_half, 100.0 * n_in_half / n, noise_tail, fail_noise);
 
         // a wrong coarse decision, recovered by the redundancy step
         n = 0; worst_res = 0.0;
@@ -341,6 +360,7 @@ module tb_autir_cal;
         $display("coarse_error_failures = %0d", fail_coarse);
         $display("noise_tail_runs = %0d", noise_tail);
         $display("noise_tail_runs_of = %0d", noise_runs);
+        $display("residual_999_lsb = %0.4f", res999);
         $display("failures = %0d",
                  fail_sched + fail_conv + fail_noise + fail_coarse + fail_glitch + fail_dout + fail_time);
         $finish(0);

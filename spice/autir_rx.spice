@@ -10,7 +10,7 @@
 .subckt autir_rx vdd vss rfin iref en clk gate vth dout valid n_white=0 n_samp=0 i_os=0
 * n_white, n_samp: bench noise only (design review R1). ngspice transients carry no device
 * noise, so the receiving benches inject seeded gaussian currents at iop and ion, sized by
-* the bbnoise bench: n_white (A, one value per 100 ps: the window's white noise) and
+* the bbnoise bench: n_white (A, one value per 250 ps: the window's white noise) and
 * n_samp (A, one value per 10 ns, changing mid-cycle: the loads' sampled gate noise).
 * i_os: bench offset only (design review R3): a current of i_os (A) drawn from iop while
 * the gated GATE is high, i.e. a zero-level offset of -i_os x 1 ns, for sweeping the
@@ -36,8 +36,8 @@ Xcmp vip vin vth cal clk_g dump cmp nb_cmp vdd vss comparator
 
 * --- bench noise (R1) ----------------------------------------------------------------
 .if (n_white > 0)
-Inwp vss iop trrandom(2 100p 0 {n_white} 0)
-Inwn vss ion trrandom(2 100p 0 {n_white} 0)
+Inwp vss iop trrandom(2 250p 0 {n_white} 0)
+Inwn vss ion trrandom(2 250p 0 {n_white} 0)
 .endif
 .if (n_samp > 0)
 Insp vss iop trrandom(2 10n 5n {n_samp} 0)

@@ -128,8 +128,8 @@ XMAP xp gap vss vss sg13_lv_nmos w=30u l=2u ng=2 as=3.4p ad=3.4p ps=22u pd=22u
 XMAN xn gan vss vss sg13_lv_nmos w=30u l=2u ng=2 as=3.4p ad=3.4p ps=22u pd=22u
 * Hold capacitors, gate to VSS: 1 pF (25.8 x 25.8 um cap_cmim). Held noise: 0.8 mS x
 * sqrt(kT / 1 pF) x 1 ns is about 0.05 fC a side.
-XCHP gap vss cap_cmim w=44.7u l=44.7u
-XCHN gan vss cap_cmim w=44.7u l=44.7u
+XCHP gap vss cap_cmim w=25.8u l=25.8u
+XCHN gan vss cap_cmim w=25.8u l=25.8u
 * Auto-zero transmission gates, MA's gate to its drain while az: 1 um n + 2 um p
 XAZNP gap az xp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XAZPP gap az_b xp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -51,9 +51,10 @@ Bqrn xrx.vin 0 I = 50f / 20p * v(qr) / 2
 
 .control
 run
-meas tran vqa find v(xrx.vip,xrx.vin) at=284.9n
-meas tran vqr find v(xrx.vip,xrx.vin) at=294.9n
-meas tran vqb find v(xrx.vip,xrx.vin) at=304.9n
+let vdq = v(xrx.vip) - v(xrx.vin)
+meas tran vqa find vdq at=284.9n
+meas tran vqr find vdq at=294.9n
+meas tran vqb find vdq at=304.9n
 let c_int_ff = 50 / abs(vqr - (vqa + vqb) / 2)
 print c_int_ff
 * the gate path: GATE pin to the integration switch (phi), both at VDD/2, first data cycle

@@ -103,14 +103,18 @@ XMNC vbc nb_int vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd
 * MBC: pMOS diode at a high current density, so that vbc sits 0.3 V (MP's Vsd) plus MC's
 * Vsg below VDD: iop/ion = vbc + Vsg(MC)
 XMBC vbc vbc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* MNR: 20 uA into MAR, the replica of MA that gives the dump's common mode vcm
-XMNR nr nb_int vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMPR vcm nr vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNRD nr nr vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* MAR: MA at 1/5 (2 um / 1 um at 20 uA): MA's current density
-XMAR vcm vcm vss vss sg13_lv_nmos w=6u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* CCM: 1 pF holds vcm while a dump returns the integration capacitors' charge
-XCCM vcm vss cap_cmim w=25.8u l=25.8u
+* MNR: 60 uA (three MNB units) into MAR, the replica of MA that gives the dump's common mode
+* vcm. Strong enough to restore the common mode of both integration capacitors (1.6 pF)
+* within the 4 ns dump after a 70 mV window has pulled it 0.13 V down: with 20 uA and 1 pF
+* the common mode sagged by 0.1 V over a run of strong '1's, and the comparator read the
+* next empty window 0.7 fC higher at slow_cold (rx, 2026-12-20; notes/rx-memory-after-strong-one.md)
+XMNR nr nb_int vss vss sg13_lv_nmos w=15u l=2u ng=3 as=2.55p ad=2.55p ps=18.4u pd=18.4u
+XMPR vcm nr vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMNRD nr nr vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* MAR: MA at 1/2 (18 um / 2 um at 60 uA): MA's current density
+XMAR vcm vcm vss vss sg13_lv_nmos w=18u l=2u ng=2 as=3.06p ad=3.06p ps=21.4u pd=21.4u
+* CCM: 2 pF holds vcm while a dump returns the integration capacitors' charge
+XCCM vcm vss cap_cmim w=36.5u l=36.5u
 
 * --- fixed sources -------------------------------------------------------------------
 * MP: 30 units of 5 um / 0.5 um, 0.6 mA a side: the squarer's 0.4 mA plus MC's 0.2 mA
@@ -152,8 +156,8 @@ XRSN xn xr vcm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=10.2u pd=10
 * --- dump --------------------------------------------------------------------------
 * vip to vin (equaliser) and both to vcm: nMOS 4 um, well under 1 kOhm at 0.5 V
 XDEQ vip dump vin vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=30.5u pd=30.5u
-XDCP vip dump vcm vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.9p ad=0.9p ps=6.2u pd=6.2u
-XDCN vin dump vcm vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.9p ad=0.9p ps=6.2u pd=6.2u
+XDCP vip dump vcm vss sg13_lv_nmos w=12u l=0.13u ng=4 as=2.04p ad=2.04p ps=15.4u pd=15.4u
+XDCN vin dump vcm vss sg13_lv_nmos w=12u l=0.13u ng=4 as=2.04p ad=2.04p ps=15.4u pd=15.4u
 
 * Estimated wire capacitance before layout (the integrator nets run to the comparator)
 cw_iop iop vss 25f

@@ -47,4 +47,4 @@ the integration capacitor unless said otherwise:
 ## Cases from the second review of the plan
 
 The three cases of the issue "Cases from a second review of the plan" are entered, with
-what was run, in `doc/design_review.rst`.
+what was run, in `docs/design_review.rst`.

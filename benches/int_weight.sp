@@ -6,7 +6,8 @@ AUTIR int_weight: the integrator's weight over the gate, and its droop to the la
 * latches), GATE high 1.5 to 2.5 ns with 50 ps edges, dump 6.0 to 10.0 ns (the top level
 * makes it from three delay cells after the CLK fall).
 * A test charge stands for the squarer's signal: a differential current pulse of 10 fC
-* (5 fC more sunk from iop, 5 fC less from ion; a 20 ps triangle) at iop/ion, injected at
+* (5 fC more sunk from ion, 5 fC less from iop, as the squarer does for a pulse; a 20 ps
+* triangle) at iop/ion, injected at
 * 0.1, 0.3, 0.5, 0.7 and 0.9 of the window as it acts at the integration capacitors (the
 * integrator's phi switch, from its rise to its fall at VDD/2, which lags the GATE pin by
 * the phase logic's delay; a first short run measures it) in cycles 4, 6, 8, 10, 12, and a
@@ -55,7 +56,7 @@ Xint iop ion vip vin gate dump nb_int vdd 0 integrator
 Xdac t0 tlo tlo tlo tlo t5 cal gate iop ion nb_dac vdd 0 trim_dac
 Xcmp vip vin vth cal clk dump cmp nb_cmp vdd 0 comparator
 
-* test charges: 20 ps triangles of area q (peak q / 10 ps), half from iop and half into ion,
+* test charges: 20 ps triangles of area q (peak q / 10 ps), half from ion and half into iop,
 * centred at 0.1 ... 0.9 of the window (cycles 4 to 12), and the spread over it (cycle 14)
 .param tw=1n
 .func tq(k, f) {k * 10n + 1.525n + ton + f * tw}
@@ -66,8 +67,8 @@ Vtp tp 0 PWL(0 0
 + {tq(10, 0.7) - 10p} 0 {tq(10, 0.7)} 1 {tq(10, 0.7) + 10p} 0
 + {tq(12, 0.9) - 10p} 0 {tq(12, 0.9)} 1 {tq(12, 0.9) + 10p} 0)
 Vsp sp 0 PWL(0 0 {tq(14, 0)} 0 {tq(14, 0) + 1p} 1 {tq(14, 1)} 1 {tq(14, 1) + 1p} 0)
-Bqp iop 0 I = {qtest} / 10p * v(tp) / 2 + {qtest} / tw * v(sp) / 2
-Bqn 0 ion I = {qtest} / 10p * v(tp) / 2 + {qtest} / tw * v(sp) / 2
+Bqp 0 iop I = {qtest} / 10p * v(tp) / 2 + {qtest} / tw * v(sp) / 2
+Bqn ion 0 I = {qtest} / 10p * v(tp) / 2 + {qtest} / tw * v(sp) / 2
 
 * the corner's own C_int: an equal cap_cmim ramped at 1 V/ns for 1 ns
 Vramp rmp 0 PWL(0 0 1n 0 2n 1)
@@ -123,13 +124,13 @@ let lsb_fc = -(v18 - (v17 + v19) / 2) * c_int * 1e15
 let c_int_ff = c_int * 1e15
 let t14e = 141.575n + $toffs
 meas tran v14e find vd at=$&t14e
-* injected as sunk from iop: vip falls, so the kept charge is minus the change
-let kept_01 = -(v4 - (v3 + v5) / 2) * c_int / 10f
-let kept_03 = -(v6 - (v5 + v7) / 2) * c_int / 10f
-let kept_05 = -(v8 - (v7 + v9) / 2) * c_int / 10f
-let kept_07 = -(v10 - (v9 + v11) / 2) * c_int / 10f
-let kept_09 = -(v12 - (v11 + v13) / 2) * c_int / 10f
-let kept_spread = -(v14 - (v13 + v15) / 2) * c_int / 10f
+* injected as the squarer's signal: vip - vin rises by the kept charge over C_int
+let kept_01 = (v4 - (v3 + v5) / 2) * c_int / 10f
+let kept_03 = (v6 - (v5 + v7) / 2) * c_int / 10f
+let kept_05 = (v8 - (v7 + v9) / 2) * c_int / 10f
+let kept_07 = (v10 - (v9 + v11) / 2) * c_int / 10f
+let kept_09 = (v12 - (v11 + v13) / 2) * c_int / 10f
+let kept_spread = (v14 - (v13 + v15) / 2) * c_int / 10f
 let droop = 1 - (v14 - (v13 + v15) / 2) / (v14e - (v13 + v15) / 2)
 let kept_min = min(min(min(kept_01, kept_03), min(kept_05, kept_07)), min(kept_09, kept_spread))
 let kept_max = max(max(max(kept_01, kept_03), max(kept_05, kept_07)), max(kept_09, kept_spread))

@@ -1,7 +1,7 @@
 * squarer: MOS Gilbert cell used as a squarer, driven single-ended from sq_in.
 * Both multiplier ports take sq_in through coupling capacitors; the other inputs sit at
-* AC ground. Output: iop - ion = -(I1 - I2) * (gm/Id)u / 2 * v^2 (iop sinks more with the
-* pulse); the common part (the driven lower device's linear current and its own square)
+* AC ground. Output: ion - iop = (I1 - I2) * (gm/Id)u / 2 * v^2: ion sinks more with the
+* pulse, so the integrator's vip - vin rises for a '1'; the common part (the driven lower device's linear current and its own square)
 * reaches iop and ion alike and cancels in vip - vin.
 * iop/ion are the low-impedance inputs of the integrator's folded cascode, held near
 * VDD - 0.3 V; this block only sinks current from them. DC imbalance from mismatch is

@@ -42,7 +42,11 @@ Icmp vdd nb_cmp 20u
 Vsq sq_in 0 0.9
 Vclk clk 0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
 Vgate gate 0 PULSE(0 {vdd} 1.5n 50p 50p 0.95n 10n)
-Vdump dump 0 PULSE(0 {vdd} 6n 50p 50p 3.95n 10n)
+* dump 6.0 to 10.0 ns each cycle, and high for the first 0.5 ns so that the operating point
+* ties vip/vin to vcm (they float otherwise)
+Vdp dp 0 PULSE(0 {vdd} 6n 50p 50p 3.95n 10n)
+Vdi di 0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0)
+Bdump dump 0 V = max(v(dp), v(di))
 Vcal cal 0 {vdd}
 Vhalf vhalf 0 {vdd / 2}
 Vvth vth 0 0

@@ -1,7 +1,8 @@
 # AUTIR receiver macro: the project's commands. Run from the project's root.
 #   make typ      the rx bench at typical (the whole receiver on transistors), its figures
 #                 and docs/rx_typ.png (RFIN, sq_in, vip - vin, DOUT)
-#   make corners  every bench at every corner, and the mismatch bench over its 30 seeds
+#   make corners  every bench at every corner, and the mismatch bench over its 30 seeds at
+#                 typical and 10 at slow_hot (the corner of the lowest Q10)
 #   make test     pytest, then signoff run (the sign-off, whose last line is the verdict),
 #                 then the list of what is still open (signoff/pending)
 #   make layout   the drawn cells (layout/CELL.tcl, Magic Tcl from the kit's generators)
@@ -14,7 +15,7 @@
 PYTHON ?= python3
 CONFIG := signoff/autir.toml
 CORNERS := typ,slow_cold,slow_hot,fast_hot
-SIM_BENCHES := lna noise bbnoise cmp_block wake rx pd
+SIM_BENCHES := lna noise bbnoise int_weight sat cmp_block bias_block wake rx pd
 # The drawn cells: layout/CELL.tcl, each with its configuration signoff/CELL.toml.
 DRAWN := lna_core
 # The benches whose rows are judged on the extracted cores.
@@ -32,6 +33,7 @@ typ: rtl
 corners: rtl
 	signoff sim $(CONFIG) $(SIM_BENCHES) --corner $(CORNERS)
 	signoff sim $(CONFIG) mc --corner typ --samples 30
+	signoff sim $(CONFIG) mc --corner slow_hot --samples 10
 	signoff sim $(CONFIG) logic
 
 test: pytest signoff pending

@@ -4,10 +4,14 @@ AUTIR mc: one mismatch seed - calibrate, then four empty and four 10 mV windows
 * noise. EN rises at 7 ns; after VALID (at most 261 ns) the windows of cycles 28 to 35 carry
 * 0 1 0 1 1 0 1 0 at 10 mV (benches/mc_stimulus.inc, generated). VTH then drops to 0 V, so
 * that the four empty windows of cycles 37 to 40 show the zero-level left by the trim.
+* VTH 0.30 V, as rx (the derivation is in benches/rx.sp). Seeded noise as rx: the RF noise
+* in the generated source around each pulse, white 0.73 uA per 250 ps and 0.27 uA per cycle
+* at iop/ion (bbnoise's largest corners).
 * Figures (measure/mc_post.py): errors (wrong or missing decisions of the eight windows; a
 * missing one - VALID low, or DOUT between 10% and 90% of VDD - counts), trim_code,
-* residual_fc (mean vip - vin at the latch over cycles 37 to 40, as charge on the nominal
-* 150 fF; the comparator's own input offset is not subtracted), q10_fc, q_th_fc.
+* residual_fc (mean vip - vin at the latch over cycles 37 to 40, as charge on C_int: the
+* level at which this seed's comparator flips, its input offset included), q10_fc, q_th_fc,
+* margin1_sigma and margin0_sigma (from residual_fc, in sigma_n), c_int_ff (below).
 .include $ROOT/spice/lna.spice
 .include $ROOT/spice/autir_rx.spice
 .include $ROOT/benches/mc_stimulus.inc
@@ -16,15 +20,15 @@ Vdd vdd 0 {vdd}
 Vclk clk 0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
 Vgate gate 0 PULSE(0 {vdd} 1.5n 50p 50p 0.95n 10n)
 Ven en 0 PWL(0 0 7n 0 7.05n {vdd})
-Vth vth 0 PWL(0 0.38 362n 0.38 362.1n 0)
+Vth vth 0 PWL(0 0.30 362n 0.30 362.1n 0)
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
 Rs rf_open rfin 50
 
 Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.73u n_samp=0.27u
 * C_int, the integration node's capacitance at the latch (the integrator's cap_cmim with the
-* comparator's input and the switches in parallel on vip/vin): a reference charge of 50 fC (large against the windows' noise) put
-* on vip/vin in the hold of the empty window of cycle 27 (at 274.0 ns, after the window and
+* comparator's input and the switches in parallel on vip/vin): a reference charge of 50 fC
+* (large against the windows' noise) put on vip/vin in the hold of the empty window of cycle 27 (at 274.0 ns, after the window and
 * before the latch), over the change of vip - vin against cycles 26 and 28
 Vqr qr 0 PWL(0 0 273.995n 0 274.005n 1 274.015n 1 274.025n 0)
 Bqrp 0 xrx.vip I = 50f / 20p * v(qr) / 2

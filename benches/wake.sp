@@ -4,17 +4,17 @@ AUTIR wake: EN to VALID, calibration on empty windows, then 12 empty windows
 * 1.5 ns after each CLK rise, IREF 50 uA from the bench's own supply through a source with
 * about 30 mV of compliance, EN rising at 7 ns (CLK low). RFIN through the 50 ohm source
 * to 0 V: every window is empty.
-* Seeded noise as in rx (design review R1): the 50 ohm source's noise times the LNA's
-* noise factor as a Norton current at RFIN (one value per 25 ps, 3.2 uA), and the macro's
-* trrandom currents at iop and ion (white 0.50 uA per 100 ps, sampled 0.32 uA per cycle).
+* Seeded noise as in rx (design review R1): the macro's trrandom currents at iop and ion
+* (white 0.73 uA per 250 ps, 0.27 uA per cycle: bbnoise's largest corners). No RF noise:
+* without pulses its own square moves a window by about 3e-4 of Q10 (benches/gen_rx_stimulus.py).
 * VTH at 0 V: after VALID (CAL low) the threshold adds no charge and the half-LSB rounding
 * cell is off, so the empty windows after VALID show the zero-level the trim left.
 * Figures (measure/wake_post.py, run by signoff as this bench's post):
 *   t_valid_ns   EN to VALID, both at 50 % of VDD (the t_valid row, <= 300 ns)
 *   trim_code    the final code, read from the trim bits in the windows after VALID
 *   residual_fc  the mean of vip - vin 4.9 ns after each CLK rise (just before the latch)
-*                over the 12 empty windows after VALID, as charge on the nominal 150 fF
-*                integration capacitor. The comparator's own input offset is not
+*                over the 12 empty windows after VALID, as charge on C_int (the
+*                integration node's capacitance, measured below). The comparator's own input offset is not
 *                subtracted: the residual is the level at the integrator, not the
 *                comparator's input-referred error.
 *   sigma_q_fc   the standard deviation of those 12 values (noise, with any drift)
@@ -37,8 +37,8 @@ Rs rfin 0 50
 
 Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.73u n_samp=0.27u
 * C_int, the integration node's capacitance at the latch (the integrator's cap_cmim with the
-* comparator's input and the switches in parallel on vip/vin): a reference charge of 50 fC (large against the windows' noise) put
-* on vip/vin in the hold of the empty window of cycle 40 (at 404.0 ns, after the window and
+* comparator's input and the switches in parallel on vip/vin): a reference charge of 50 fC
+* (large against the windows' noise) put on vip/vin in the hold of the empty window of cycle 40 (at 404.0 ns, after the window and
 * before the latch), over the change of vip - vin against cycles 39 and 41 (after the 12
 * empty windows that the figures use)
 Vqr qr 0 PWL(0 0 403.995n 0 404.005n 1 404.015n 1 404.025n 0)

@@ -1,8 +1,9 @@
 """Post script of the mc bench: reads mc_wave.txt from the run folder and prints figures.
 
 Figures: errors, trim_code, residual_fc, q10_fc, q_th_fc, margin1_sigma and margin0_sigma
-(the mean 10 mV '1' above the decision and the decision above the mean empty window, in the
-sigma_n of measure/rx_post.py), charges on the corner's C_int that the deck prints (see
+(the mean 10 mV '1' above the decision level and the decision level above the mean empty
+window, in the sigma_n of measure/rx_post.py; the decision level is residual_fc, the
+calibrated level at which this seed's comparator flips), charges on the corner's C_int that the deck prints (see
 benches/mc.sp). Exits non-zero
 when the waveform file is missing or malformed.
 """
@@ -38,8 +39,8 @@ def main():
         "residual_fc": float(np.mean(res)),
         "q10_fc": float(q[bits == 1].mean() - q[bits == 0].mean()),
         "q_th_fc": float(-q[bits == 0].mean()),
-        "margin1_sigma": float(q[bits == 1].mean() / SIGMA_N_FC),
-        "margin0_sigma": float(-q[bits == 0].mean() / SIGMA_N_FC),
+        "margin1_sigma": float((q[bits == 1].mean() - np.mean(res)) / SIGMA_N_FC),
+        "margin0_sigma": float((np.mean(res) - q[bits == 0].mean()) / SIGMA_N_FC),
     }
     print("bits read:     " + "".join("x" if g < 0 else str(g) for g in got))
     print("bits expected: " + "".join(map(str, bits)))

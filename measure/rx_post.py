@@ -2,7 +2,8 @@
 
 Run by signoff after each rx run (cwd: the project's root, run folder in $SIGNOFF_DIR).
 Figures: errors_10mv, errors_70mv, power_mw, t_valid_ns, c_int_ff, q10_fc, q_th_fc,
-q1_min_fc, q0_max_fc, margin1_sigma, margin0_sigma, isi_fc, trim_code, cm_end_v. See
+q1_min_fc, q0_max_fc, residual_fc, margin1_sigma, margin0_sigma, isi_fc, trim_code,
+cm_end_v. See
 benches/rx.sp.
 Exits non-zero when the waveform file is missing or malformed.
 """
@@ -18,9 +19,9 @@ from measure import decisions as d  # noqa: E402
 NAMES = ["en", "valid", "dout", "vd", "vcm", "idd", "vdd", "t5", "t4", "t3", "t2", "t1", "t0", "rfin", "sq_in"]
 FIRST = 32          # first data cycle (benches/gen_rx_stimulus.py)
 # sigma_n, one window's noise as charge on C_int at the latch: the largest of the four
-# corners in the bbnoise bench (slow_hot, 0.443 fC, bbnoise run of 2026-12-20 on the final
-# squarer and integrator); every corner's margins are counted in it, the conservative choice
-SIGMA_N_FC = 0.443
+# corners in the bbnoise bench (slow_hot, 0.521 fC on the integration node, bbnoise run of
+# 2026-12-20); every corner's margins are counted in it, the conservative choice
+SIGMA_N_FC = 0.521
 
 
 def expected_bits(name="rx"):
@@ -48,6 +49,8 @@ def main(argv):
     q = d.window_charge_fc(t, w["vd"][1], first, 16, c_int=c_int)
     b = bits[:16]
     q1, q0 = q[b == 1], q[b == 0]
+    # the decision level: four empty windows with VTH at 0 V after the data (cycles 65 to 68)
+    residual = float(np.mean(d.window_charge_fc(t, w["vd"][1], first + 33, 4, c_int=c_int)))
     code = d.trim_code([d.sample(t, w[n][1], (first - 0.5) * 10e-9) for n in ["t5", "t4", "t3", "t2", "t1", "t0"]], vdd)
     cm_end = float(d.sample(t, w["vcm"][1], (first - 1) * 10e-9 + 2.55e-9))
     # memory (design review F3): the empty windows right after a 70 mV '1' against the mean
@@ -71,8 +74,9 @@ def main(argv):
         "q_th_fc": -q0.mean(),
         "q1_min_fc": q1.min(),
         "q0_max_fc": q0.max(),
-        "margin1_sigma": q1.mean() / SIGMA_N_FC,
-        "margin0_sigma": -q0.mean() / SIGMA_N_FC,
+        "residual_fc": residual,
+        "margin1_sigma": (q1.mean() - residual) / SIGMA_N_FC,
+        "margin0_sigma": (residual - q0.mean()) / SIGMA_N_FC,
         "isi_fc": after1.mean() - others.mean(),
         "trim_code": code,
         "cm_end_v": cm_end,

@@ -8,16 +8,17 @@
 * cmp        held decision, full-swing CMOS: 1 when (vip - vin) exceeds the threshold
 * nb_cmp     20 uA sourced by the bias block into the diode MNB; pulled to vss in power-down
 *
-* Preamplifier: complementary input (nMOS pair MN1/MN2 and pMOS pair MP1/MP2, the pMOS
-* currents folded by nMOS mirrors) into resistor loads, so that at least one pair conducts
-* from 0.35 to 0.8 V input common mode at every corner. No node of it ever runs out of
-* current: each fold diode carries a fixed keep-alive current besides its pair's, so a
-* pair device cut off by an input at a rail, or the pMOS pair idle at high common mode,
-* leaves no slow node to recover after the window. A small common-mode sense pair on the
-* nMOS tail feeds part of the nMOS pair's current to the outputs from pMOS sources, so the
-* loads can be large (gain) without pushing the nMOS pair out of saturation at 0.8 V.
-* Static, it isolates the latch: the latch's kick reaches vip/vin only through the
-* pair's gate-drain overlap, attenuated by the preamp's output nodes.
+* Preamplifier: rail-to-rail by current steering, with the noise of the input pairs alone
+* left at the input. An nMOS pair (MN1/MN2, cascoded) works above about 0.5 V of input
+* common mode; a pMOS pair (MP1/MP2) works below, as it must at the integrator's common
+* mode (0.38 to 0.43 V in bbnoise), into resistors whose outputs p1a/p1b drive a second
+* nMOS pair (MS1/MS2) on the nMOS pair's own tail. The tail goes to whichever pair has the
+* higher gates, so the resistor loads at op/om carry the same current at any common mode.
+* The old preamp folded the pMOS pair through nMOS mirrors and fed the outputs from pMOS
+* sources (a common-mode sense pair); those devices made about 60 % of its input-referred
+* noise (note: "Comparator: what the preamp's noise was made of"). The outputs' bandwidth
+* is set as the old cell's was (settle_pct in the block bench). Static, it isolates the
+* latch: the latch's kick reaches vip/vin only through the cascodes.
 * Latch: StrongARM, nMOS input, evaluates while clk is low (tail on clkb), precharged
 * high while clk is high; an SR latch (NOR pair behind inverters) holds the decision
 * between evaluations. The latch's own common-mode kick on the preamp outputs (tail and
@@ -36,96 +37,118 @@
 
 .subckt comparator vip vin vth cal clk dump cmp nb_cmp vdd vss
 
-*** bias: all currents mirror from nb_cmp (20 uA); L = 1 um for mirror accuracy
-* reference diode, 20 uA at about 0.1 V overdrive
-XMNB  nb_cmp nb_cmp vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* nMOS tail, 2.2:1, 44 uA: 35 uA to the pair, 9 uA to the sense pair (W 12 : 3)
-XMN0  tn nb_cmp vss vss sg13_lv_nmos w=8.8u l=1u ng=1 as=2.99p ad=2.99p ps=18.3u pd=18.3u
+*** bias: all currents mirror from nb_cmp (20 uA); L = 1 um on the nMOS side for accuracy
+* reference diode, 20 uA, W/L 8 (the nMOS tail below needs W/L 32 for a low saturation
+* voltage)
+XMNB  nb_cmp nb_cmp vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* shared nMOS tail, 4:1, 80 uA: W/L 32 so that it stays near saturation with tn at 0.1 V
+* (tn sits at 0.09 to 0.16 V at 0.35 to 0.45 V input common mode, operating point)
+XMN0  tn nb_cmp vss vss sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 * sink for the pMOS bias diode, 1:2, 10 uA
-XMNPB pb nb_cmp vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* pMOS bias diode, 10 uA
-XMPB  pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* pMOS pair tail, 3:1 of XMPB, 30 uA (gain at 0.35 V, where this pair works alone)
-XMP0  tp pb vdd vdd sg13_lv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.7u pd=24.7u
-* fold keep-alive sources, 1:2 of XMPB, 5 uA into each fold diode (see the fold mirrors)
-XMKA  fa pb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMKB  fb pb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* sense-mirror keep-alive, 1:4, about 4.5 uA out of cq (see the sense pair)
-XMQK  cq nb_cmp vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNPB pb nb_cmp vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* pMOS bias diode, 10 uA; L = 0.5 um like the pMOS tail it sets (W/L 8)
+XMPB  pb pb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* pMOS tail, 14:1, 140 uA: the pMOS pair is the input at the receiver's common mode (the
+* integrator's vcm, 0.38 to 0.43 V in bbnoise) and its gm sets the noise there. W/L 112 for
+* the least saturation voltage: at 0.43 V and slow_cold the tail has 0.1 V and gives 88 uA
+* (148 uA at fast_hot, operating point)
+XMP0  tp pb vdd vdd sg13_lv_pmos w=56u l=0.5u ng=8 as=12.7p ad=10.6p ps=73.64u pd=59.04u
+* cascode-bias and vr keep-alive sources, 1:4, 2.5 uA each (see NC1/NC2 and MR)
+XCBNS vcn pb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRK  vr pb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 *** power-down detector: pdx high only when nb_cmp carries no current; it holds the latch
-* in precharge (see clkb) and the SR latch at cmp = 0 (XSPD). XMNE sinks about 5 uA when
-* biased, far above the pull-up's sub-uA, so pdx sits near vss (60 to 100 mV)
-XMNE  pdx nb_cmp vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* in precharge (see clkb), the SR latch at cmp = 0 (XSPD) and pb at vdd (XPBU). XMNE sinks
+* 2.5 uA (1:8) when biased, far above the pull-up's sub-uA, so pdx sits near vss
+XMNE  pdx nb_cmp vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * weak always-on pull-up (minimum width, L = 4 um): under 1 uA when active, none in power-down
 XMPE  pdx vss vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* pdxb = not pdx, minimum inverter (static: draws nothing)
+XPIN  pdxb pdx vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPIP  pdxb pdx vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* power-down: pdxb low pulls pb to vdd. Left to the diode, pb sat 0.16 V below vdd and the
+* wide pMOS tail leaked through the pMOS pair and MR: idd_pd_na 1339 nA at fast_hot, 323
+* with the pull-up (signoff sim cmp_block, 2026-12-21; 383 nA for the old cell).
+* Active, pdxb is high and the device is off
+XPBU  pb pdxb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 *** preamplifier
-* nMOS pair: 17 to 20 uA a side near weak inversion (gm/I about 14 /V); 1.8 um^2 a device,
-* sigma Vt about 2.9 mV; with the pMOS pair, the sense device and the overlap seen through
-* the gain, the cell puts about 45 fF on each integrator node besides C_th (block bench,
-* node_cap_ff 222 to 227 fF on its 150 fF, every corner); conducts for input common mode
-* above about 0.45 V
-XMN1  om vip tn vss sg13_lv_nmos w=6u l=0.3u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
-XMN2  op vin tn vss sg13_lv_nmos w=6u l=0.3u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
-* pMOS pair, bodies tied to the tail (own n-well) to lower Vt: conducts for input common
-* mode below about 0.55 V at the slow corners (0.8 V and more at fast_hot); same size as
-* the nMOS pair, 15 uA a side
-XMP1  fa vip tp tp sg13_lv_pmos w=6u l=0.3u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
-XMP2  fb vin tp tp sg13_lv_pmos w=6u l=0.3u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
-* fold mirrors 1:1: the vin-side pMOS current pulls om, the vip-side pulls op, so both
-* pairs move om down when vip rises; L = 0.5 um for matching at little extra capacitance.
-* Each diode also carries the 5 uA of XMKA/XMKB, so it never falls below 5 uA: without
-* it, an input at a rail cut one pMOS device off and its diode collapsed toward vss, and
-* at 0.7 to 0.8 V input common mode the idle pMOS pair left both diodes at 0.17 uA and
-* 5 nA (slow_cold); recovering at such currents took nanoseconds, and 3.8 ns into the
-* dump after a saturated window fa - fb was still 21 to 78 mV and op - om 8 to 9 mV. With
-* the keep-alive they are 0.05 mV and under 1 mV there (block bench stimulus, slow_cold,
-* 0.7 V, 2026-12-20). The mirrors copy the 5 uA into op/om too; XMQ1/XMQ2 return it
-XMD1  fa fa vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMF1  op fa vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMD2  fb fb vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMF2  om fb vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* power-down: pdx pulls the fold diodes to vss, so that XMF1/XMF2 (drains near vdd) do not
-* leak more: the pMOS leakage through XMKA/XMKB would lift fa/fb to 65 mV at fast_hot, and
-* the cell drew 622 nA in power-down (block bench deck without these, fast_hot), against
-* 351 nA before the keep-alive and 383 nA with them (idd_pd_na, signoff sim, fast_hot,
-* 2026-12-20). Active, pdx sits at 60 to 100 mV: under 50 nA, 1 % of the keep-alive.
-* L = 0.5 um, minimum width
-XMZA  fa pdx vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMZB  fb pdx vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* common-mode sense pair: one small device on each input, on the nMOS tail, drains joined
-* at cq, so its current follows the nMOS pair's common-mode current and not the
-* difference (none reaches cq). The pMOS mirror XMQD to XMQ1/XMQ2 (1 : 1.7) sources it
-* into op and om, so that part of the nMOS pair's current no longer drops across the
-* loads: the outputs stay at 0.60 to 0.82 V over 0.35 to 0.8 V input common mode and every
-* corner (operating point, clk high), and at 0.8 V and slow_hot the nMOS pair keeps 0.35 V
-* of Vds, where without XMQ1's 17 uA the loads would drop 0.55 V more. At
-* 0.8 V and slow_hot the sense devices themselves reach triode (cq about 0.43 V), which
-* caps their share. XMQK keeps cq at about 4.5 uA when the nMOS pair is off (low common
-* mode), so the mirror has no idle node either; copied 1.7 times into each output, its
-* 7.7 uA returns the fold's 5 uA of keep-alive and lifts the outputs by about 0.1 V.
-* Typical, operating point: XMQ1 12 uA at 0.35 V, 21 uA at 0.6 V, 19 uA at 0.8 V
-XMN3A cq vip tn vss sg13_lv_nmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMN3B cq vin tn vss sg13_lv_nmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMQD  cq cq vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMQ1  op cq vdd vdd sg13_lv_pmos w=3.4u l=0.5u ng=1 as=1.16p ad=1.16p ps=7.48u pd=7.48u
-XMQ2  om cq vdd vdd sg13_lv_pmos w=3.4u l=0.5u ng=1 as=1.16p ad=1.16p ps=7.48u pd=7.48u
-* loads 32 kohm (124 squares of rppd, low temperature coefficient): gain 5.35 to 8.3 over
-* 0.35 to 0.8 V input common mode at every corner, least at 0.8 V slow_hot (5.35) and
-* 0.35 V slow_cold (5.46), one pair conducting at the ends, both in the middle (block
-* bench, signoff sim at the four corners, 2026-12-20)
-XRL1  vdd op vss rppd w=0.5u l=62u
-XRL2  vdd om vss rppd w=0.5u l=62u
+* nMOS pair, the input above about 0.5 V of common mode: 40 uA a side near weak inversion
+* (gm/I about 15 /V), W/L 70 for the gain with the loads' 0.45 V (preamp_gain_cm80 5.85 at
+* slow_hot, 5.64 at fast_hot; signoff sim cmp_block, 2026-12-21), 2.8 um^2 a device
+* against mismatch and 1/f noise.
+* Cascoded, so its gate-drain overlap sees no gain: uncascoded, the old 6 um pair put
+* about 22 fF a side on vip/vin (2.7 fF of overlap times a gain near 8, operating point,
+* slow_hot, 0.6 V)
+XMN1  xn1 vip tn vss sg13_lv_nmos w=14u l=0.2u ng=7 as=2.96p ad=2.96p ps=18.96u pd=18.96u
+XMN2  xn2 vin tn vss sg13_lv_nmos w=14u l=0.2u ng=7 as=2.96p ad=2.96p ps=18.96u pd=18.96u
+* cascodes, shared by the nMOS pair and MS1/MS2, so they always carry half the tail:
+* wide (weak inversion) for a low gate voltage, which keeps vcn 0.1 V under vdd at 0.8 V
+* and slow_hot; their drain overlap adds to the output's capacitance
+XNC1  om vcn xn1 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XNC2  op vcn xn2 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* cascode bias that follows the tail: vcn = tn + 2.5 uA x 60 kohm + Vgs of a diode about as
+* dense as the cascodes: the pair keeps 0.11 V of Vds at 0.8 V and slow_hot, more elsewhere
+XCBN  vcn vcn sbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRBN  sbn tn vss rppd w=0.5u l=116u
+* pMOS pair, the input at the receiver's common mode: 44 to 74 uA a side (slow_cold to
+* fast_hot at 0.4 V, operating point), gm/I about 15 /V, gm 0.94 mS a side at typical.
+* Its drain noise is the largest share of the preamp's noise there (59 to 67 % at
+* bbnoise's common mode, scratch .noise deck of the cell alone, 2026-12-21). L = 0.15 um
+* keeps W and the overlap down for that gm; 3.6 um^2 a device, twice the old pair's area.
+* Bodies on the tail (own n-well) against the body effect
+XMP1  p1a vip tp tp sg13_lv_pmos w=24u l=0.15u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
+XMP2  p1b vin tp tp sg13_lv_pmos w=24u l=0.15u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
+* its loads, about 3 kohm to vr: a gain of about 2.8 into p1a/p1b. Larger loads would lower
+* their share of the noise (4kT/R against the pair's, 15 to 17 %) but need vr lower or p1
+* higher, and p1 is capped by the pMOS pair's Vds at fast_hot (0.14 V of margin at 0.38 V)
+XRPA  p1a vr vss rppd w=0.5u l=5.8u
+XRPB  p1b vr vss rppd w=0.5u l=5.8u
+* vr: a diode as dense as MS1/MS2 at the pMOS tail's current, so p1 = Vgs(MS) + about 0.2 V
+* at every corner and tn lands near 0.1 to 0.16 V; common to both sides, its noise is
+* common mode. XMRK keeps it alive at high common mode, where the pMOS pair is off
+XMR   vr vr vss vss sg13_lv_nmos w=56u l=0.3u ng=4 as=14.8p ad=10.6p ps=86.12u pd=57.52u
+* MS1/MS2: the pMOS path's nMOS pair on the shared tail (current steering). At low common
+* mode p1 is above vip/vin and they take the tail; at high common mode the pMOS pair is off,
+* p1 falls to vr and MN1/MN2 take it. The loads carry the tail's 80 uA at any common mode,
+* so the outputs keep their level with no sense pair or current sources on them. Their
+* noise reaches the input divided by the pMOS path's first gain (11 to 15 %)
+XMS1  xn2 p1a tn vss sg13_lv_nmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMS2  xn1 p1b tn vss sg13_lv_nmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+* neutralisation: the pMOS pair's drains swing about 2.8 times the input, so its gate-drain
+* overlap (9.7 fF a device, operating point, typical) would load vip/vin with about 37 fF.
+* A cap_cmim from each input to the opposite drain (about 20 fF, 3.6 um square) returns
+* that charge while the pMOS pair amplifies; with the pMOS pair off (high common mode) it
+* adds its own capacitance instead. node_cap_ff on the bench's 150 fF, against the old
+* cell: +9 to +11 fF at 0.4 V, +6 to +21 fF at 0.6 V, +8 to +37 fF at 0.8 V over the four
+* corners (signoff sim cmp_block, both cells, 2026-12-21); in bbnoise the integration
+* node's c_x_ff rose by 4.7 to 8.7 fF (of 807 to 910)
+XCNA  vip p1b cap_cmim w=3.6u l=3.6u
+XCNB  vin p1a cap_cmim w=3.6u l=3.6u
+* loads about 11 kohm (43 squares of rppd): 0.45 V drop at 40 uA a side; the outputs sit at
+* 0.61 to 1.0 V over common mode and corners (operating point, clk high)
+XRL1  vdd op vss rppd w=0.5u l=21.4u
+XRL2  vdd om vss rppd w=0.5u l=21.4u
 * preamp outputs run to the latch
 cw_op op vss 2f
 cw_om om vss 2f
-* kick cancellation: when clkb rises, the latch tail and drains fall under the input pair
-* (XMI1/XMI2) and pull op and om down by about 60 mV, which the nMOS pair's gate-drain
-* capacitance passed on to vip and vin (0.106 fC each); the rising ckc pushes back the
-* same charge through these, and takes it again at the precharge. Minimum cap_cmim,
-* 1.14 um square: 1.5 fF/um^2 x 1.30 um^2 + edge = 2.1 fF (2 fF ideal nulled the kick at
-* typical). Top plate on op/om, bottom plate on the driven ckc
+* noise bandwidth: a differential cap_cmim across the outputs (3.6 fF, as 7 fF a side for
+* differential signals and none for the latch's common-mode kick). Sized so that 1 ns
+* after the window's end op - om is no further from its value at the latch than with the
+* old cell: settle_pct_max 2.6, 4.2, 4.4, 1.5 % (typ, slow_cold, slow_hot, fast_hot) against
+* 3.3, 6.6, 5.1, 2.0; at 0.4 V 2.6, 4.2, 4.4, 1.4 against 2.5, 5.0, 4.0, 1.6 (signoff sim
+* cmp_block, both cells, 2026-12-21). A larger cap lowers the noise further but leaves more
+* of a late window out of the decision (note: "Comparator: noise met by bandwidth alone
+* left a late window out of the decision")
+XCD   op om cap_cmim w=1.5u l=1.5u
+* kick cancellation: when clkb rises, the latch tail and drains fall under the latch's
+* input pair (XMI1/XMI2) and pull op and om down; the rising ckc pushes the same charge
+* back through these, and takes it again at the precharge. Minimum cap_cmim, 1.14 um
+* square, about 2.1 fF. Sized for the old preamp, where the nMOS pair's overlap passed the
+* dip to vip/vin; the cascodes now block that path, but without the capacitors the latch
+* resolved later and kicked more (t_resolve_max_ns 1.375 against 1.225, kickback_fc 0.027
+* against 0.024 at slow_cold; signoff sim cmp_block on this preamp with a 1.8 um output
+* capacitor, 2026-12-21). Top plate on op/om, bottom plate on the driven ckc
 XCKP  op ckc cap_cmim w=1.14u l=1.14u
 XCKM  om ckc cap_cmim w=1.14u l=1.14u
 

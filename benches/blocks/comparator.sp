@@ -15,6 +15,10 @@ comparator block bench: resolution, resolve time, kickback, current, threshold c
 *     the threshold charge (read 1 and 0), a saturated window, an empty window. C_th is
 *     about 30 fF, so 0.3 V sets about 9 fC: a = 6.75 and 2.25 uA (13.5 and 4.5 fC).
 *  D  power-down: nb_cmp pulled to vss, clk and dump held low; vdd current after settling.
+*  N  at each input common mode of run A, after its transient: clk held high (the latch
+*     reset, as bbnoise has it), vip and vin tied by 1 mohm to the common mode plus and
+*     minus half of a differential source; .noise of op - om from 1 MHz up over the gain
+*     at 1 MHz, the bbnoise bench's definition of the preamp's input-referred noise.
 * Printed figures:
 *  min_input_mv        smallest |vip - vin| at the latch resolved right at both signs, cm 0.6 V
 *  min_input_mv_cmNN   the same at common mode 0.NN V; decisions_ok_cmNN 1 when every window
@@ -32,6 +36,13 @@ comparator block bench: resolution, resolve time, kickback, current, threshold c
 *  preamp_gain         d(op - om) / d(vip - vin) between the +5 and -5 mV windows, cm 0.6 V;
 *                      preamp_gain_cmNN at each common mode
 *  idd_ua              average vdd current over ten linear windows, cm 0.6 V; idd_pd_na power-down
+*  noise_uv_cmNN       input-referred rms noise of the preamp (run N), 1 MHz to 100 GHz, at
+*                      common mode 0.NN V; noise_uv_max the largest over the six
+*  settle_pct_cmNN     how far op - om still is from its value at the latch 1 ns after the
+*                      window's end (3.5 ns, the architecture's latest gate ends 1 ns before
+*                      the CLK fall), in percent, from the +5 and -5 mV windows of run A;
+*                      settle_pct_max the largest over the six common modes
+*  node_cap_ff_cmNN    node_cap_ff (below) at common mode 0.NN V
 *  q_th_per_v_fc       differential charge injected at the dump's fall per volt of VTH (run B),
 *                      referred through the measured node capacitance
 *  th_ok               1 when every window of run B decides as expected
@@ -49,7 +60,9 @@ Vpdc   pdc 0 0
 * clock and dump, stopped low in power-down
 Vclkr  clkr  0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
 Vdmpr  dumpr 0 PULSE(0 {vdd} 6n 50p 50p 4.05n 10n)
-Bclk   clk  0 V = v(clkr) * (v(pdc) < 0.5 ? 1 : 0)
+* nclk holds clk high for run N (0 V in every transient)
+Vnclk  nclk 0 0
+Bclk   clk  0 V = max(v(clkr) * (v(pdc) < 0.5 ? 1 : 0), v(nclk))
 Bdmp   dump 0 V = v(dumpr) * (v(pdc) < 0.5 ? 1 : 0)
 Vcal   cal  0 {vdd}
 Vth    vth  0 0.3
@@ -61,6 +74,13 @@ Vinit  init 0 PWL(0 1.2 0.1n 1.2 0.15n 0)
 Brst   rst  0 V = max(v(dump), v(init))
 Srp    vip cmv rst 0 swrst
 Srn    vin cmv rst 0 swrst
+* run N's drive: the common mode plus and minus half of Vnd (0 V in every transient),
+* through resistors of 1 Tohm altered to 1 mohm for run N
+Vnd    nd   0 dc 0 ac 1
+Enp    cmvp cmv nd 0 0.5
+Enn    cmvn cmv nd 0 -0.5
+Rnp    vip  cmvp 1e12
+Rnn    vin  cmvn 1e12
 .model swrst sw vt=0.6 vh=0.05 ron=1k roff=1e12
 Cip    vip  0 150f
 Cin    vin  0 150f
@@ -86,6 +106,8 @@ Bin    0 vin I = -1e-6 * v(an) * v(gate) * (v(an) < 0 ? min(1, max(0, (vdd - 0.0
 +                                                   : min(1, max(0, (v(vin) - 0.05) / 0.05)))
 
 Xdut   vip vin vth cal clk dump cmp nb vdd 0 comparator
+* run N's .noise needs the sparse solver (KLU breaks .noise, kit notes)
+.options sparse
 * the logic's flip-flop input and a short wire
 Ccmp   cmp 0 5f
 
@@ -106,6 +128,8 @@ let tres60 = 0
 let kick60 = 0
 let kickd60 = 0
 let csd60 = 0
+let nmax = 0
+let stmax = 0
 let cdf60 = 0
 let gain60 = 0
 let idd60 = 0
@@ -223,6 +247,18 @@ foreach cmval 0.35 0.4 0.5 0.6 0.7 0.8
   let i8 = floor(84.9e-9 / dt + 0.5)
   let gain = ((v(xdut.op)[i7] - v(xdut.om)[i7]) - (v(xdut.op)[i8] - v(xdut.om)[i8])) / (vdw[7] - vdw[8])
   echo "preamp_gain_cm$&tag = $&gain"
+  * settling: op - om 1 ns after the window's end (3.5 ns) against the latch (4.9 ns)
+  let i75 = floor(73.5e-9 / dt + 0.5)
+  let i85 = floor(83.5e-9 / dt + 0.5)
+  let dlt = (v(xdut.op)[i75] - v(xdut.om)[i75]) - (v(xdut.op)[i85] - v(xdut.om)[i85])
+  let dla = (v(xdut.op)[i7] - v(xdut.om)[i7]) - (v(xdut.op)[i8] - v(xdut.om)[i8])
+  let stl = 100 * (1 - dlt / dla)
+  if stl > stmax
+    let stmax = stl
+  end
+  echo "settle_pct_cm$&tag = $&stl"
+  let csdf = csd * 1e15
+  echo "node_cap_ff_cm$&tag = $&csdf"
   let mema = 1000 * (vdw[12] - vdw[4])
   let memb = 1000 * (vdw[14] - vdw[4])
   let mem = mema
@@ -272,7 +308,26 @@ foreach cmval 0.35 0.4 0.5 0.6 0.7 0.8
     let injd60 = injd * cdf * 1e15
   end
   let tres_all_ns = tres_all * 1e9
+  set tagc = "$&tag"
   destroy all
+  * run N at this common mode
+  alter Vnclk dc = $&vddv
+  alter Rnp = 1e-3
+  alter Rnn = 1e-3
+  op
+  ac lin 1 1e6 1e6
+  let ng = abs(v(xdut.op) - v(xdut.om))
+  set ngs = "$&ng"
+  noise v(xdut.op, xdut.om) Vnd dec 20 1e6 1e11
+  let nuv = onoise_total / $ngs * 1e6
+  if nuv > nmax
+    let nmax = nuv
+  end
+  echo "noise_uv_cm$tagc = $&nuv"
+  destroy all
+  alter Vnclk dc = 0
+  alter Rnp = 1e12
+  alter Rnn = 1e12
 end
 
 * run B: threshold on, cm 0.6 V
@@ -329,6 +384,8 @@ echo "node_cap_diff_ff = $&cdf60"
 echo "preamp_gain = $&gain60"
 echo "idd_ua = $&idd60"
 echo "idd_pd_na = $&ipd"
+echo "noise_uv_max = $&nmax"
+echo "settle_pct_max = $&stmax"
 echo "q_th_per_v_fc = $&qthv"
 echo "th_ok = $&thok"
 echo "inj_cal_vip_fc = $&injp60"

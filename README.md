@@ -28,7 +28,7 @@ RFIN --[band-pass LC ladder]--[lna_core]--sq_in--[squarer]==iop/ion==[integrator
 | squarer | `spice/squarer.spice` | MOS Gilbert cell with a tail, both ports driven from sq_in through coupling capacitors |
 | integrator | `spice/integrator.spice` | differential integrate-and-dump on cap_cmim (150 fF a side), PMOS loads auto-zeroed every cycle |
 | trim_dac | `spice/trim_dac.spice` | 6-bit binary current DAC, code 32 zero, half-LSB rounding cell while CAL is high |
-| comparator | `spice/comparator.spice` | complementary preamp, StrongARM latch, SR latch; VTH as a switched-capacitor charge |
+| comparator | `spice/comparator.spice` | rail-to-rail preamp by current steering (pMOS pair, resistors, an nMOS pair on the nMOS input pair's tail), StrongARM latch, SR latch; VTH as a switched-capacitor charge |
 | bias | `spice/bias.spice` | mirrors from IREF, and a replica loop from IREF that holds the LNA input device's current over corners; EN low opens IREF and turns every bias off |
 | autir_cal | `rtl/autir_cal.sv` | EN synchroniser, bias wait, SAR with a redundant step and majority votes, CAL, VALID, DOUT |
 | top | `spice/autir_rx.spice` | the blocks, the EN pin gates (kit cells), the dump timing, the controller through d_cosim |

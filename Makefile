@@ -7,18 +7,22 @@
 #   make layout   the drawn cells (layout/CELL.tcl, Magic Tcl from the kit's generators)
 #                 to build/layout/CELL.gds
 #   make extract  each drawn cell checked (DRC, LVS, extraction and its own row, in
-#                 signoff/CELL.toml), and the LNA's benches rerun on the extracted core
+#                 signoff/CELL.toml), its extraction with the parallel fingers merged into
+#                 build/extracted/CELL.merged.spice (layout/merge_fingers.py; not used by
+#                 signoff/autir.toml), and the drawn blocks' benches rerun on the extracted cells
 #   make layout-png  docs/CELL_layout.png of each drawn cell
 # signoff (on PATH) is the project's sign-off tool; only SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
+# cores for the sign-off runs (a shared machine: make extract JOBS=2)
+JOBS ?= 8
 CONFIG := signoff/autir.toml
 CORNERS := typ,slow_cold,slow_hot,fast_hot
 SIM_BENCHES := lna noise bbnoise cmp_block wake rx pd
 # The drawn cells: layout/CELL.tcl, each with its configuration signoff/CELL.toml.
-DRAWN := lna_core
-# The benches whose rows are judged on the extracted cores.
-EXTRACTED_BENCHES := lna noise
+DRAWN := lna_core squarer
+# The benches whose rows are judged on the extracted cells (the LNA core and the squarer).
+EXTRACTED_BENCHES := lna noise int_weight
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 include rtl/rtl.mk
@@ -40,8 +44,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout
-	signoff run $(CONFIG) -j 8
-	$(foreach cell,$(DRAWN),signoff run signoff/$(cell).toml -j 8 &&) true
+	signoff run $(CONFIG) -j $(JOBS)
+	$(foreach cell,$(DRAWN),signoff run signoff/$(cell).toml -j $(JOBS) &&) true
 
 # Magic in batch writes the GDS; KLayout then adds the EXTBlock that Magic leaves out of
 # rppd resistors (layout/extblock.py). build/layout/ is never committed.
@@ -56,8 +60,9 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 
 extract: layout
 	signoff extract $(CONFIG) $(DRAWN)
-	$(foreach cell,$(DRAWN),signoff run signoff/$(cell).toml -j 8 &&) true
-	signoff sim $(CONFIG) $(EXTRACTED_BENCHES) --corner $(CORNERS)
+	$(foreach cell,$(DRAWN),$(PYTHON) layout/merge_fingers.py build/extracted/$(cell).spice build/extracted/$(cell).merged.spice &&) true
+	$(foreach cell,$(DRAWN),signoff run signoff/$(cell).toml -j $(JOBS) &&) true
+	signoff sim $(CONFIG) $(EXTRACTED_BENCHES) --corner $(CORNERS) -j $(JOBS)
 
 # The committed pictures of the drawn cells (generated: layout/plot_layout.py).
 layout-png: layout

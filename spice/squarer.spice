@@ -2,7 +2,7 @@
 * Both multiplier ports take sq_in through coupling capacitors; the other inputs sit at
 * AC ground. The lower pair has a tail, so the single-ended drive leaves no common-mode
 * current at the outputs.
-* Output: iop - ion = -(I1 - I2) * (gm/Id)u / 2 * v^2 (iop sinks more with the pulse).
+* Output: iop - ion = -(I1 - I2) * (gm/Id)u / 2 * v^2 (ion sinks more with the pulse).
 * iop/ion are the low-impedance inputs of the integrator's folded cascode, held at about
 * VDD - 0.3 V (0.78 V at slow_cold); this block only sinks current from them. DC imbalance
 * from mismatch is removed by the integrator's auto-zero every cycle.
@@ -37,9 +37,10 @@ XRU4 g4 nb_sq vss rhigh w=0.5u l=3.1u
 XCC1 sq_in g1 cap_cmim w=16u l=16u
 XCC3 sq_in g3 cap_cmim w=16u l=16u
 * AC grounds for the idle inputs: the same 400 fF, to VSS, so that each idle gate settles
-* as its driven twin (100 Ohm at 4 GHz)
-XCG2 g2 vss cap_cmim w=16u l=16u
-XCG4 g4 vss cap_cmim w=16u l=16u
+* as its driven twin (100 Ohm at 4 GHz). Top plate (first) on VSS: every gate net is a
+* bottom plate, so all four gates carry the same plate parasitics (layout/squarer.tcl).
+XCG2 vss g2 cap_cmim w=16u l=16u
+XCG4 vss g4 cap_cmim w=16u l=16u
 
 * --- Gilbert core -------------------------------------------------------------------
 * Lower pair M1 (driven) and M2 (idle), 0.4 mA each: 32 um / 0.26 um, MBT's density.
@@ -56,10 +57,4 @@ XM4 iop g4 d1 vss sg13_lv_nmos w=24u l=0.13u ng=4 as=4.08p ad=4.08p ps=14.5u pd=
 XM5 ion g4 d2 vss sg13_lv_nmos w=24u l=0.13u ng=4 as=4.08p ad=4.08p ps=14.5u pd=14.5u
 XM6 iop g3 d2 vss sg13_lv_nmos w=24u l=0.13u ng=4 as=4.08p ad=4.08p ps=14.5u pd=14.5u
 
-* Estimated wire capacitance before layout
-cw_g1 g1 vss 8f
-cw_g3 g3 vss 12f
-cw_d1 d1 vss 10f
-cw_d2 d2 vss 10f
-cw_s s vss 10f
 .ends squarer

@@ -82,11 +82,14 @@ SIGNOFF PASS is signed off (SIGNOFF OPEN means everything that failed is on the 
     make test    # the tests: pytest, then signoff run signoff/autir.toml, then signoff/pending
 
 `make corners` runs every bench at every corner and the mismatch bench over its 30 seeds.
-`make layout` draws the LNA core (`layout/lna_core.tcl`, Magic Tcl from the kit's device
-generators, Magic and KLayout on PATH) into `build/layout/`; `make extract` checks it
-(`signoff run signoff/lna_core.toml`: DRC, LVS, extraction and the core's own gain row) and
-reruns the LNA's benches on the extracted core; `make layout-png` redraws
-`docs/lna_core_layout.png`. `make test` draws the layout before the sign-off.
+`make layout` draws the LNA core and the squarer (`layout/lna_core.tcl`,
+`layout/squarer.tcl`, Magic Tcl from the kit's device generators, Magic and KLayout on PATH)
+into `build/layout/`; `make extract` checks each (`signoff run signoff/CELL.toml`: DRC, LVS,
+extraction and the cell's own row), writes each extraction with its parallel fingers merged
+(`build/extracted/CELL.merged.spice`, `layout/merge_fingers.py`; not used by the sign-off
+configuration) and reruns the benches of the drawn blocks on the extracted cells;
+`make layout-png` redraws `docs/CELL_layout.png`. `make test` draws the layouts before the
+sign-off.
 
 ## Layout of the repository
 

@@ -6,7 +6,8 @@ AUTIR int_weight: the integrator's weight over the gate, and its droop to the la
 * latches), GATE high 1.5 to 2.5 ns with 50 ps edges, dump 6.0 to 10.0 ns (the top level
 * makes it from three delay cells after the CLK fall).
 * A test charge stands for the squarer's signal: a differential current pulse of 10 fC
-* (5 fC more sunk from iop, 5 fC less from ion; a 20 ps triangle) at iop/ion, injected at
+* (5 fC more sunk from ion, 5 fC less from iop, as the squarer does for a pulse; a 20 ps
+* triangle) at iop/ion, injected at
 * 0.1, 0.3, 0.5, 0.7 and 0.9 of the window as it acts at the integration capacitors (the
 * integrator's phi switch, from its rise to its fall at VDD/2, which lags the GATE pin by
 * the phase logic's delay; a first short run measures it) in cycles 4, 6, 8, 10, 12, and a
@@ -20,6 +21,8 @@ AUTIR int_weight: the integrator's weight over the gate, and its droop to the la
 *                 capacitor of the same size ramped 1 V/ns gives it (c_int_ff).
 *   kept_min, kept_max, flatness = kept_min / kept_max, over the six
 *   droop        1 - charge at the latch / charge 50 ps after the window's end, spread case
+*   lsb_fc       the trim DAC's step on the integration node: code 33 in cycle 18 against
+*                32 in cycles 17 and 19 (the window's charge falls by one LSB)
 * The charge is read on the integration node: C_int is the capacitance that holds vip - vin
 * at the latch, the cap_cmim CI with what sits in parallel with it there (the comparator's
 * input and threshold capacitor, the switches' junctions). A reference charge of 10 fC put
@@ -43,16 +46,17 @@ Vdump dump 0 PULSE(0 {vdd} 6n 50p 50p 3.95n 10n)
 Vcal cal 0 {vdd}
 Vhalf vhalf 0 {vdd / 2}
 Vvth vth 0 0
-* code 32: t5 high, the others low
+* code 32 (t5 high, the others low), and 33 in cycle 18 (t0 high) for the trim step
 Vt5 t5 0 {vdd}
 Vt0 tlo 0 0
+Vtz t0 0 PWL(0 0 180.2n 0 180.25n {vdd} 189.8n {vdd} 189.85n 0)
 
 Xsq sq_in iop ion nb_sq vdd 0 squarer
 Xint iop ion vip vin gate dump nb_int vdd 0 integrator
-Xdac tlo tlo tlo tlo tlo t5 cal gate iop ion nb_dac vdd 0 trim_dac
+Xdac t0 tlo tlo tlo tlo t5 cal gate iop ion nb_dac vdd 0 trim_dac
 Xcmp vip vin vth cal clk dump cmp nb_cmp vdd 0 comparator
 
-* test charges: 20 ps triangles of area q (peak q / 10 ps), half from iop and half into ion,
+* test charges: 20 ps triangles of area q (peak q / 10 ps), half from ion and half into iop,
 * centred at 0.1 ... 0.9 of the window (cycles 4 to 12), and the spread over it (cycle 14)
 .param tw=1n
 .func tq(k, f) {k * 10n + 1.525n + ton + f * tw}
@@ -63,8 +67,8 @@ Vtp tp 0 PWL(0 0
 + {tq(10, 0.7) - 10p} 0 {tq(10, 0.7)} 1 {tq(10, 0.7) + 10p} 0
 + {tq(12, 0.9) - 10p} 0 {tq(12, 0.9)} 1 {tq(12, 0.9) + 10p} 0)
 Vsp sp 0 PWL(0 0 {tq(14, 0)} 0 {tq(14, 0) + 1p} 1 {tq(14, 1)} 1 {tq(14, 1) + 1p} 0)
-Bqp iop 0 I = {qtest} / 10p * v(tp) / 2 + {qtest} / tw * v(sp) / 2
-Bqn 0 ion I = {qtest} / 10p * v(tp) / 2 + {qtest} / tw * v(sp) / 2
+Bqp 0 iop I = {qtest} / 10p * v(tp) / 2 + {qtest} / tw * v(sp) / 2
+Bqn ion 0 I = {qtest} / 10p * v(tp) / 2 + {qtest} / tw * v(sp) / 2
 
 * the corner's own C_int: an equal cap_cmim ramped at 1 V/ns for 1 ns
 Vramp rmp 0 PWL(0 0 1n 0 2n 1)
@@ -92,7 +96,7 @@ set toffs = "$&toff_s"
 set tonps = "$&t_on_ps"
 set toffps = "$&t_off_ps"
 reset
-tran 5p 180n 0 20p
+tran 5p 200n 0 20p
 let vd = v(vip) - v(vin)
 meas tran iramp avg i(Vramp) from=1.3n to=1.9n
 let c_ci = abs(iramp) / 1e9
@@ -114,16 +118,19 @@ meas tran v15 find vd at=154.9n
 meas tran v16 find vd at=164.9n
 meas tran v17 find vd at=174.9n
 let c_int = 10f / abs(v16 - (v15 + v17) / 2)
+meas tran v18 find vd at=184.9n
+meas tran v19 find vd at=194.9n
+let lsb_fc = -(v18 - (v17 + v19) / 2) * c_int * 1e15
 let c_int_ff = c_int * 1e15
 let t14e = 141.575n + $toffs
 meas tran v14e find vd at=$&t14e
-* injected as sunk from iop: vip falls, so the kept charge is minus the change
-let kept_01 = -(v4 - (v3 + v5) / 2) * c_int / 10f
-let kept_03 = -(v6 - (v5 + v7) / 2) * c_int / 10f
-let kept_05 = -(v8 - (v7 + v9) / 2) * c_int / 10f
-let kept_07 = -(v10 - (v9 + v11) / 2) * c_int / 10f
-let kept_09 = -(v12 - (v11 + v13) / 2) * c_int / 10f
-let kept_spread = -(v14 - (v13 + v15) / 2) * c_int / 10f
+* injected as the squarer's signal: vip - vin rises by the kept charge over C_int
+let kept_01 = (v4 - (v3 + v5) / 2) * c_int / 10f
+let kept_03 = (v6 - (v5 + v7) / 2) * c_int / 10f
+let kept_05 = (v8 - (v7 + v9) / 2) * c_int / 10f
+let kept_07 = (v10 - (v9 + v11) / 2) * c_int / 10f
+let kept_09 = (v12 - (v11 + v13) / 2) * c_int / 10f
+let kept_spread = (v14 - (v13 + v15) / 2) * c_int / 10f
 let droop = 1 - (v14 - (v13 + v15) / 2) / (v14e - (v13 + v15) / 2)
 let kept_min = min(min(min(kept_01, kept_03), min(kept_05, kept_07)), min(kept_09, kept_spread))
 let kept_max = max(max(max(kept_01, kept_03), max(kept_05, kept_07)), max(kept_09, kept_spread))
@@ -134,6 +141,6 @@ let t_on_ps = $tonps
 let t_off_ps = $toffps
 print t_on_ps t_off_ps c_ci_ff c_int_ff zero_fc
 print kept_01 kept_03 kept_05 kept_07 kept_09 kept_spread
-print kept_min kept_max flatness droop kept_ci_min
+print kept_min kept_max flatness droop kept_ci_min lsb_fc
 .endc
 .end

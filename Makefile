@@ -6,10 +6,11 @@
 #                 then the list of what is still open (signoff/pending)
 #   make layout   the drawn cells (layout/CELL.tcl, Magic Tcl from the kit's generators)
 #                 to build/layout/CELL.gds
-#   make extract  each drawn cell checked (DRC, LVS, extraction and its own row, in
-#                 signoff/CELL.toml), its extraction with the parallel fingers merged into
-#                 build/extracted/CELL.merged.spice (layout/merge_fingers.py; not used by
-#                 signoff/autir.toml), and the drawn blocks' benches rerun on the extracted cells
+#   make extracted  each drawn cell's extraction (signoff extract) with the parallel
+#                 fingers merged into build/extracted/CELL.merged.spice (layout/merge_fingers.py):
+#                 the netlists that the sign-off simulates (signoff/autir.toml says why)
+#   make extract  the same, then each drawn cell checked (DRC, LVS, extraction and its own
+#                 row, in signoff/CELL.toml) and the drawn blocks' benches rerun on them
 #   make layout-png  docs/CELL_layout.png of each drawn cell
 # signoff (on PATH) is the project's sign-off tool; only SIGNOFF PASS is signed off.
 
@@ -27,7 +28,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 include rtl/rtl.mk
 
-.PHONY: typ corners test pytest signoff pending stimulus layout extract layout-png
+.PHONY: typ corners test pytest signoff pending stimulus layout extracted extract layout-png
 
 typ: rtl
 	signoff sim $(CONFIG) rx --corner typ
@@ -43,7 +44,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout extracted
 	signoff run $(CONFIG) -j $(JOBS)
 	$(foreach cell,$(DRAWN),signoff run signoff/$(cell).toml -j $(JOBS) &&) true
 
@@ -58,9 +59,21 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@test -s $@ || { cat build/layout/$*.magic.log; echo "make: Magic wrote no $@" >&2; exit 1; }
 	klayout -b -r layout/extblock.py -rd gds=$@
 
-extract: layout
-	signoff extract $(CONFIG) $(DRAWN)
-	$(foreach cell,$(DRAWN),$(PYTHON) layout/merge_fingers.py build/extracted/$(cell).spice build/extracted/$(cell).merged.spice &&) true
+# Magic's netlist (one device a finger) from signoff extract, then its fingers merged; the
+# sign-off needs the merged file before it runs. signoff extract refuses a configuration
+# whose extracted file is missing, so it runs with that entry emptied (-D extracted=: the
+# cell's default, Magic's own netlist). build/extracted/ is never committed.
+extracted: $(DRAWN:%=build/extracted/%.merged.spice)
+
+build/extracted/%.spice: build/layout/%.gds spice/%.spice
+	signoff extract $(CONFIG) -D extracted= $*
+
+build/extracted/%.merged.spice: build/extracted/%.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
+
+.PRECIOUS: build/extracted/%.spice
+
+extract: extracted
 	$(foreach cell,$(DRAWN),signoff run signoff/$(cell).toml -j $(JOBS) &&) true
 	signoff sim $(CONFIG) $(EXTRACTED_BENCHES) --corner $(CORNERS) -j $(JOBS)
 

@@ -1,7 +1,7 @@
 Squarer bench: charge of a 10 mV pulse through the LNA into iop/ion held at the integrator's level
-* The bench of signoff/squarer.toml, which lists the squarer alone: the drawn squarer driven
-* from a 10 mV pulse through the LNA of spice/lna.spice (its core from spice/lna_core.spice,
-* the schematic: this configuration does not list lna_core), both biased by the bias block
+* The bench of signoff/squarer.toml: the drawn squarer driven from a 10 mV pulse through
+* the LNA of spice/lna.spice (its core the drawn lna_core, which that configuration lists
+* too, so the pulse reaches sq_in with the receiver's gain), both biased by the bias block
 * as in the receiver (EN high, the bench's 50 uA into IREF from a supply of its own through a
 * source with about 30 mV of compliance). iop and ion are held at VDD - 0.3 V by ideal
 * sources, the level at which the integrator's folded cascode holds them, so the charge is
@@ -19,7 +19,6 @@ Squarer bench: charge of a 10 mV pulse through the LNA into iop/ion held at the 
 *   isq_ma      the squarer's current at rest (into iop and ion)
 *   vsq_dc_v    sq_in's DC level
 .include $ROOT/spice/lna.spice
-.include $ROOT/spice/lna_core.spice
 .include $ROOT/spice/bias.spice
 
 VDDL vddl 0 {vdd}

@@ -1,7 +1,7 @@
 # squarer: the Gilbert-cell squarer (spice/squarer.spice), from the kit's Magic device
 # generators. Run by `make layout` from the project's root (Magic in batch, the kit's
 # magicrc); writes build/layout/squarer.gds. Coordinates in um. The sizes that may still
-# move (finger widths from each device's w, RSU, RST, the gate resistors, the caps) are
+# move (finger widths from each device's w, MBT, RSU, the gate resistors, the caps) are
 # the variables under "sizes"; the floor plan follows them.
 #
 # Floor plan, left to right:
@@ -14,25 +14,28 @@
 #   middle. sq_in joins the CC top plates on TopMetal1 over their plates; vss joins the CG
 #   top plates at their outer edge and goes down to the rail.
 #   | the resistors: RU4 RU3 RL1 RL2 (rhigh, alike, same orientation, gate end up) under
-#   the channel, RSU and RST (rppd, side by side, same orientation, tops aligned) under them
-#   | the devices in three rows, each with a dummy at both ends (its row's own unit, every
+#   the channel, RSU (rppd) under RU3
+#   | the devices in two rows, each with a dummy at both ends (its row's own unit, every
 #   terminal on vss) and a substrate tap column at both ends:
-#     quad (top):   D 3 4 5 6 6 5 4 3 D   units of two 6 um fingers (XM3..XM6 have 4 each),
-#                   drain, source, drain; each device's centroid at the row's centre
-#                   (common centroid); gates from the bottom
-#     pair (middle): D 1 2 2 1 D          units of two 8 um fingers (XM1, XM2 have 4 each),
-#                   source, drain, source; common centroid; gates from the top
-#     tail (bottom): D T T T T T T T T B T T T T T T T T D   single 8 um fingers: MT's 16
-#                   and the replica MBT in the middle, all of one geometry (each its own
-#                   diffusion, same orientation); gates from the top to the nbt bus
-#   The gate buses of quad and pair share the channel between those rows.
+#     quad (top):    D 3 4 5 6 6 5 4 3 D   units of two 6 um fingers (XM3..XM6 have 4 each),
+#                    drain, source, drain; each device's centroid at the row's centre
+#                    (common centroid); gates from the bottom
+#     pair (bottom): D 1 2 B 2 1 D         units of two 8 um fingers (XM1, XM2 have 4 each),
+#                    source, drain, source; common centroid; gates from the top. B is MBT,
+#                    the pair's replica, at the row's centre: one finger of the pair's L,
+#                    orientation and gate contacts (both ends), its diffusion's lower edge on
+#                    the pair's; 5.3 um wide (1/6 of a pair device, so not one of the pair's
+#                    8 um fingers: the ratio keeps the model's narrow-width difference, which
+#                    the extracted netlist simulates)
+#   The gate buses of quad and pair share the channel between the rows.
 # Units: a generated device with its Via1 and Metal2 on each source or drain strip in the
 #   strip's lower or upper 45 % only (viasrc, viadrn), so that the Metal3 straps over one
 #   half meet only the strips of their own nets through Via2: quad, d1 and d2 below, ion and
-#   iop above; pair, s below, d1 and d2 above; tail, vss below, s above. The straps are
-#   narrow bands at the strips' outer ends, d1's and d2's short and never side by side.
-#   Metal4 risers join the rows: d1 twice, mirrored about the axis and joined below d2's
-#   riser on it; s twice.
+#   iop above; pair, vss below, d1 and d2 above. The straps are narrow bands at the strips'
+#   outer ends, d1's and d2's short and never side by side. Metal4 risers join the rows: d1
+#   twice, mirrored about the axis and joined below d2's riser on it.
+# Bias: nbl leaves MBT's top gate pad on a Metal3 track between MBT and the pair's d bands,
+#   left to a Metal4 riser that joins RSU's bottom and the bias ends of RL1 and RL2.
 # Outputs: ion and iop leave the quad's straps to the right edge (Metal3), toward the
 #   integrator; the LNA reaches sq_in from above (TopMetal1 strip between the cap columns).
 # Ports, labelled on metal in this cell: sq_in (TopMetal1), iop, ion (Metal3), nb_sq
@@ -48,25 +51,22 @@ load squarer
 units microns
 drc off
 
-# --- sizes (spice/squarer.spice); the lead may still move these by a few percent ------------
+# --- sizes (spice/squarer.spice) -----------------------------------------------------------
 set w_quad 24.0;  set ng_quad 4     ;# XM3..XM6
 set w_pair 32.0;  set ng_pair 4     ;# XM1, XM2
-set w_tail 128.0; set ng_tail 16    ;# XMT
-set w_bt 8.0                        ;# XMBT, one finger
-set l_rsu 10.0                      ;# XRSU, rppd w 0.5
-set l_rst 12.6                      ;# XRST, rppd w 0.5
+set w_bt 5.3                        ;# XMBT, one finger
+set l_rsu 9.6                       ;# XRSU, rppd w 0.5
 set l_rg 3.1                        ;# XRL1, XRL2, XRU3, XRU4, rhigh w 0.5
 set c_side 16.0                     ;# XCC1, XCC3, XCG2, XCG4, square cap_cmim
 
-if {$ng_quad != 4 || $ng_pair != 4 || $ng_tail != 16} {
-    error "squarer.tcl: the unit patterns are drawn for 4, 4 and 16 fingers"
+if {$ng_quad != 4 || $ng_pair != 4} {
+    error "squarer.tcl: the unit patterns are drawn for 4 fingers a device"
 }
 # finger widths on a 10 nm grid
 proc fw {w ng} {expr {round(100.0*$w/$ng)/100.0}}
 set wq [fw $w_quad $ng_quad]
 set wp [fw $w_pair $ng_pair]
-set wt [fw $w_tail $ng_tail]
-if {abs($wt - $w_bt) > 0.001} {error "squarer.tcl: MBT must be one finger of MT's width"}
+if {$w_bt > $wp} {error "squarer.tcl: MBT is drawn inside the pair's finger height"}
 
 # paint LAYER over the rectangle x1 y1 x2 y2
 proc rect {layer x1 y1 x2 y2} {
@@ -116,15 +116,15 @@ proc halves {w} {
 }
 
 # --- floor plan ---------------------------------------------------------------------------
-set PQ 1.7; set PP 1.7; set PT 1.1          ;# unit pitch in the quad, pair and tail rows
+set PQ 1.7; set PP 1.7                      ;# unit pitch in the quad and pair rows
 set bus_w 0.5                               ;# gate buses: width
 set cw [expr {$c_side + 1.2}]               ;# a cap_cmim cell (Metal5 plate) side
-# y, from the bottom: vss rail, tail row, nbt bus, pair row, gate channel, quad row
-set hT [expr {$wt + 0.74}]; set hP [expr {$wp + 0.74}]; set hQ [expr {$wq + 0.74}]
-set yT [expr {3.0 + $hT/2.0}]
-set nbt_lo [expr {3.0 + $hT + 0.45}];  set nbt_hi [expr {$nbt_lo + $bus_w}]
-set yP [expr {$nbt_hi + 0.8 + $hP/2.0}]
-set ch_lo [expr {$yP + $hP/2.0 + 0.45}]    ;# lowest gate bus
+set hP [expr {$wp + 0.74}]; set hQ [expr {$wq + 0.74}]
+# y, from the channel between the rows: the cap block below it sets its height (the
+# lower caps' bottom edge 2.3 um above the cell's, over the vss rail and its via stack);
+# the pair row and the resistor column fit under it with room to spare
+set ch_lo [expr {max(2.3 + $cw + 0.5, 3.0 + $hP + 0.45, 2.6 + $l_rsu + 0.86 + $l_rg + 0.86 + 1.5)}]
+set yP [expr {$ch_lo - 0.45 - $hP/2.0}]
 # g2, g1, g3, g4 from the bottom: the driven g1 and g3 side by side in the middle, each
 # 1.0 um from its idle neighbour (0.6 um between the two driven ones)
 foreach g {g2 g1 g3 g4} y {0 1.5 2.6 4.1} {
@@ -139,15 +139,14 @@ set CX0 [expr {0.5 + $cw/2.0}]              ;# left column (CG2, CG4)
 set CX1 [expr {$CX0 + $cw + 2.0}]           ;# right column (CC1, CC3), next to the devices
 set CYB [expr {$ycb_top - $cw/2.0}]
 set CYT [expr {$yct_bot + $cw/2.0}]
-# resistor columns: RU4 RU3 | RL1 RL2, RSU under RU3, RST under RL1
+# resistor columns: RU4 RU3 | RL1 RL2, RSU under RU3
 set c0 [expr {$CX1 + $cw/2.0 + 1.8}]
 set c1 [expr {$c0 + 1.5}]; set c2 [expr {$c0 + 4.0}]; set c3 [expr {$c0 + 5.5}]
 set x_nbl [expr {$c0 + 2.75}]               ;# nbl riser (Metal4)
 set x_nbq [expr {$c0 + 0.75}]               ;# nb_sq down to the port (Metal4)
-set x_nbt [expr {$c3 + 1.5}]                ;# nbt riser (Metal4)
-# devices: rows centred on XC, tap columns at +-XTC
-set XC [expr {$x_nbt + 13.0}]
-set XTC 11.5
+# devices: rows centred on XC, tap columns at +-XTC, 1.2 um outside the quad's row
+set XTC [expr {(10-1)*$PQ/2.0 + 0.61 + 1.2}]
+set XC [expr {$c3 + 3.0 + $XTC}]
 set x_right [expr {$XC + $XTC + 1.6}]       ;# the cell's right edge
 
 # --- caps ---------------------------------------------------------------------------------
@@ -206,33 +205,22 @@ foreach x [list $c0 $c1 $c2 $c3] {
     pad2 $x $pb_lo $pb_hi
     cut via2 [expr {$x-0.13}] [expr {$pb_lo+0.03}] [expr {$x+0.13}] [expr {$pb_hi-0.03}]
 }
-# RSU (nb_sq to nbl) under RU3 and RST (nbl to nbt) under RL1, tops aligned
+# RSU (nb_sq to nbl) under RU3
 set rr_top [expr {$rg_top - $rg_h - 1.0}]
-foreach name {xrsu xrst} x [list $c1 $c2] l [list $l_rsu $l_rst] {
-    set h [expr {$l + 0.86}]
-    device $name sg13g2::rppd $x [expr {$rr_top - $h/2.0}] w 0.5 l $l bar 0 guard 0
-    set rb($name) [expr {$rr_top - $h}]
-    # top pad up to the strap above
-    rect m3 [expr {$x-0.25}] [expr {$rr_top-0.4}] [expr {$x+0.25}] $sb_hi
-    pad2 $x [expr {$rr_top-0.375}] [expr {$rr_top-0.005}]
-    cut via2 [expr {$x-0.13}] [expr {$rr_top-0.345}] [expr {$x+0.13}] [expr {$rr_top-0.035}]
-}
-# RSU's bottom (nbl) to the nbl riser
-set y1 $rb(xrsu)
+set h [expr {$l_rsu + 0.86}]
+device xrsu sg13g2::rppd $c1 [expr {$rr_top - $h/2.0}] w 0.5 l $l_rsu bar 0 guard 0
+set rsu_bot [expr {$rr_top - $h}]
+# top pad up to the nb_sq strap above
+rect m3 [expr {$c1-0.25}] [expr {$rr_top-0.4}] [expr {$c1+0.25}] $sb_hi
+pad2 $c1 [expr {$rr_top-0.375}] [expr {$rr_top-0.005}]
+cut via2 [expr {$c1-0.13}] [expr {$rr_top-0.345}] [expr {$c1+0.13}] [expr {$rr_top-0.035}]
+# bottom (nbl) right to the nbl riser
+set y1 $rsu_bot
 rect m3 [expr {$c1-0.25}] [expr {$y1-0.05}] [expr {$x_nbl+0.35}] [expr {$y1+0.425}]
 pad2 $c1 [expr {$y1+0.005}] [expr {$y1+0.375}]
 cut via2 [expr {$c1-0.13}] [expr {$y1+0.035}] [expr {$c1+0.13}] [expr {$y1+0.345}]
-rect m4 [expr {$x_nbl-0.35}] [expr {$y1-0.05}] [expr {$x_nbl+0.35}] $sb_hi
 tap3 [expr {$x_nbl-0.25}] [expr {$x_nbl+0.25}] [expr {$y1-0.05}] [expr {$y1+0.425}]
 tap3 [expr {$x_nbl-0.25}] [expr {$x_nbl+0.25}] $sb_lo $sb_hi
-# RST's bottom (nbt) right to the nbt riser, up to the nbt bus
-set y1 $rb(xrst)
-rect m3 [expr {$c2-0.25}] [expr {$y1-0.05}] [expr {$x_nbt+0.35}] [expr {$y1+0.425}]
-pad2 $c2 [expr {$y1+0.005}] [expr {$y1+0.375}]
-cut via2 [expr {$c2-0.13}] [expr {$y1+0.035}] [expr {$c2+0.13}] [expr {$y1+0.345}]
-rect m4 [expr {$x_nbt-0.35}] [expr {$y1-0.05}] [expr {$x_nbt+0.35}] $nbt_hi
-tap3 [expr {$x_nbt-0.25}] [expr {$x_nbt+0.25}] [expr {$y1-0.05}] [expr {$y1+0.425}]
-tap3 [expr {$x_nbt-0.25}] [expr {$x_nbt+0.25}] $nbt_lo $nbt_hi
 # nb_sq: from the RU4/RU3 strap down to the port at the bottom edge
 rect m4 [expr {$x_nbq-0.35}] 0.0 [expr {$x_nbq+0.35}] $sb_hi
 tap3 [expr {$x_nbq-0.25}] [expr {$x_nbq+0.25}] $sb_lo $sb_hi
@@ -241,19 +229,17 @@ pin nb_sq m4 [expr {$x_nbq-0.35}] 0.0 [expr {$x_nbq+0.35}] 1.5
 # --- transistor rows ----------------------------------------------------------------------
 # unit lists: device name (D a dummy) for each position, left to right
 set quad {D 3 4 5 6 6 5 4 3 D}
-set pair {D 1 2 2 1 D}
-set tail {D T T T T T T T T B T T T T T T T T D}
+set pair {D 1 2 B 2 1 D}
 # nets: each strip's, left to right, then the gate's. The quad's units are drain, source,
 # drain (its sources d1, d2 the shared middle strip); the pair's are source, drain, source
 # (d1, d2 the shared middle strip: the least junction capacitance on d1 and d2, as the
-# schematic's ad assumes); the tail's single fingers drain, source.
+# schematic's ad assumes); MBT's single finger source, drain.
 array set net {
     3 {ion d1 ion g3}  4 {iop d1 iop g4}  5 {ion d2 ion g4}  6 {iop d2 iop g3}
-    1 {s d1 s g1}      2 {s d2 s g2}
-    T {s vss nbt}      B {nbt vss nbt}
+    1 {vss d1 vss g1}  2 {vss d2 vss g2}  B {vss nbl nbl}
 }
 # strap bands (absolute y) by net, per row: narrow, at the outer ends of the strips, so that
-# the straps of d1 and d2 sit far from those of ion, iop and s (their capacitance shunts the
+# the straps of d1 and d2 sit far from those of ion and iop (their capacitance shunts the
 # pair's signal current before the quad: notes/squarer-extracted-conversion.md)
 lassign [halves $wq] lo hi
 set bq(d1) [list [expr {$yQ-$hi+0.05}] [expr {$yQ-$hi+0.65}]]
@@ -261,76 +247,80 @@ set bq(d2) $bq(d1)
 set bq(ion) [list [expr {$yQ+$hi-1.65}] [expr {$yQ+$hi-1.05}]]
 set bq(iop) [list [expr {$yQ+$hi-0.65}] [expr {$yQ+$hi-0.05}]]
 lassign [halves $wp] lo hi
-set bp(s) [list [expr {$yP-$hi+0.05}] [expr {$yP-$hi+1.05}]]
+set bp(vss) [list [expr {$yP-$hi+0.05}] [expr {$yP-$hi+1.05}]]
 set bp(d1) [list [expr {$yP+$hi-0.65}] [expr {$yP+$hi-0.05}]]
 set bp(d2) $bp(d1)
-lassign [halves $wt] lo hi
-set bt(vss) [list [expr {$yT-$hi+0.05}] [expr {$yT-$hi+1.55}]]
-set bt(s) [list [expr {$yT+$hi-1.55}] [expr {$yT+$hi-0.05}]]
+# MBT: its diffusion's lower edge on the pair's, so that its vss strip meets the vss band
+set yB [expr {$yP - ($wp - $w_bt)/2.0}]
+# the nbl track (Metal3): above MBT's top gate pad, below the pair's d bands
+set nbl_lo [expr {$yB + $w_bt/2.0 + 0.9}]; set nbl_hi [expr {$nbl_lo + 0.5}]
+if {$nbl_hi > [lindex $bp(d1) 0] - 0.3} {error "squarer.tcl: no room for the nbl track"}
 
-# draw a row: its name, unit list, pitch, centre y, finger width, fingers a unit, band
-# array, gate side (+1 top, -1 bottom), the generator's Via1 placement on its source (odd)
-# and drain (even) strips (+45: the strip's lower 45 %, -45: its upper 45 %); returns the
-# row's x extent
-proc row {rname units pitch yc w nf barr side vsrc vdrn} {
-    global XC XTC net blo bhi nbt_lo nbt_hi
+# draw a row: its name, unit list, pitch, centre y, finger width, band array, gate side
+# (+1 top, -1 bottom), the generator's Via1 placement on its source and drain strips (+45:
+# the strip's lower 45 %, -45: its upper 45 %); returns the row's x extent. A unit B is
+# MBT: one finger of width w_bt, its diffusion's lower edge on the row's.
+proc row {rname units pitch yc w barr side vsrc vdrn} {
+    global XC XTC net blo bhi w_bt yB nbl_lo nbl_hi
     upvar $barr band
     set n [llength $units]
-    set hw [expr {$w/2.0}]
     set x0 [expr {$XC - ($n-1)*$pitch/2.0}]
-    if {$nf == 2} {set strips {-0.51 0 0.51}; set half 0.61} else {set strips {-0.255 0.255}; set half 0.355}
     for {set i 0} {$i < $n} {incr i} {
         set u [lindex $units $i]
         set cx [expr {$x0 + $i*$pitch}]
-        device ${rname}$i sg13g2::sg13_lv_nmos $cx $yc w $w l 0.13 nf $nf conn_gates 1 guard 0 viasrc $vsrc viadrn $vdrn
+        if {$u eq "B"} {
+            set nf 1; set wu $w_bt; set yu $yB; set strips {-0.255 0.255}; set half 0.355
+        } else {
+            set nf 2; set wu $w; set yu $yc; set strips {-0.51 0 0.51}; set half 0.61
+        }
+        set hw [expr {$wu/2.0}]
+        device ${rname}$i sg13g2::sg13_lv_nmos $cx $yu w $wu l 0.13 nf $nf conn_gates 1 guard 0 viasrc $vsrc viadrn $vdrn
         if {$u eq "D"} {
             # dummy: drains, source and gate shorted on Metal2, out to the tap column
-            rect m2 [expr {$cx-$half}] [expr {$yc-$hw-0.365}] [expr {$cx+$half}] [expr {$yc+$hw+0.365}]
+            rect m2 [expr {$cx-$half}] [expr {$yu-$hw-0.365}] [expr {$cx+$half}] [expr {$yu+$hw+0.365}]
             if {$cx < $XC} {
-                rect m2 [expr {$XC-$XTC-0.7}] [expr {$yc-$hw}] $cx [expr {$yc+$hw}]
+                rect m2 [expr {$XC-$XTC-0.7}] [expr {$yu-$hw}] $cx [expr {$yu+$hw}]
             } else {
-                rect m2 $cx [expr {$yc-$hw}] [expr {$XC+$XTC+0.7}] [expr {$yc+$hw}]
+                rect m2 $cx [expr {$yu-$hw}] [expr {$XC+$XTC+0.7}] [expr {$yu+$hw}]
             }
             continue
         }
         set gn [lindex $net($u) end]
-        foreach dx $strips nn [lrange $net($u) 0 end-1] k {0 1 2} {
-            if {$dx eq ""} continue
+        foreach dx $strips nn [lrange $net($u) 0 end-1] {
             set xs [expr {$cx + $dx}]
-            if {$u eq "B" && $k == 0} {
-                # MBT: drain to its own top gate pad
-                rect m2 [expr {$xs-0.1}] [expr {$yc+$hw-0.6}] [expr {$cx+0.1}] [expr {$yc+$hw+0.365}]
+            if {$nn eq "nbl"} {
+                # MBT: drain (upper half of its strip) to its own top gate pad
+                rect m2 [expr {$cx-0.1}] [expr {$yu+$hw-0.6}] [expr {$xs+0.1}] [expr {$yu+$hw+0.365}]
                 continue
             }
             lassign $band($nn) y1 y2
             tap2 $xs $y1 $y2
         }
         # gate: a Metal2 stub from the bar (or pad) to its bus (the stub fills the bar's
-        # notch between its two Via1 pads: +-0.155)
+        # notch between its two Via1 pads: +-0.155); MBT's to the nbl track
         set sw [expr {$nf == 2 ? 0.155 : 0.1}]
-        if {$gn eq "nbt"} {set g1 $nbt_lo; set g2 $nbt_hi} else {set g1 $blo($gn); set g2 $bhi($gn)}
+        if {$gn eq "nbl"} {set g1 $nbl_lo; set g2 $nbl_hi} else {set g1 $blo($gn); set g2 $bhi($gn)}
         if {$side > 0} {
-            rect m2 [expr {$cx-$sw}] [expr {$yc+$hw+0.075}] [expr {$cx+$sw}] $g2
+            rect m2 [expr {$cx-$sw}] [expr {$yu+$hw+0.075}] [expr {$cx+$sw}] $g2
         } else {
-            rect m2 [expr {$cx-$sw}] $g1 [expr {$cx+$sw}] [expr {$yc-$hw-0.075}]
+            rect m2 [expr {$cx-$sw}] $g1 [expr {$cx+$sw}] [expr {$yu-$hw-0.075}]
         }
         cut via2 [expr {$cx-$sw}] [expr {$g1+0.06}] [expr {$cx+$sw}] [expr {$g2-0.06}]
         # a single finger's other gate pad, grown to the minimum Metal2 area
         if {$nf == 1} {
-            if {$side > 0} {set ya [expr {$yc-$hw-0.465}]; set yb [expr {$yc-$hw-0.075}]} else {set ya [expr {$yc+$hw+0.075}]; set yb [expr {$yc+$hw+0.465}]}
+            if {$side > 0} {set ya [expr {$yu-$hw-0.465}]; set yb [expr {$yu-$hw-0.075}]} else {set ya [expr {$yu+$hw+0.075}]; set yb [expr {$yu+$hw+0.465}]}
             rect m2 [expr {$cx-0.255}] $ya [expr {$cx+0.255}] $yb
         }
     }
-    return [list [expr {$x0 - $half}] [expr {$x0 + ($n-1)*$pitch + $half}]]
+    return [list [expr {$x0 - 0.61}] [expr {$x0 + ($n-1)*$pitch + 0.61}]]
 }
-lassign [row xq $quad $PQ $yQ $wq 2 bq -1 +45 -45] qx1 qx2
-lassign [row xp $pair $PP $yP $wp 2 bp +1 -45 +45] px1 px2
-lassign [row xt $tail $PT $yT $wt 1 bt +1 +45 -45] tx1 tx2
+lassign [row xq $quad $PQ $yQ $wq bq -1 +45 -45] qx1 qx2
+lassign [row xp $pair $PP $yP $wp bp +1 -45 +45] px1 px2
 
 # d1 and d2: short straps, never side by side. Quad sources and pair drains are the units'
 # middle strips: in the quad d1 over units 1-2 and 7-8, d2 over units 3-6; in the pair d1
-# over unit 1 and unit 4, d2 over units 2-3. Metal4 risers: d1 left and right of d2's (joined below it),
-# d2 on the axis.
+# over unit 1 and unit 5 (each under its riser), d2 over units 2-4 (across MBT, which has
+# no via there). Metal4 risers: d1 left and right of d2's (joined below it), d2 on the axis.
 proc ux {k pitch n} {global XC; expr {$XC + ($k - ($n-1)/2.0)*$pitch}}
 set xr1 [expr {([ux 2 $PQ 10] + [ux 3 $PQ 10])/2.0}]   ;# d1's left riser; the right one at 2 XC - xr1
 foreach sgn {-1 1} {
@@ -338,40 +328,41 @@ foreach sgn {-1 1} {
     set xa [expr {$XC + $sgn*($XC - [ux 1 $PQ 10] + 0.3)}]
     set xb [expr {$xr - $sgn*0.25}]
     lassign $bq(d1) y1 y2; strap [expr {min($xa,$xb)}] $y1 [expr {max($xa,$xb)}] $y2
-    set xa [expr {$xr + $sgn*0.25}]
-    set xb [expr {$XC + $sgn*($XC - [ux 1 $PP 6] - 0.35)}]
-    lassign $bp(d1) y1 y2; strap [expr {min($xa,$xb)}] $y1 [expr {max($xa,$xb)}] $y2
+    set xu [expr {$XC + $sgn*($XC - [ux 1 $PP 7])}]
+    lassign $bp(d1) y1 y2; strap [expr {min($xr,$xu)-0.35}] $y1 [expr {max($xr,$xu)+0.35}] $y2
     lassign $bp(d1) y1 y2; lassign $bq(d1) y3 y4
     rect m4 [expr {$xr-0.25}] [expr {$yP+1.5}] [expr {$xr+0.25}] $y4
     tap3 [expr {$xr-0.2}] [expr {$xr+0.2}] $y1 $y2
     tap3 [expr {$xr-0.2}] [expr {$xr+0.2}] $y3 $y4
 }
-# the two d1 risers joined on Metal4 across the pair row's middle, below d2's riser
-rect m4 [expr {$xr1-0.25}] [expr {$yP+1.5}] [expr {2*$XC-$xr1+0.25}] [expr {$yP+2.1}]
+# the two d1 risers joined on Metal4 across the pair row's middle, below d2's riser and
+# below the nbl track (Metal3)
+set yj [expr {min($yP+1.5, $nbl_lo-0.8)}]
+rect m4 [expr {$xr1-0.25}] $yj [expr {2*$XC-$xr1+0.25}] [expr {$yj+0.6}]
+foreach sgn {-1 1} {
+    set xr [expr {$XC + $sgn*($XC - $xr1)}]
+    rect m4 [expr {$xr-0.25}] $yj [expr {$xr+0.25}] [expr {$yP+1.5}]
+}
 lassign $bq(d2) y1 y2; strap [expr {[ux 3 $PQ 10]-0.25}] $y1 [expr {[ux 6 $PQ 10]+0.25}] $y2
-lassign $bp(d2) y1 y2; strap [expr {[ux 2 $PP 6]-0.35}] $y1 [expr {[ux 3 $PP 6]+0.35}] $y2
+lassign $bp(d2) y1 y2; strap [expr {[ux 2 $PP 7]-0.35}] $y1 [expr {[ux 4 $PP 7]+0.35}] $y2
 lassign $bp(d2) y1 y2; lassign $bq(d2) y3 y4
 rect m4 [expr {$XC-0.25}] $y1 [expr {$XC+0.25}] $y4
 tap3 [expr {$XC-0.2}] [expr {$XC+0.2}] $y1 $y2
 tap3 [expr {$XC-0.2}] [expr {$XC+0.2}] $y3 $y4
-# s: the pair's sources and the tail's drains, whole rows, two Metal4 risers
-lassign $bp(s) y1 y2; strap $px1 $y1 $px2 $y2
-lassign $bt(s) y1 y2; strap $tx1 $y1 $tx2 $y2
-foreach x [list [expr {$XC-1.5}] [expr {$XC+1.5}]] {
-    lassign $bt(s) y1 y2; lassign $bp(s) y3 y4
-    rect m4 [expr {$x-0.5}] $y1 [expr {$x+0.5}] $y4
-    tap3 [expr {$x-0.4}] [expr {$x+0.4}] $y1 $y2
-    tap3 [expr {$x-0.4}] [expr {$x+0.4}] $y3 $y4
-}
-# tail's vss strap reaches both tap columns (Via2 onto their Metal2)
-lassign $bt(vss) y1 y2
+# vss: the pair's sources and MBT's, a strap over the row's lower strip ends that reaches
+# both tap columns (Via2 onto their Metal2)
+lassign $bp(vss) y1 y2
 strap [expr {$XC-$XTC-0.7}] $y1 [expr {$XC+$XTC+0.7}] $y2
 foreach x [list [expr {$XC-$XTC-0.6}] [expr {$XC+$XTC+0.1}]] {cut via2 $x [expr {$y1+0.06}] [expr {$x+0.5}] [expr {$y2-0.06}]}
 # gate buses: from the tabs to the last unit they feed
-foreach g {g4 g3 g2 g1} x [list $xtg $xtc $xtg $xtc] k {7 8 3 4} p [list $PQ $PQ $PP $PP] n {10 10 6 6} {
+foreach g {g4 g3 g2 g1} x [list $xtg $xtc $xtg $xtc] k {7 8 4 5} p [list $PQ $PQ $PP $PP] n {10 10 7 7} {
     strap [expr {$x-1.0}] $blo($g) [expr {[ux $k $p $n]+0.4}] $bhi($g)
 }
-strap [expr {$x_nbt-0.35}] $nbt_lo $tx2 $nbt_hi
+# nbl: the track from MBT left to the riser, which joins RSU's bottom and RL1's and RL2's
+# bias ends on their way
+strap [expr {$x_nbl-0.35}] $nbl_lo [expr {$XC+0.3}] $nbl_hi
+rect m4 [expr {$x_nbl-0.35}] [expr {$rsu_bot-0.05}] [expr {$x_nbl+0.35}] $nbl_hi
+tap3 [expr {$x_nbl-0.25}] [expr {$x_nbl+0.25}] $nbl_lo $nbl_hi
 
 # --- vss: substrate tap rail and columns --------------------------------------------------
 set ytop [expr {$yQ + $hQ/2.0 + 0.3}]

@@ -3,10 +3,11 @@ LNA core bench: gain from the available voltage and S11 over 3.1 to 5.0 GHz, fix
 * spice/lna.spice (ladder, lumped inductors, RG, the drawn core) with sq_in loaded by a
 * fixed capacitor equal to the squarer's input instead of the squarer itself, so that the
 * row judges the drawn core (and the ladder around it) and nothing of the squarer's design.
-* CSQ: 97 fF, the drawn squarer (layout/squarer.tcl, extracted) at sq_in's DC level
-* (0.87 V), nb_sq fed 50 uA, iop/ion held at VDD - 0.3 V: Im(Y)/w = 96.9 fF at 4 GHz (96.7
-* at 3.1, 97.1 at 5.0 GHz), typ, ngspice AC run of 2026-12-20; its schematic reads 75.0 fF
-* there. Its 76 to 95 uS of conductance (11 to 13 kOhm) is left out.
+* CSQ: 89 fF, the drawn squarer (layout/squarer.tcl, extracted, fingers merged) at sq_in's
+* DC level (0.83 V), nb_sq fed 50 uA, iop/ion held at VDD - 0.3 V: Im(Y)/w = 89.3 fF at
+* 4 GHz (89.8 at 3.1, 88.7 at 5.0 GHz), typ, scratch ngspice AC run of 2026-12-21. Its 176
+* to 259 uS of conductance (3.9 to 5.7 kOhm, mostly the driven gates' bias resistors) is
+* left out.
 * Source: 50 ohm, AC 1 V open-circuit, so the available voltage is 0.5 V and
 *   gain = V(sq_in) / 0.5,   S11 = (Zin - 50)/(Zin + 50) = 2 V(rfin) / 1 V - 1.
 * The AC sweep (1 to 8 GHz in 10 MHz steps) goes to lna_ac.txt in the run folder, as in the
@@ -24,7 +25,7 @@ VS vs 0 dc 0 ac 1
 RS vs rfin 50
 
 XLNA rfin sq_in nb_lna vddl 0 lna
-CSQ sq_in 0 97f
+CSQ sq_in 0 89f
 
 .control
 set num_threads=1

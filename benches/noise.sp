@@ -16,9 +16,10 @@ LNA noise bench: noise figure at 4 GHz from .noise, squarer as load, source at 2
 * of the deck (LNA and squarer) on the kit's RF MOS model (rfmode=1, re-read by
 * alterparam and reset), and RG taken out (1 mOhm), as that model brings its own gate
 * resistance: a fixed offset rgo (40 ohm for the lv nMOS) per instance plus rshg over
-* the fingers. The extracted core has one instance a finger (58 offsets in parallel for
-* M1), the schematic one instance of 58 fingers (one offset), so the figure depends on
-* how the netlist splits the gate; design review F5 has the schematic's 4.9 dB.
+* the fingers. The sign-off's extracted core has its fingers merged (one instance of 58
+* fingers for M1, one offset, as on the schematic); Magic's netlist of one instance a
+* finger would put 58 offsets in parallel, so the figure depends on how the netlist splits
+* the gate (notes/lna-merged-core-retune.md); design review F5 has the schematic's 4.9 dB.
 * inoise at 4 GHz, RS's temperature and resistance go to noise_4g.txt (and the RF model's
 * to noise_4g_rf.txt) in the run folder; measure/noise_post.py prints nf_db and nf_rf_db
 * from them through measure/rf.py, and t_rs_k.

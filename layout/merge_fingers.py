@@ -13,7 +13,8 @@ mismatch for the merged device instead of one a finger (the same spread, another
 
     python3 layout/merge_fingers.py build/extracted/CELL.spice build/extracted/CELL.merged.spice
 
-Run by `make extract`; its output stays in build/ (never committed).
+Run by `make extracted` (which `make test` runs before the sign-off): signoff/autir.toml and
+the drawn cells' configurations simulate its output; it stays in build/ (never committed).
 """
 
 import re

@@ -45,9 +45,9 @@ XM2 out vdd dm vss sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.72
 
 * --- shunt-peaked load -----------------------------------------------------------------
 * RL: 44.5 ohm, two rsil strips of 8 x 24.2 um in series (22.3 ohm each: 7 ohm/sq over
-* 3.02 squares plus 2 x 0.56 ohm of head). With Ll (5.6 nH, 14 ohm series loss) across
-* the output's capacitance it sets the load's Q near 2 over 3.1 to 5.0 GHz; only 0.3 V
-* drops at DC, so sq_in sits near 0.9 V.
+* 3.02 squares plus 2 x 0.56 ohm of head). With Ll (10.27 nH and its 25.8 ohm series
+* loss, spice/lna.spice) across the output's capacitance it sets the load's Q; 0.37 V drops
+* at DC with Ll's loss, so sq_in sits at 0.83 V at typ (0.64 V at slow_hot).
 * Layout: the whole LNA current (5.1 mA at typ, about 6 mA at fast_hot) enters and leaves
 * through RL's end contacts, 0.3 mA a contact at most (SG13G2 process specification,
 * current densities). One 4 um strip has one row of 11 contacts a head (3.3 mA), so the

@@ -25,7 +25,7 @@ RFIN --[band-pass LC ladder]--[lna_core]--sq_in--[squarer]==iop/ion==[integrator
 | block | file | what it is |
 |---|---|---|
 | lna_core + lna | `spice/lna_core.spice`, `spice/lna.spice` | inductively degenerated nMOS cascode, shunt-peaked load, band-pass LC-ladder match; inductors lumped (Q = 10) outside the core |
-| squarer | `spice/squarer.spice` | MOS Gilbert cell with a tail, both ports driven from sq_in through coupling capacitors |
+| squarer | `spice/squarer.spice` | MOS Gilbert cell without a tail (the lower pair's sources on VSS), both ports driven from sq_in through coupling capacitors |
 | integrator | `spice/integrator.spice` | differential integrate-and-dump on cap_cmim (150 fF a side), PMOS loads auto-zeroed every cycle |
 | trim_dac | `spice/trim_dac.spice` | 6-bit binary current DAC, code 32 zero, half-LSB rounding cell while CAL is high |
 | comparator | `spice/comparator.spice` | complementary preamp, StrongARM latch, SR latch; VTH as a switched-capacitor charge |
@@ -84,11 +84,12 @@ SIGNOFF PASS is signed off (SIGNOFF OPEN means everything that failed is on the 
 `make corners` runs every bench at every corner and the mismatch bench over its 30 seeds.
 `make layout` draws the LNA core and the squarer (`layout/lna_core.tcl`,
 `layout/squarer.tcl`, Magic Tcl from the kit's device generators, Magic and KLayout on PATH)
-into `build/layout/`; `make extract` checks each (`signoff run signoff/CELL.toml`: DRC, LVS,
-extraction and the cell's own row), writes each extraction with its parallel fingers merged
-(`build/extracted/CELL.merged.spice`, `layout/merge_fingers.py`; not used by the sign-off
-configuration) and reruns the benches of the drawn blocks on the extracted cells;
-`make layout-png` redraws `docs/CELL_layout.png`. `make test` draws the layouts before the
+into `build/layout/`; `make extracted` extracts each (`signoff extract`) and merges each
+device's parallel fingers into one device (`build/extracted/CELL.merged.spice`,
+`layout/merge_fingers.py`): the netlists that the sign-off simulates; `make extract` then
+checks each (`signoff run signoff/CELL.toml`: DRC, LVS, extraction and the cell's own row)
+and reruns the benches of the drawn blocks on the extracted cells; `make layout-png`
+redraws `docs/CELL_layout.png`. `make test` draws and extracts the layouts before the
 sign-off.
 
 ## Layout of the repository

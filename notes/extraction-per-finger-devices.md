@@ -45,3 +45,7 @@
   instead of one a finger: the same spread, another draw. The squarer's row
   (signoff/squarer.toml): 47.3 / 46.9 / 24.7 / 34.1 fC merged against 39.3 / 39.3 / 19.9 /
   28.3 fC one device a finger.
+- Switched on (2026-12-21): signoff/autir.toml, signoff/lna_core.toml and
+  signoff/squarer.toml simulate build/extracted/CELL.merged.spice, which `make extracted`
+  writes before the sign-off (notes/extracted-netlist-build-order.md); the ladder was
+  searched again on it (notes/lna-merged-core-retune.md, with nf_rf_db there).

@@ -24,3 +24,12 @@
   finger, so M1's 58 offsets of 40 ohm are in parallel (0.69 ohm), while the schematic's
   one instance of 58 fingers gets 40 ohm once: nf_rf_db is 2.05 dB on the extracted core
   and was 4.9 dB on the schematic. Neither reading describes the drawn gate; RG does.
+
+## Merged fingers (2026-12-21)
+
+- The sign-off now simulates the extraction with each device's fingers merged, so M1 is
+  one instance of 58 fingers and gets the 40 ohm offset once, as the schematic did:
+  nf_rf_db 4.04 / 3.61 / 4.59 / 4.55 dB (typ, slow_cold, slow_hot, fast_hot) with the
+  ladder searched on that netlist, against 2.03 / 1.76 / 2.40 / 2.40 dB with the same
+  ladder on one instance a finger (notes/lna-merged-core-retune.md). RG still stands for
+  the drawn gate in nf_db (1.98 dB at typ).

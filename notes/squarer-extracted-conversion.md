@@ -36,3 +36,5 @@
   wiring capacitor, 57.9 fC at typ (the extraction's pre_layout=0 also trims the model's
   overlap, which the extracted wiring is meant to replace), so the wiring costs 18 % there
   (squarer bench, 2026-12-20).
+- Superseded (2026-12-21): the squarer is now drawn without a tail, from the same floor
+  plan and strap rules (notes/squarer-tailless-redraw.md).

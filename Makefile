@@ -70,8 +70,8 @@ extracted: $(DRAWN:%=build/extracted/%.merged.spice)
 build/extracted/%.spice: build/layout/%.gds spice/%.spice
 	signoff extract $(CONFIG) -D extracted= $*
 
-build/extracted/%.merged.spice: build/extracted/%.spice layout/merge_fingers.py
-	$(PYTHON) layout/merge_fingers.py $< $@
+build/extracted/%.merged.spice: build/extracted/%.spice layout/merge_fingers.py spice/%.spice
+	$(PYTHON) layout/merge_fingers.py $< $@ spice/$*.spice
 
 .PRECIOUS: build/extracted/%.spice
 

@@ -25,21 +25,21 @@ PERIOD = 10e-9
 #     (kit and2 at the pin, the integrator's      the phase logic's four stages and phi's NOR
 #     phase logic) at 50 %                        and driver)
 #   + half the gate                             0.500 ns
-#   - the LNA's group delay at 4 GHz            0.250 ns  (lna bench, extracted core, typ: gd_4g_ps)
+#   - the LNA's group delay at 4 GHz            0.186 ns  (lna bench, extracted core, typ: gd_4g_ps)
 #   - the squarer, sq_in to iop/ion             0.010 ns  (estimate: one gate's RC)
-# = 2.144 ns, rounded to 2.14 ns. Typical values, one alignment for every corner (the
+# = 2.208 ns, rounded to 2.21 ns. Typical values, one alignment for every corner (the
 # architecture's fixed bench alignment); at the slow corners the switch closes about 0.13 ns
 # later and the window is about 0.1 ns longer (int_weight), which int_weight's flatness covers.
-OFFSET = 2.14e-9
+OFFSET = 2.21e-9
 
 # Noise at RFIN (design review R1): the 50 ohm source's noise times the LNA's noise factor,
 # as the open-circuit voltage's samples every 12.5 ps: sigma = sqrt(4 k T0 R F / (2 x 12.5 ps))
-# with T0 = 290 K, R = 50 ohm and F from the noise bench's largest NF, 2.62 dB (slow_hot,
-# extracted core, 2026-12-20): 0.244 mV. Only its product with the pulse moves a window's
+# with T0 = 290 K, R = 50 ohm and F from the noise bench's largest NF, 2.36 dB (fast_hot,
+# merged extracted core, 2026-12-21): 0.237 mV. Only its product with the pulse moves a window's
 # charge by more than 1e-3 of Q10 (its own square is about 3e-4 of a 10 mV pulse's energy at
 # sq_in), so it is added where pulses are, over +-0.75 ns of each '1' (the whole window);
 # without pulses the source is 0 V.
-NF_DB = 2.62
+NF_DB = 2.36
 NOISE_STEP = 12.5e-12
 NOISE_SIGMA = math.sqrt(4 * 1.380649e-23 * 290.0 * 50.0 * 10 ** (NF_DB / 10) / (2 * NOISE_STEP))
 SEED = {"rx": 1001, "mc": 1002, "rx_late": 1003, "sat": 1004}   # named: "RF noise of bench NAME"

@@ -11,7 +11,13 @@ What changes: the kit's RF model (rfmode=1) adds a fixed gate resistance a devic
 counts once for the merged device instead of once a finger; and a mismatch run draws one
 mismatch for the merged device instead of one a finger (the same spread, another draw).
 
-    python3 layout/merge_fingers.py build/extracted/CELL.spice build/extracted/CELL.merged.spice
+    python3 layout/merge_fingers.py build/extracted/CELL.spice build/extracted/CELL.merged.spice [spice/CELL.spice]
+
+With the cell's schematic as a third argument, each merged MOS device takes the name of the
+schematic's device with the same model, gate, bulk, drain and source nets (either way round),
+where exactly one such device exists: benches that read a device's operating point by name
+(the sat bench's @n.xsq.xm1.nsg13_lv_nmos[vdss]) then find it in the extracted cell too.
+Dummies (every terminal on one net) and devices without a unique match keep Magic's names.
 
 Run by `make extracted` (which `make test` runs before the sign-off): signoff/autir.toml and
 the drawn cells' configurations simulate its output; it stays in build/ (never committed).
@@ -83,11 +89,46 @@ def merge(lines):
     return text, sum(groups[k]["n"] for k in order), len(order)
 
 
+def schematic_names(path):
+    """{(model, g, b, frozenset((d, s))): name} of the schematic's MOS devices whose nets occur once."""
+    seen = {}
+    with open(path) as f:
+        for line in f:
+            words = line.split()
+            if (len(words) >= 6 and words[0][0] in "Xx"
+                    and words[5] in ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")):
+                d, g, s_, b, model = words[1:6]
+                seen.setdefault((model, g, b, frozenset((d, s_))), []).append(words[0])
+    return {k: v[0] for k, v in seen.items() if len(v) == 1}
+
+
+def rename(text, names):
+    """The merged devices named after their schematic twins (see the module's text)."""
+    out, used = [], set()
+    for line in text:
+        words = line.split()
+        if (len(words) >= 6 and words[0][0] in "Xx"
+                and words[5] in ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")):
+            d, g, s_, b, model = words[1:6]
+            name = names.get((model, g, b, frozenset((d, s_))))
+            if name and name not in used and len({d, g, s_}) > 1:
+                used.add(name)
+                line = " ".join([name] + words[1:]) + "\n"
+        out.append(line)
+    taken = {l.split()[0] for l in out if l.split() and l.split()[0] in used}
+    clash = [l.split()[0] for l in out if l.split() and l.split()[0] in taken]
+    if len(clash) != len(set(clash)):
+        raise ValueError("merge_fingers: a schematic name would occur twice")
+    return out
+
+
 def main():
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 4):
         sys.exit(__doc__)
     with open(sys.argv[1]) as f:
         text, fingers, devices = merge(f.readlines())
+    if len(sys.argv) == 4:
+        text = rename(text, schematic_names(sys.argv[3]))
     with open(sys.argv[2], "w") as f:
         f.writelines(text)
     print(f"merge_fingers: {fingers} fingers into {devices} devices, {sys.argv[2]}")

@@ -61,3 +61,24 @@ def test_everything_else_is_copied(tmp_path):
 def test_a_device_it_cannot_read_fails(tmp_path):
     with pytest.raises(subprocess.CalledProcessError):
         merged(tmp_path, NETLIST.replace("w=8u l=0.13u", "w=8u l=0.13u m=2", 1))
+
+
+SCHEMATIC = """* cell, schematic
+.subckt cell a b g vss
+XMAIN b g a vss sg13_lv_nmos w=15u l=0.13u ng=3
+XSIDE a b vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+XDUM vss vss vss vss sg13_lv_nmos w=16u l=0.13u ng=2
+.ends
+"""
+
+
+def test_devices_take_their_schematic_names(tmp_path):
+    sch = tmp_path / "cell.spice"
+    sch.write_text(SCHEMATIC)
+    src, dst = tmp_path / "in.spice", tmp_path / "out.spice"
+    src.write_text(NETLIST)
+    subprocess.run([sys.executable, str(SCRIPT), str(src), str(dst), str(sch)], check=True,
+                   capture_output=True)
+    names = [x.split()[0] for x in dst.read_text().splitlines() if "sg13_lv_nmos" in x]
+    # the main device matches with drain and source either way round; the dummy keeps its name
+    assert names == ["XMAIN", "XSIDE", "X4"]

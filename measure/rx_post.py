@@ -19,9 +19,9 @@ from measure import decisions as d  # noqa: E402
 NAMES = ["en", "valid", "dout", "vd", "vcm", "idd", "vdd", "t5", "t4", "t3", "t2", "t1", "t0", "rfin", "sq_in"]
 FIRST = 32          # first data cycle (benches/gen_rx_stimulus.py)
 # sigma_n, one window's noise as charge on C_int at the latch: the largest of the four
-# corners in the bbnoise bench (slow_hot, 0.521 fC on the integration node, bbnoise run of
-# 2026-12-20); every corner's margins are counted in it, the conservative choice
-SIGMA_N_FC = 0.521
+# corners in the bbnoise bench (slow_hot, 0.449 fC on the integration node, bbnoise run of
+# 2026-12-21); every corner's margins are counted in it, the conservative choice
+SIGMA_N_FC = 0.449
 
 
 def expected_bits(name="rx"):

@@ -14,7 +14,7 @@
 //                window and low from E25, VALID at E26, DOUT low before VALID
 //   convergence  no noise, Z from -31.5 to +30.5 LSB: |residual| <= 0.5 LSB, code 0..63;
 //                beyond the range the code stops at 0 or 63
-//   noise        sigma 0.42 LSB (the receiver's largest sigma_n / LSB over the corners),
+//   noise        sigma 0.36 LSB (the receiver's largest sigma_n / LSB over the corners),
 //                4000 runs of random Z: the residual's 99.9 % point, printed as
 //                residual_999_lsb (it bounds the threshold from below); share within
 //                0.5 LSB. A run beyond 1 LSB is the known noise tail, a listed miss that is
@@ -62,7 +62,7 @@ module tb_autir_cal;
     integer noise_tail = 0, noise_runs = 0;   // the noise case's runs beyond 1 LSB, and all
     // the noise case: runs, and sigma_n / LSB (see the case); its residuals and 99.9 % point
     localparam int  NOISE_RUNS = 4000;
-    localparam real NOISE_SIGMA = 0.42;
+    localparam real NOISE_SIGMA = 0.36;
     real    noise_res [0:NOISE_RUNS-1];
     real    res999 = 0.0;
     integer fail_glitch = 0, fail_dout = 0, fail_time = 0;
@@ -217,8 +217,8 @@ module tb_autir_cal;
                  n, worst_res, fail_conv);
 
         // noisy decisions at the receiver's largest sigma_n / LSB over the four corners:
-        // sigma_n 0.521 fC (bbnoise, slow_hot) over one LSB of 1.256 fC (int_weight, slow_hot),
-        // 0.415, rounded up to 0.42 (runs of 2026-12-20). The residual's 99.9 % point bounds
+        // sigma_n 0.449 fC (bbnoise, slow_hot) over one LSB of 1.266 fC (int_weight, slow_hot),
+        // 0.355, rounded up to 0.36 (runs of 2026-12-21). The residual's 99.9 % point bounds
         // the threshold from below (architecture, window budget; design review G5).
         seed = 7;
         n = 0; n_in_half = 0; worst_res = 0.0;

@@ -22,11 +22,17 @@ R3_RUNS = 7     # calibrations in benches/review/r3_sawtooth.sp
 R3_AFTER = 6    # empty windows after each VALID
 
 
+def c_int():
+    """C_int (F), the integration node's capacitance that the deck measured and printed."""
+    return d.deck_figure(RUN / "run.log", "c_int_ff") * 1e-15
+
+
 def frozen():
     w = d.read_wrdata(RUN / "frozen_wave.txt", ["en", "vdd", "vd"])
     t = w["en"][0]
     vd = w["vd"][1]
-    q = {k: wp.cycle_q_fc(t, vd, k) for k in range(0, 206)}
+    c = c_int()
+    q = {k: wp.cycle_q_fc(t, vd, k, c) for k in range(0, 206)}
     print("zero-level at each latch (cycle start ns: fC), code 32 up to cycle 199, 33 after:")
     for k in range(0, 206):
         print(f"  {k * 10:5d} ns: {q[k]:+.4f}")
@@ -57,7 +63,7 @@ def glitch():
     cal_reset = float(d.sample(t, w["cal"][1], k_fall))
     valid_at_fall1 = float(d.sample(t, w["valid"][1], t_fall1))
     # second calibration: from the second EN rise, four empty windows after VALID
-    figs, t_en2, t_valid2 = wp.wake_figures(t, w, n_after=4, en_edge=2)
+    figs, t_en2, t_valid2 = wp.wake_figures(t, w, c_int(), n_after=4, en_edge=2)
     # VALID's fall at the second EN fall (after the second VALID)
     t_fall2 = d.crossing(t, en, vdd / 2, rising=False, after=t_valid2)
     t_vfall = d.crossing(t, w["valid"][1], vdd / 2, rising=False, after=t_valid2)
@@ -77,7 +83,7 @@ def r3():
     t = w["en"][0]
     rows = []
     for j in range(R3_RUNS):
-        figs, _, t_valid = wp.wake_figures(t, w, n_after=R3_AFTER, en_edge=j + 1)
+        figs, _, t_valid = wp.wake_figures(t, w, c_int(), n_after=R3_AFTER, en_edge=j + 1)
         i_os = float(d.sample(t, w["ios"][1], t_valid)) * 1e-6
         rows.append((i_os, figs))
     print("  i_os uA   code   residual fC   sigma fC   t_valid ns")

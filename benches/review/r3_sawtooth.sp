@@ -4,7 +4,7 @@ AUTIR review R3: calibration rounding, offset swept over three LSB in seven cali
 * architecture, Blocks and budgets: with rounding, within +-1/2 LSB). A review
 * run, not a sign-off bench.
 * The wake bench (benches/wake.sp: same sources, bench reference, VTH at 0 V, seeded noise
-* n_white 0.50 uA and n_samp 0.32 uA and the Norton RF noise) with seven calibrations in
+* n_white 0.73 uA and n_samp 0.27 uA) with seven calibrations in
 * one transient: EN rises at 7 ns and then every 350 ns (CLK low), falls 310 ns after each
 * rise, after VALID and six empty windows, and stays low 40 ns (power-down) before the
 * next. The offset is the macro's i_os source (spice/autir_rx.spice: a current of i_os
@@ -12,13 +12,13 @@ AUTIR review R3: calibration rounding, offset swept over three LSB in seven cali
 * nets with the same equation, because it must change between calibrations: an
 * alterparam + reset loop does not work with the controller in d_cosim (after a reset
 * the co-simulated controller no longer runs: trim, CAL and VALID stay at 0; see the
-* note on the controller after a reset). The macro's own i_os stays 0. Values: -6 to
-* +6 uA in 2 uA steps (one LSB is 4 uA of window current, 4 unit cells of 1 uA in
+* note on the controller after a reset). The macro's own i_os stays 0. Values: -2.4 to
+* +2.4 uA in 0.8 uA steps (one LSB is 1.6 uA of window current, 4 unit cells of 0.4 uA in
 * spice/trim_dac.spice), centred on i_os = 0, each set in the power-down gap before its
-* calibration.
+* calibration. The last EN stays high 50 ns longer for the reference charge (below).
 * Figures (measure/review_post.py r3): the run log lists, for each value, the final code
 * and the residual (mean vip - vin 4.9 ns after each CLK rise over the six empty windows
-* after VALID, as charge on the nominal 150 fF, comparator offset not subtracted) in fC,
+* after VALID, as charge on C_int, comparator offset not subtracted) in fC,
 * then in LSB. One LSB (lsb_fc) comes from the sweep itself: a least-squares fit of
 * residual = a - k i_os - lsb (code - mean code) over the seven calibrations (k is
 * slope_fc_per_ua). sawtooth_max_lsb is the largest |residual| in LSB: +-1/2 LSB plus
@@ -34,30 +34,40 @@ Ven en 0 PWL(0 0 7n 0 7.05n {vdd} 317n {vdd} 317.05n 0 357n 0
 + 357.05n {vdd} 667n {vdd} 667.05n 0 707n 0 707.05n {vdd} 1017n {vdd}
 + 1017.05n 0 1057n 0 1057.05n {vdd} 1367n {vdd} 1367.05n 0 1407n 0
 + 1407.05n {vdd} 1717n {vdd} 1717.05n 0 1757n 0 1757.05n {vdd} 2067n {vdd}
-+ 2067.05n 0 2107n 0 2107.05n {vdd} 2417n {vdd} 2417.05n 0)
++ 2067.05n 0 2107n 0 2107.05n {vdd} 2467n {vdd} 2467.05n 0)
 Vth vth 0 0
 * bench reference: own supply, 50 uA with a compliance of a few tens of mV
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
-* RF source at 0 V, 50 ohm, and its seeded noise as a Norton current (as in rx)
+* RF source at 0 V, 50 ohm (no pulses: no RF noise, as in wake)
 Rs rfin 0 50
-Inrf 0 rfin trrandom(2 25p 0 3.2u 0)
 
-Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.50u n_samp=0.32u
+Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.73u n_samp=0.27u
 
 * the offset (uA), stepped in the EN-low gaps, and the macro's i_os equation on its nets
-Vios ios 0 PWL(0 -6 334n -6 335n -4 684n -4 685n -2 1034n -2
-+ 1035n 0 1384n 0 1385n 2 1734n 2 1735n 4 2084n 4
-+ 2085n 6)
+Vios ios 0 PWL(0 -2.4 334n -2.4 335n -1.6 684n -1.6 685n -0.8 1034n -0.8
++ 1035n 0 1384n 0 1385n 0.8 1734n 0.8 1735n 1.6 2084n 1.6
++ 2085n 2.4)
 Bos xrx.iop 0 I = 1u * v(ios) * v(xrx.gate_g) / {vdd}
 
+* C_int, the integration node's capacitance at the latch: a reference charge of 50 fC put
+* on vip/vin in the hold of cycle 244 (at 2444.0 ns), over the change of vip - vin against
+* cycles 243 and 245
+Vqr qr 0 PWL(0 0 2443.995n 0 2444.005n 1 2444.015n 1 2444.025n 0)
+Bqrp 0 xrx.vip I = 50f / 20p * v(qr) / 2
+Bqrn xrx.vin 0 I = 50f / 20p * v(qr) / 2
 .save v(vdd) v(en) v(valid) v(xrx.vip) v(xrx.vin) v(xrx.cal) v(ios)
 .save v(xrx.t0) v(xrx.t1) v(xrx.t2) v(xrx.t3) v(xrx.t4) v(xrx.t5)
-.tran 10p 2418n 0 50p
+.tran 10p 2458n 0 50p
 
 .control
 run
 let vd = v(xrx.vip) - v(xrx.vin)
+meas tran vqa find vd at=2434.9n
+meas tran vqr find vd at=2444.9n
+meas tran vqb find vd at=2454.9n
+let c_int_ff = 50 / abs(vqr - (vqa + vqb) / 2)
+print c_int_ff
 * waveforms for measure/review_post.py on a 10 ps grid
 linearize v(en) v(valid) v(vdd) vd v(xrx.t5) v(xrx.t4) v(xrx.t3) v(xrx.t2) v(xrx.t1) v(xrx.t0) v(xrx.cal) v(ios)
 set wr_singlescale

@@ -17,7 +17,8 @@ AUTIR review R7: zero-level with the trim code frozen at 32 and CAL high, EN to 
 * over the LSB; drift_last_lsb, the same for the last search window (cycle from 240 ns);
 * drift_max_after_lsb, the largest |zero-level - zero-level at 2 us| from the first search
 * window on; z_first_fc, z_2us_fc, lsb_fc. Zero-level = vip - vin 4.9 ns after each CLK
-* rise, as charge on the nominal 150 fF integration capacitor; the comparator's own input
+* rise, as charge on C_int (the integration node, measured at the end by a reference
+* charge); the comparator's own input
 * offset is not in it. The run log lists the zero-level of every cycle.
 .include $ROOT/spice/lna.spice
 
@@ -47,19 +48,30 @@ Xdly1 clk_d1 clk_g vdd 0 sg13g2_dlygate4sd3_1
 Xdly2 clk_d2 clk_d1 vdd 0 sg13g2_dlygate4sd3_1
 Xdly3 clk_d3 clk_d2 vdd 0 sg13g2_dlygate4sd3_1
 Xdump dump clk_g clk_d3 vdd 0 sg13g2_nor2_1
-Xbias iref en nb_lna nb_sq nb_cmp nb_dac vdd 0 bias
+Xbias iref en nb_lna nb_sq nb_cmp nb_dac nb_int vdd 0 bias
 Xlna rfin sq_in nb_lna vdd 0 lna
 Xsq sq_in iop ion nb_sq vdd 0 squarer
-Xint iop ion vip vin gate_g dump vdd 0 integrator
+Xint iop ion vip vin gate_g dump nb_int vdd 0 integrator
 Xdac t0 t1 t2 t3 t4 t5 cal gate_g iop ion nb_dac vdd 0 trim_dac
 Xcmp vip vin vth cal clk_g dump cmp nb_cmp vdd 0 comparator
 
+* C_int, the integration node's capacitance at the latch: a reference charge of 50 fC put
+* on vip/vin in the hold of cycle 208 (at 2084.0 ns), over the change of vip - vin against
+* cycles 207 and 209
+Vqr qr 0 PWL(0 0 2083.995n 0 2084.005n 1 2084.015n 1 2084.025n 0)
+Bqrp 0 vip I = 50f / 20p * v(qr) / 2
+Bqrn vin 0 I = 50f / 20p * v(qr) / 2
 .save v(vdd) v(en) v(vip) v(vin)
-.tran 10p 2060n 0 50p
+.tran 10p 2100n 0 50p
 
 .control
 run
 let vd = v(vip) - v(vin)
+meas tran vqa find vd at=2074.9n
+meas tran vqr find vd at=2084.9n
+meas tran vqb find vd at=2094.9n
+let c_int_ff = 50 / abs(vqr - (vqa + vqb) / 2)
+print c_int_ff
 * waveforms for measure/review_post.py on a 10 ps grid
 linearize v(en) v(vdd) vd
 set wr_singlescale

@@ -1,30 +1,32 @@
 * integrator: differential integrate-and-dump on cap_cmim behind a folded cascode.
 * iop/ion are the squarer's outputs (and the trim DAC's): each is the source of a pMOS
 * cascode MC, fed from VDD by a fixed pMOS source MP, so iop/ion stay at a low impedance
-* near VDD - 0.3 V and whatever the squarer sinks there leaves the cascode's drain xp/xn.
-* xp/xn carry the integration capacitors while GATE is high; each is sunk by a fixed nMOS
-* source MF and by a small auto-zeroed nMOS MA. The output conductance and capacitance of
-* iop/ion (squarer quad, MP, trim cells) no longer sit on the integration capacitor, so the
-* whole gate weighs alike (design review F1).
-* Phases, from the pin `gate` (the gated GATE) through a local non-overlap:
-*   az  (gate low, and 40 ps past its fall): MA is diode-connected to its drain xp/xn, so it
-*        carries what MP leaves after the squarer, the trim cells and MF; its gate is held on
-*        CHA when az falls. This cancels the squarer's and the sources' DC imbalance every
-*        cycle (design review R2). MA is small, of low gm (0.8 mS): its sampled gate noise is
-*        a small part of the window's noise (design review G2).
-*   phi (gate high, from 40 ps after its rise): vip/vin join xp/xn and integrate the
-*        difference between the held currents and the squarer's (the signal).
-*   hold: phi low, vip/vin float until the comparator has latched.
+* near VDD - 0.25 V and whatever the squarer sinks there leaves the cascode's drain xp/xn.
+* xp/xn join the integration capacitors through the integration switch while the window is
+* open; each is sunk by a fixed nMOS source MF and by an auto-zeroed nMOS MA. The output
+* conductance and capacitance of iop/ion (squarer quad, MP, trim cells) no longer sit on the
+* integration capacitor, so the whole gate weighs alike (design review F1; int_weight:
+* 0.69 to 0.71 of a test charge kept at every corner, the least within 6 % of the most).
+* Phases, from the pin `gate` (the gated GATE) through the phase logic below:
+*   az  (gate low): MA is diode-connected to xp/xn, so it carries what MP leaves after the
+*        squarer, the trim cells and MF; its gate is held on CHA when az opens with the
+*        gate's rise. This cancels the squarer's and the sources' DC imbalance every cycle
+*        (design review R2). MA has a low gm (1 mS): its held gate adds only CHA's kT/C,
+*        about 0.08 fC at C_int (design review G2; bbnoise).
+*   phi (about 0.1 ns after the gate rises to about 0.2 ns after it falls, 0.3 ns at the
+*        slow corners): vip/vin join xp/xn and integrate the difference between the held
+*        currents and the squarer's (the signal).
+*   xr  (between phi's opening and az's closing): xp/xn are returned to vcm.
+*   hold: phi open, vip/vin float until the comparator has latched.
 *   dump (pin, high after the latch): vip and vin are shorted together and to vcm, a
 *        replica of MA's diode voltage, so each window starts from vip = vin at the
-*        common mode that xp/xn will have.
+*        common mode that xp/xn have.
 * Bias: nb_int takes 20 uA from the bias block into the diode MNB; in power-down the bias
-* block pulls nb_int to VSS, every mirror here stops, and MP's gate line is pulled to VDD
-* by its own diode (no current).
-* Headroom at slow_cold (1.08 V), from VSS up: the squarer's tail, lower pair and quad
-* under iop/ion need about 3 x (0.15 + 0.05) = 0.60 V; MP keeps 0.30 V from VDD, so
-* iop/ion sit near 0.78 V; MC's drain xp/xn sits at MA's diode voltage, about 0.5 V, which
-* leaves MC about 0.28 V and MA/MF 0.5 V.
+* block pulls nb_int to VSS, every mirror here stops, and MP's and MC's gate lines are
+* pulled to VDD by their own diodes (no current).
+* Headroom at slow_cold (1.08 V), sat bench of 2026-12-20: iop/ion at 0.86 V, 0.22 V from
+* VDD for MP (Vdsat 0.15 V); under them the squarer's lower pair (Vds 0.25 V) and quad
+* (0.61 V); xp/xn at MA's diode voltage, 0.38 V, which leaves MC 0.48 V and MA/MF 0.38 V.
 .subckt integrator iop ion vip vin gate dump nb_int vdd vss
 
 * --- phase logic ------------------------------------------------------------------------
@@ -92,16 +94,16 @@ XRP2 rp2 az rp1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XRP3 xr gate rp2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * --- bias from nb_int (20 uA) ----------------------------------------------------------
-* MNB: reference diode, 4 um / 2 um (long for matching and output resistance)
+* MNB: reference diode, 5 um / 2 um (long for matching and output resistance)
 XMNB nb_int nb_int vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * MNP: 20 uA into the pMOS diode MPB that sets MP
 XMNP pb nb_int vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* MPB: pMOS diode, one unit of MP (5 um / 0.5 um)
+* MPB: pMOS diode, one unit of MP (10 um / 0.5 um)
 XMPB pb pb vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * MNC: 20 uA into MBC, the cascode's gate bias
 XMNC vbc nb_int vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* MBC: pMOS diode at a high current density, so that vbc sits 0.3 V (MP's Vsd) plus MC's
-* Vsg below VDD: iop/ion = vbc + Vsg(MC)
+* MBC: pMOS diode at a high current density, so that vbc sits MP's Vsd (0.2 to 0.35 V over
+* the corners) plus MC's Vsg below VDD: iop/ion = vbc + Vsg(MC)
 XMBC vbc vbc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * MNR: 60 uA (three MNB units) into MAR, the replica of MA that gives the dump's common mode
 * vcm. Strong enough to restore the common mode of both integration capacitors (1.6 pF)
@@ -117,21 +119,24 @@ XMAR vcm vcm vss vss sg13_lv_nmos w=18u l=2u ng=2 as=3.06p ad=3.06p ps=21.4u pd=
 XCCM vcm vss cap_cmim w=36.5u l=36.5u
 
 * --- fixed sources -------------------------------------------------------------------
-* MP: 30 units of 5 um / 0.5 um, 0.6 mA a side: the squarer's 0.4 mA plus MC's 0.2 mA
+* MP: 26 units of 10 um / 0.5 um, about 0.53 mA a side at typical: the squarer's 0.27 mA,
+* the trim cells' 0.03 mA and MC's 0.23 mA (sat bench operating points)
 XMPP iop pb vdd vdd sg13_lv_pmos w=260u l=0.5u ng=26 as=44.2p ad=44.2p ps=288u pd=288u
 XMPN ion pb vdd vdd sg13_lv_pmos w=260u l=0.5u ng=26 as=44.2p ad=44.2p ps=288u pd=288u
-* MC: cascode, 40 um / 0.26 um at about 0.18 mA (gm about 3 mS, so iop/ion see about
-* 300 ohm against the squarer's and MP's output resistance)
+* MC: cascode, 60 um / 0.13 um at about 0.23 mA (gm about 3.7 mS): iop/ion see about 270 ohm
+* against the squarer's and MP's 1.9 kOhm, so 0.89 of the squarer's charge passes (bbnoise: tr)
 XMCP xp vbc iop vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=66u pd=66u
 XMCN xn vbc ion vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=66u pd=66u
 * MF: fixed sinks, 5 times MNB: 0.1 mA a side; L = 2 um for output resistance at xp/xn
 XMFP xp nb_int vss vss sg13_lv_nmos w=25u l=2u ng=5 as=4.25p ad=4.25p ps=30u pd=30u
 XMFN xn nb_int vss vss sg13_lv_nmos w=25u l=2u ng=5 as=4.25p ad=4.25p ps=30u pd=30u
-* MA: auto-zeroed sinks, 10 um / 1 um: about 0.1 mA nominal, gm about 0.8 mS
+* MA: auto-zeroed sinks, 30 um / 2 um: 0.1 to 0.16 mA over the corners (the rest of MP's
+* current), moderate inversion: xp/xn at 0.35 to 0.45 V, low for the integration switch's
+* gate drive (notes/integrator-midrail-switch.md), gm about 1 mS
 XMAP xp gap vss vss sg13_lv_nmos w=30u l=2u ng=2 as=3.4p ad=3.4p ps=22u pd=22u
 XMAN xn gan vss vss sg13_lv_nmos w=30u l=2u ng=2 as=3.4p ad=3.4p ps=22u pd=22u
-* Hold capacitors, gate to VSS: 1 pF (25.8 x 25.8 um cap_cmim). Held noise: 0.8 mS x
-* sqrt(kT / 1 pF) x 1 ns is about 0.05 fC a side.
+* Hold capacitors, gate to VSS: 1 pF (25.8 x 25.8 um cap_cmim). Held noise: 1 mS x
+* sqrt(kT / 1 pF) x 1.2 ns is about 0.08 fC a side.
 XCHP gap vss cap_cmim w=25.8u l=25.8u
 XCHN gan vss cap_cmim w=25.8u l=25.8u
 * Auto-zero transmission gates, MA's gate to its drain while az: 1 um n + 2 um p
@@ -141,11 +146,13 @@ XAZNN gan az xn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XAZPN gan az_b xn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * --- integration switches and capacitors ---------------------------------------------
-* nMOS 8 um / 0.13 um: about 1 kOhm at xp/xn's 0.5 V at slow_cold; with the series
-* capacitance of xp and C_int (about 40 fF) 40 ps, small against 1 ns
+* nMOS 24 um / 0.13 um: about 300 ohm at xp/xn's 0.4 V at slow_cold; with the series
+* capacitance of xp and C_int (about 0.1 pF) 30 ps, small against 1 ns
 XSIP vip phi xp vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=30.5u pd=30.5u
 XSIN vin phi xn vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=30.5u pd=30.5u
-* Integration capacitors 250 fF a side (12.9 x 12.9 um cap_cmim): 1 fC is 4 mV
+* Integration capacitors 0.6 pF a side (20 x 20 um cap_cmim), 0.73 pF with the comparator's
+* input and the switches in parallel (C_int at the latch): xp/xn's own 0.13 pF keeps its
+* share when the switch opens, so a smaller one kept too little (notes/integrator-parasitic-share.md)
 XCIP vip vss cap_cmim w=20u l=20u
 XCIN vin vss cap_cmim w=20u l=20u
 
@@ -154,7 +161,8 @@ XRSP xp xr vcm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=10.2u pd=10
 XRSN xn xr vcm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=10.2u pd=10.2u
 
 * --- dump --------------------------------------------------------------------------
-* vip to vin (equaliser) and both to vcm: nMOS 4 um, well under 1 kOhm at 0.5 V
+* vip to vin (equaliser, 24 um: the differential settles in about 0.2 ns) and both to vcm
+* (12 um: the common mode)
 XDEQ vip dump vin vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.08p ad=4.08p ps=30.5u pd=30.5u
 XDCP vip dump vcm vss sg13_lv_nmos w=12u l=0.13u ng=4 as=2.04p ad=2.04p ps=15.4u pd=15.4u
 XDCN vin dump vcm vss sg13_lv_nmos w=12u l=0.13u ng=4 as=2.04p ad=2.04p ps=15.4u pd=15.4u

@@ -7,9 +7,11 @@ error-free reception from 10 mV peak over corners and mismatch. It runs from one
 on sg13_lv MOS, wakes and calibrates its own offset after EN, and draws microamps in
 power-down. Circuits are hand-written SPICE, the calibration controller is SystemVerilog.
 
-This is the first cut (the project's first issue): every block on transistors, working at
-the typical corner. Corners, mismatch, layout, the model and the datasheet come next; what
-is open is listed in `signoff/pending`.
+This is the second cut (the project's second issue): an integrator that integrates (a folded
+cascode into isolated integration capacitors), every row at every corner and mismatch seed
+with the pulse centred in the gate, one threshold for all, and the LNA core and the squarer
+drawn in Magic Tcl, checked and extracted. The model, the BER sweep, the controller through
+the flow and the datasheet come next; what is open is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -24,10 +26,10 @@ RFIN --[band-pass LC ladder]--[lna_core]--sq_in--[squarer]==iop/ion==[integrator
 
 | block | file | what it is |
 |---|---|---|
-| lna_core + lna | `spice/lna_core.spice`, `spice/lna.spice` | inductively degenerated nMOS cascode, shunt-peaked load, band-pass LC-ladder match; inductors lumped (Q = 10) outside the core |
-| squarer | `spice/squarer.spice` | MOS Gilbert cell without a tail (the lower pair's sources on VSS), both ports driven from sq_in through coupling capacitors |
-| integrator | `spice/integrator.spice` | differential integrate-and-dump on cap_cmim (150 fF a side), PMOS loads auto-zeroed every cycle |
-| trim_dac | `spice/trim_dac.spice` | 6-bit binary current DAC, code 32 zero, half-LSB rounding cell while CAL is high |
+| lna_core + lna | `spice/lna_core.spice`, `spice/lna.spice` | inductively degenerated nMOS cascode, shunt-peaked load, band-pass LC-ladder match; inductors lumped (Q = 10) outside the core; the drawn input gate's resistance in series in `lna.spice`; drawn: `layout/lna_core.tcl` |
+| squarer | `spice/squarer.spice` | MOS Gilbert cell without a tail (the lower pair's sources on VSS), both ports driven from sq_in through coupling capacitors; drawn: `layout/squarer.tcl` (common-centroid pair and quad with dummies) |
+| integrator | `spice/integrator.spice` | folded cascode (pMOS sources and cascodes at iop/ion) into the integration capacitors (cap_cmim, 0.6 pF a side) through the integration switch; fixed and auto-zeroed low-gm nMOS sinks; integration window extended past the gate for the transfer lag; dump to a common-mode replica |
+| trim_dac | `spice/trim_dac.spice` | 6-bit binary current DAC (unit 0.4 uA), code 32 zero, half-LSB rounding cell while CAL is high |
 | comparator | `spice/comparator.spice` | rail-to-rail preamp by current steering (pMOS pair, resistors, an nMOS pair on the nMOS input pair's tail), StrongARM latch, SR latch; VTH as a switched-capacitor charge |
 | bias | `spice/bias.spice` | mirrors from IREF, and a replica loop from IREF that holds the LNA input device's current over corners; EN low opens IREF and turns every bias off |
 | autir_cal | `rtl/autir_cal.sv` | EN synchroniser, bias wait, SAR with a redundant step and majority votes, CAL, VALID, DOUT |

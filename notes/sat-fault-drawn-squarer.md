@@ -12,6 +12,7 @@
 - Fix: the patch also sets l_rsu to 4.0 in layout/squarer.tcl, and the fault's build is
   `make extracted` (the copy's layout and merged extraction made again). In a patched copy
   (2026-12-21): the extraction holds XRSU l=4u, and sat reads sat_min_mv 9.1 at slow_cold
-  and -19.8 at fast_hot (missed), against 64.9 and 86.7 on the drawn squarer as committed
-  (sat bench, the same day). The whole faults check (which first reruns every row on a
+  (missed; and -19.8 at fast_hot on the integrator before main's change of the same day),
+  against 64.9 and 86.7 on the drawn squarer as committed (sat bench, four corners: 108.1 /
+  64.9 / 87.3 / 86.7 mV at typ, slow_cold, slow_hot, fast_hot). The whole faults check (which first reruns every row on a
   clean copy) was not run here.

@@ -1,5 +1,5 @@
 LNA noise bench: noise figure at 4 GHz from .noise, squarer as load, source at 290 K
-* The LNA (spice/lna.spice) drives the real squarer, both biased by the bias block, as in
+* The LNA (spice/lna.spice) drives the drawn squarer, both biased as in
 * the lna bench. The source is a 50 ohm resistor held at 290 K whatever the corner
 * temperature:
 *   F = inoise^2 / (4 k 290 K 50 ohm),
@@ -28,22 +28,28 @@ LNA noise bench: noise figure at 4 GHz from .noise, squarer as load, source at 2
 .include spice/lna.spice
 
 VDDL vddl 0 {vdd}
-VDDB vddb 0 {vdd}
 VDDS vdds 0 {vdd}
-* bias block as in the lna bench: EN high, the bench's 50 uA reference into IREF from its
-* own supply; its devices' noise at nb_lna and nb_sq counts
-VEN en 0 {vdd}
-Vrs vrs 0 {vdd}
-Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
-Xbias iref en nb_lna nb_sq nb_cmp nb_dac nb_int vddb 0 bias
+* Bias: the drawn cells alone (lna_core, squarer), so that the rows judge their extraction.
+* The bias block's replica loop holds the LNA input device's current at 58 x 11/3 x IREF/2 =
+* 5.32 mA (spice/bias.spice; 5.0 to 5.4 mA over the corners in its own bench); here an ideal
+* servo does the same: it sources into nb_lna 100 uA plus 5 times the shortfall of the LNA's
+* supply current (VDDL) against 5.32 mA, through a low-pass of 1 s, so that it acts at the
+* operating point only and is an ideal current source in the AC and noise analyses (the bias
+* block's own noise into nb_lna is left out: RB and CC filter it at 4 GHz). nb_sq takes the
+* bias block's plain 50 uA mirror as an ideal source.
+Hsns isns 0 VDDL -1
+Rsf isns isf 1k
+Csf isf 0 1
+Bsrv vdds nb_lna I = max(0, 100u + 5 * (5.32m - v(isf)))
+Isq vdds nb_sq 50u
 
 VS vs 0 dc 0 ac 1
 RS vs rfin 50
 
 XLNA rfin sq_in nb_lna vddl 0 lna
 Xsq sq_in iop ion nb_sq vdds 0 squarer
-VIOP iop 0 0.65
-VION ion 0 0.65
+VIOP iop 0 {vdd - 0.3}
+VION ion 0 {vdd - 0.3}
 
 .control
 set num_threads=1

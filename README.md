@@ -37,39 +37,53 @@ RFIN --[band-pass LC ladder]--[lna_core]--sq_in--[squarer]==iop/ion==[integrator
 
 ## Results
 
-All figures below come from one run: `bash .ci/run` on a fresh clone on 2026-12-20 (its
-`signoff run signoff/autir.toml -j 8`, ending SIGNOFF OPEN: every specification row that is
-built is met; what is open stands in `signoff/pending`), on the schematic (no block is drawn
-yet), at the four corners typ (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -20 C), slow_hot
-(ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C).
+All figures below come from one run: `bash .ci/run` on a fresh clone on 2026-12-21 (the "CI
+run": its `signoff run signoff/autir.toml -j 8`, ending SIGNOFF OPEN: every specification row
+that is built is met, and what is open stands in `signoff/pending`; then the drawn cells'
+configurations, each ending SIGNOFF PASS), at the four corners typ (tt, 1.2 V, 25 C),
+slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C).
+The LNA core and the squarer are simulated extracted (Magic, capacitance only, parallel
+fingers merged into one device); the integrator, trim DAC, comparator and bias on their
+schematics (not drawn yet). The gain, S11 and NF rows run on the drawn cells alone and are
+judged extracted.
 
 | row (specification) | limit | typ | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|
-| gain, source's available voltage to sq_in, lowest over 3.1 to 5.0 GHz | >= 10 dB | 26.15 | 26.23 | 24.67 | 24.51 | met (schematic) |
-| S11, highest over 3.1 to 5.0 GHz | <= -7 dB | -12.49 | -12.36 | -12.45 | -12.00 | met (schematic) |
-| noise figure at 4 GHz, squarer as load | <= 5.0 dB | 2.06 | 1.79 | 2.47 | 2.41 | met (schematic) |
+| gain, source's available voltage to sq_in, lowest over 3.1 to 5.0 GHz | >= 10 dB | 23.91 | 24.38 | 22.72 | 22.80 | met (extracted) |
+| S11, highest over 3.1 to 5.0 GHz | <= -7 dB | -10.47 | -10.40 | -10.40 | -10.72 | met (extracted) |
+| noise figure at 4 GHz, squarer as load | <= 5.0 dB | 1.91 | 1.64 | 2.28 | 2.28 | met (extracted) |
 | bit errors, 16 PRBS bits at 10 mV | 0 | 0 | 0 | 0 | 0 | met |
 | bit errors, 16 PRBS bits at 70 mV | 0 | 0 | 0 | 0 | 0 | met |
 | mismatch bench, wrong decisions of 8 windows, 30 seeds at typ | 0 | 0 in every seed | | | | met |
 | EN to VALID | <= 300 ns | 253.8 | 253.9 | 253.9 | 253.8 | met |
-| power-down supply current | <= 10 uA | | | | 1.88 | met |
-| active power (VDD pin, controller not included) | <= 20 mW | 7.55 | 5.67 | 5.81 | 9.74 | met at typ (the row's corner) |
+| power-down supply current | <= 10 uA | | | | 4.46 | met |
+| active power (VDD pin, controller not included) | <= 20 mW | 8.52 | 7.20 | 7.35 | 9.86 | met at typ (the row's corner) |
 | model against transistors | <= 15 % | | | | | not built (third issue) |
-| stretch: NF at typical | <= 3.5 dB | 2.06 | | | | met |
+| stretch: NF at typical | <= 3.5 dB | 1.91 (extracted) | | | | met |
 | stretch: model BER 1e-3 amplitude | <= 5 mV | | | | | not built (third issue) |
 
-The architecture's window budget, as the project's own rows (rx and wake, same run):
+The project's own rows (the architecture's budgets and the design reviews), same run:
 
-| budget | limit | typ | slow_cold | slow_hot | fast_hot |
+| row | limit | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| Q10, a 10 mV pulse's charge on the integration capacitor | >= 6 fC | 5.96 | 5.08 | 2.89 | 3.92 |
-| spread of empty windows after calibration (injected noise) | <= 0.5 fC | 0.036 | 0.045 | 0.048 | 0.042 |
-| trim code after calibration (mismatch: 30 seeds at typ, codes 29 to 34) | 2 to 61 | 32 | 32 | 32 | 32 |
+| window_q10: a 10 mV pulse's charge on C_int, pulse centred in the gate | >= 6 fC | 49.1 | 65.1 | 27.8 | 28.8 |
+| window_sigma_n: one window's noise on C_int (bbnoise) | <= 0.5 fC | 0.415 | 0.405 | 0.449 | 0.430 |
+| margin_one: mean 10 mV '1' above the decision, in sigma_n | >= 5 | 78.0 | 120.7 | 33.9 | 36.0 |
+| margin_zero: decision above the mean empty window, in sigma_n | >= 5 | 31.4 | 24.4 | 28.1 | 28.1 |
+| int_kept: least kept fraction of a charge in the gate (int_weight) | >= 0.6 | 0.709 | 0.686 | 0.692 | 0.707 |
+| int_flatness: least over most kept fraction | >= 0.85 | 0.942 | 0.945 | 0.954 | 0.946 |
+| int_droop: window end to latch | <= 0.05 | 0.0020 | 0.0008 | 0.0008 | 0.0024 |
+| sat_min: smallest Vds - Vdsat on the signal path (sat) | >= 50 mV | 108.1 | 64.9 | 87.3 | 86.7 |
+| mismatch_errors_weak: 10 seeds at slow_hot | 0 | | | 0 in every seed | |
+| logic_failures, coarse_recovery: the controller's bench | 0 | 0, 0 | | | |
+| printed: isi_fc, the window after a 70 mV '1' (budget 0.1 fC) | listed miss | 0.21 | 0.55 | 0.31 | 0.22 |
 
-Q10 misses its budget at every corner (the integrator keeps under half of the squarer's
-charge, `notes/integrator-charge-loss.md`); at slow_hot a 10 mV '1' clears the threshold
-by only 0.12 fC. Closing the corners is the second issue. `docs/review.md` has the design
-review's tests and runs, `docs/rx_typ.png` the rx bench at typical from the same run:
+VTH is 0.65 V at every corner and seed (its derivation is in `benches/rx.sp`). Final trim
+codes 28 to 35 over the 30 seeds at typ and 31 to 36 over the 10 at slow_hot. The drawn
+cells: lna_core 4354 um^2 and squarer 3079 um^2, DRC clean in the kit's KLayout deck and
+LVS-matched by signoff. `docs/review.md` has the design reviews' tests and runs, the
+window budget and the simulation time; `docs/rx_typ.png` the rx bench at typical, and the
+layouts `docs/lna_core_layout.png` and `docs/squarer_layout.png`:
 
 ![rx at typical](docs/rx_typ.png)
 
@@ -83,7 +97,8 @@ SIGNOFF PASS is signed off (SIGNOFF OPEN means everything that failed is on the 
     make typ     # the main job: the whole receiver at typical (rx bench), its figures, docs/rx_typ.png
     make test    # the tests: pytest, then signoff run signoff/autir.toml, then signoff/pending
 
-`make corners` runs every bench at every corner and the mismatch bench over its 30 seeds.
+`make corners` runs every bench at every corner and the mismatch bench over its 30 seeds at
+typical and 10 at slow_hot.
 `make layout` draws the LNA core and the squarer (`layout/lna_core.tcl`,
 `layout/squarer.tcl`, Magic Tcl from the kit's device generators, Magic and KLayout on PATH)
 into `build/layout/`; `make extracted` extracts each (`signoff extract`) and merges each

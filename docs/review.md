@@ -1,48 +1,112 @@
 # Design review: tests and runs
 
-The findings of the design review held on the plan (R1 to R8, "Design review of the
-architecture"), each with the test or run that covers it in this first cut, its result and
-its state: closed (shown at typical, the first issue's corner), open (missed, with the
-numbers), or pending for the second issue (corners and mismatch closed). Runs are
-`signoff sim signoff/autir.toml BENCH --corner C` on the schematic, on 2026-12-20, on the
-final blocks of the first issue, unless another run is named. "CI run" is `bash .ci/run` on
-a fresh clone of this repository on the same day (its `signoff run signoff/autir.toml -j 8`).
-Charges "at the integration capacitor" are vip - vin just before the latch times the
-nominal 150 fF.
+The findings of the project's three design reviews (`../shared/design-review.md`: "Design
+review of the architecture", R1 to R8, on the plan; "Review of the first cut", F1 to F7; and
+"Review of the revised plan", G1 to G5), each with the test or run that covers it in the
+second cut, its result and its state: closed (shown at every corner unless said), open (missed,
+with the numbers and where it is listed), or covered by a row of the sign-off.
+
+"CI run" is `bash .ci/run` on a fresh clone of this repository at commit 23dd703 on 2026-12-21 (its
+`signoff run signoff/autir.toml -j 8`, then the drawn cells' configurations), on the
+extracted LNA core and squarer (merged-finger netlists, `make extracted`) with the other
+blocks on their schematics, at the four corners typ (tt, 1.2 V, 25 C), slow_cold (ss,
+1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C). Other runs are
+named: `signoff sim signoff/autir.toml BENCH --corner C` on the same commit unless said.
+
+Charges are on C_int, the integration node's capacitance at the latch: the integrator's
+cap_cmim (0.6 pF a side) with the comparator's input and the switches in parallel, which
+each receiving bench measures with a reference charge (0.68 to 0.79 pF over the corners).
+sigma_n is one window's noise on it (bbnoise), 0.449 fC at the largest corner.
+
+## Review of the first cut
+
+| finding | test or run | result (CI run unless named) | state |
+|---|---|---|---|
+| F1 the integrator did not integrate | Folded cascode into isolated integration capacitors (`spice/integrator.spice`); the window at the switch extended past the gate for the squarer-to-C_int lag (`notes/integrator-transfer-lag.md`). Bench `int_weight`: a 10 fC test charge at 0.1 to 0.9 ns of the gate (as the integration switch sees it) and spread over it; rows int_kept (>= 0.6), int_flatness (>= 0.85), int_droop (<= 0.05). `rx`, `mc`, `wake` with the pulse centred (derivation in `benches/gen_rx_stimulus.py`, checked by rx's t_gate_switch_ps) | kept_min 0.709 typ, 0.686 slow_cold, 0.692 slow_hot, 0.707 fast_hot; flatness 0.942 to 0.954; droop 0.0008 to 0.0024. On the cap_cmim alone (kept_ci_min, printed): 0.57 to 0.58. The GATE pin to the switch: 379 ps typ, 594 slow, 274 fast_hot. Q10 with the pulse centred: 49.1, 65.1, 27.8, 28.8 fC | closed (rows) |
+| F2 the squarer's tail and lower pair not saturated | No tail (`notes/squarer-bias-headroom.md`); folded integrator at VDD - 0.25 V. Bench `sat`: every squarer device, MP, MC, MF, MA and the trim cells, at rest and with a 70 mV pulse train's bias shift; row sat_min (>= 50 mV); the headroom sum at slow_cold in `spice/squarer.spice` and `spice/integrator.spice` | sat_min 108.1 typ, 64.9 slow_cold (MP), 87.3 slow_hot (MP), 86.7 mV fast_hot (lower pair); the train shifts the squarer's gates by under 1.1 mV | closed (row) |
+| F3 a strong '1' leaves memory in the next window | `rx` prints isi_fc: the empty windows right after a 70 mV '1' against the other empty windows | 0.21 typ, 0.55 slow_cold, 0.31 slow_hot, 0.22 fC fast_hot, against 0.1 fC; every bit right (margins below). Two recorded attempts (gate resistors 2.5 kOhm; a stronger common-mode restore), and scratch runs place the cause in the comparator inside the receiver (`notes/rx-memory-after-strong-one.md`) | open: `rx-memory-isi` in signoff/pending |
+| F4 signal and noise compared at different nodes | Bench `bbnoise`: one window's noise as charge on C_int with the signal's weighting (white noise of squarer, sources, cascodes, sinks and trim cells from a .noise of the window state, the hold's kT/C, the comparator's input noise from 1 MHz); row window_sigma_n (<= 0.5 fC); its injection sizes feed `rx`, `wake`, `mc`; `rx` prints margin1_sigma and margin0_sigma from the calibrated decision level (rows margin_one, margin_zero, >= 5) | sigma_n 0.415 typ, 0.405 slow_cold, 0.449 slow_hot, 0.430 fC fast_hot; margins in 0.449 fC: margin_one 78.0, 120.7, 33.9, 36.0; margin_zero 31.4, 24.4, 28.1, 28.1 | closed (rows) |
+| F5 the NF had no gate resistance | The drawn input device's gate resistance (1.08 ohm, formula in `spice/lna.spice`) in series with the gate; `noise` prints nf_db with it and nf_rf_db under the kit's RF MOS model | final CI run: see the README's table (nf_db 1.64 to 2.28 dB, nf_rf_db 3.56 to 4.54 dB, extracted) | closed |
+| F6 Q10 halved from typical to slow_hot | The LNA's input current held over corners by a replica loop in the bias block (`notes/lna-bias-constant-gm.md`: a constant-gm or PTAT current lowers the hot gain); the ladder searched again on the drawn core for the pulse's energy gain at the weakest corner (`notes/lna-merged-core-retune.md`); no extra squarer current | Q10 27.8 fC at slow_hot against 49.1 at typical (0.57), 65.1 at slow_cold, 28.8 at fast_hot; window_q10 (>= 6 fC) met with 4.6 times margin | closed (row) |
+| F7 mismatch tried only at the widest window | `mc` over 10 seeds at slow_hot (the lowest Q10), row mismatch_errors_weak, beside the locked 30 at typical; `mc` prints each seed's codes, residual and margins | 0 wrong decisions in every seed; codes 28 to 35 (typ) and 31 to 36 (slow_hot); residual (the comparator's offset included) -4.1 to +3.6 fC; margins 71.8 to 87.6 and 29.5 to 33.5 sigma at typ, 28.4 to 36.5 and 25.9 to 30.1 at slow_hot | closed (rows) |
+
+## Review of the revised plan
 
 | finding | test or run | result | state |
 |---|---|---|---|
-| R1 noise not budgeted, invisible to transients | `bbnoise` (baseband .noise of squarer, loads and trim DAC, window open; sampled noise of the loads' held gates) at the four corners; its injection sizes are the trrandom currents at iop/ion in `rx`, `wake`, `mc` (0.50 uA per 100 ps and 0.32 uA per cycle, typical), plus the source's noise at RFIN from `noise`'s NF; `rx` prints q10_fc and margins; `wake` prints the empty windows' spread | sigma_n before the integrator's charge sharing: 0.51 fC typ, 0.51 slow_cold, 0.50 slow_hot, 0.53 fast_hot (sampled part 0.44 to 0.49 fC); at the integration capacitor the same injected noise spreads empty windows by sigma_q 0.037 fC at typical (`wake`, CI run: 0.036 to 0.048 fC over the four corners, row window_sigma_n met); rx margins: at typical (CI run) the smallest 10 mV '1' lies 3.05 fC above the decision and the largest empty window 2.40 fC below it, 6.1 and 4.8 times sigma_n taken before charge sharing (0.50 fC), 85 and 67 times the empty-window spread at the integration capacitor | closed at typical; the budget is met at the integration capacitor and missed by 2 to 7% before charge sharing, where the held-gate noise dominates (2 pF hold capacitors) |
-| R2 zero-level spread beyond the trim | `review_r2`: 30 mismatch seeds of squarer, loads and trim DAC at code 32, DC imbalance without and with auto-zero (`--samples 30`); `mc` prints trim_code and residual_fc per seed | before auto-zero: sigma 15.8 uA of iop - ion (15.8 fC in 1 ns, range -32.6 to +34.0 uA); after: sigma 0.68 fC at the integration capacitor, 1.1 LSB (LSB 0.634 fC), range -1.55 to +1.29 fC, against sigma <= 5 LSB; `mc` in the CI run: 30 seeds, final codes 29 to 34 (12 at 32), every window decided right | closed at typical |
-| R3 the search truncated | half-LSB rounding cell while CAL is high (`spice/trim_dac.spice`); `review_r3`: seven calibrations in one transient with an offset current of -6 to +6 uA (about three LSB) drawn from iop in the window; the controller's bench sweeps the whole range (`logic`, case convergence) | review_r3 (final blocks): offset -6, -4, -2, 0, +2, +4, +6 uA gave codes 33, 33, 32, 32, 31, 31, 31 and residuals +0.14, -0.29, +0.26, -0.13, +0.43, +0.02, -0.45 LSB (fitted LSB 0.610 fC): a +-1/2 LSB sawtooth, largest 0.447 LSB; the first run, on the trim DAC before its switches were sized, skipped a code (0.97 LSB, notes/trim-dac-msb-step.md); logic: 1247 zero-levels from -31.5 to +30.5 LSB, largest residual 0.500 LSB; mean of `mc` residual_fc over 30 seeds: -0.04 fC (spread 0.73 fC, the comparator's input offset included) (the comparator's own offset is not subtracted) | closed at typical |
-| R4 common mode had no control | auto-zero sets the common mode every cycle; `rx` prints cm_end_v (window end, empty window); `bbnoise` prints sat_min_mv, the smallest Vds - Vdsat of the squarer and loads at the auto-zero operating point | cm_end_v 0.554 V typical, 0.396 slow_cold, 0.416 slow_hot, 0.746 fast_hot (rx at each corner, the CI run); sat_min_mv -96 typical, -62 slow_cold, -100 slow_hot, -133 fast_hot: the tail and the lower pair sit below Vdsat (0.105 and 0.146 V of Vds at typical against 0.20 and 0.19 V); the window's swing is not in it | open: the squarer's headroom under the diode-connected loads (listed in signoff/pending as squarer-saturation) |
-| R5 one threshold had no valid window hot | `rx` prints q10_fc and q_th_fc (the threshold's effective charge, the residual included) at every corner | CI run, rx: q10_fc 5.96 typ, 5.08 slow_cold, 2.89 slow_hot, 3.92 fast_hot; q_th_fc (threshold 0.38 V, residual included) 2.62, 2.61, 2.60, 2.41; the smallest 10 mV '1' clears the decision by 3.05, 2.24, 0.12 and 1.32 fC, the largest empty window stays below it by 2.40, 2.46, 2.48, 2.28 fC; every bit right at every corner | open: Q10 is 5.96 fC at typical and 2.9 to 5.1 fC at the other corners against >= 6 fC (row window_q10, in signoff/pending); VTH is fixed in the second issue |
-| R6 power-down counted or forced the reference | `pd`: EN low, CLK and GATE toggling at the pins, the bench reference on its own supply through a source with 30 mV of compliance, current from the transient at the macro's VDD pin | CI run, pd at fast_hot: idd_ua 1.88 uA (row 10 uA, target 5 uA), I(IREF) 0.028 uA, V(IREF) 1.320 V (the reference's own supply; the opened pin draws only leakage); the largest parts, from a scratch breakdown at fast_hot made at 1.54 uA before the IREF switch became a pMOS: the LNA's input device 0.73 uA, the trim DAC cells' leakage through the integrator's loads 0.35 uA, the comparator 0.29 uA | closed (the controller's leakage waits for the synthesised logic: pending pd-synthesised-logic) |
-| R7 calibration trimmed a moving offset | `review_r7_frozen`: code frozen at 32, CAL high, blocks as in autir_rx, EN to 2 us; `review_r7_glitch`: a 30 ns EN-low glitch mid-search; `review_rx_late`: the rx data set from 1 us on | frozen: drift from the first search decision to 2 us 0.00025 LSB (0.22344 against 0.22328 fC, LSB 0.634 fC), against 1/4 LSB; the first cut drifted 17.9 LSB (notes/zero-level-drift-at-wake.md); glitch: code back to 32 and CAL high 3 ns after EN fell, VALID 253.8 ns after EN rose again, final code 32, VALID falls 0.70 ns after EN; rx_late: 0 errors at 10 and 70 mV with the data from 1 us on, and the empty windows before the data hold at -2.49 fC (threshold included) from 270 ns to 1 us within 0.03 fC (means of six windows) | closed at typical |
-| R8 simulation time had no budget | CPU time of each run from the CI run; the whole sign-off's wall time | one rx run at typical: 7.4 CPU minutes (660 ns, signoff sim of the first cut, lightly loaded machine) to 11.2 (the final blocks, with five other runs beside it); one mc seed: 6.8 CPU minutes (two seeds, 13.5 minutes, final blocks); wake 4.2 to 5.5, pd 0.25, lna and noise seconds. Projection: 4 rx + 30 mc + 4 wake + the rest = about 260 CPU minutes, 33 minutes on 8 cores; measured: the last CI run took 27.6 minutes (196 CPU minutes) on an otherwise idle machine, and an earlier one 36.5 minutes (234 CPU minutes) with two review runs beside it; both gave the same figures. The second issue's extracted netlists add some parasitic nodes; the projection stays under the 90-minute aim. The first rx run took over 26 CPU minutes before the time step was fixed (notes/rx-timestep.md) | closed |
+| G1 the isolated integrator must fit the stack at 1.08 V | As F2: no tail; iop/ion at VDD - 0.22 V at slow_cold; the headroom sum written in both block files | sat_min 64.9 mV at slow_cold (CI run) | closed (row sat_min) |
+| G2 an auto-zeroed high-gm device fills the noise budget | The auto-zeroed sink MA has a gm of about 1 mS and a 1 pF hold; its held noise is the hold's kT/C (`notes/bbnoise-held-noise-counted-twice.md`); each corner's noise is measured, and the benches inject the largest corner's | held part 0.07 to 0.09 fC of sigma_n (bbnoise, CI run); injected 0.73 uA per 250 ps and 0.27 uA per cycle | closed |
+| G3 holding conversion with squarer current | The squarer runs at 0.5 to 0.6 mA (less than the first cut's 0.8 mA); Q10 is held with the LNA (F6) | as F6 | closed |
+| G4 no single VTH at the budget's edge; margins on extremes | VTH 0.65 V for every corner and seed (rx and mc), derived in `benches/rx.sp` from the bounds [residual 99.9 % + 5 sigma_n, Q10 - 5 sigma_n] at their own worst corners with the cap_cmim corner: [0.20, 1.03] V; margins from window means, in sigma_n, from the calibrated decision level | threshold charge 14.3, 11.4, 13.0, 12.7 fC (rx, CI run); the smallest margins 33.9 (one) and 24.4 (zero) sigma | closed; `vth-fixed` left the pending list |
+| G5 search noise makes the residual's tail larger | The controller's bench (`logic`) runs its noise case at the largest sigma_n / LSB, 0.36 (slow_hot: 0.449 fC over 1.266 fC, int_weight's lsb_fc), 4000 runs, and prints the residual's 99.9 % point | 1.19 LSB (1.6 fC at fast_hot's LSB), taken into VTH's lower bound; 15 of 4000 runs beyond 1 LSB (listed miss `logic-noise-tail`) | closed (the tail stays listed) |
 
-## The window budget at typical
+## Design review of the architecture
 
-Measured on the final blocks of the first issue (CI run and the named runs), charges at
-the integration capacitor unless said otherwise:
+| finding | test or run | result | state |
+|---|---|---|---|
+| R1 noise not budgeted, invisible to transients | As F4 and G2: `bbnoise`, and its seeded injection in `rx`, `wake`, `mc`; the RF source's noise (NF 2.36 dB, the largest corner's) is written into the generated source around each pulse (`notes/rx-runtime-noise-steps.md`) | sigma_n 0.405 to 0.449 fC; `wake`'s empty windows after calibration spread by sigma_q_fc (CI run, wake) | closed (row window_sigma_n) |
+| R2 zero-level spread beyond the trim | The integrator's auto-zero at every cycle (MA); `mc` prints the final trim code of each seed | codes 28 to 35 over 30 seeds at typ and 31 to 36 over 10 at slow_hot (CI run): within 2..61, spread about 1.5 LSB. The first cut's DC deck review_r2 (30 seeds of squarer and diode loads) went with those loads and was not rerun | closed |
+| R3 the search truncated | Half-LSB rounding cell while CAL is high; `logic` case convergence (1247 zero-levels: largest residual 0.500 LSB); review run `review_r3` (seven calibrations, an offset swept over three LSB, on this cut) | see "Review runs of the second cut" below | closed |
+| R4 common mode had no control | The auto-zero sets each side's level every cycle; the dump returns vip/vin to a common-mode replica; `rx` prints cm_end_v; `sat` the saturation margins | cm_end_v 0.41 typ, 0.44 slow_cold, 0.43 slow_hot, 0.39 V fast_hot (CI run); sat_min as F2 | closed |
+| R5 one threshold had no valid window hot | As G4 | as G4 | closed |
+| R6 power-down counted or forced the reference | `pd`: EN low, CLK and GATE toggling at the pins, the bench reference on its own supply | idd_ua 4.46 uA at fast_hot (CI run; row 10 uA, target 5 uA); the controller's leakage waits for the synthesised logic (pending `pd-synthesised-logic`) | closed |
+| R7 calibration trimmed an offset still moving | Review runs `review_r7_frozen` (code frozen at 32, EN to 2 us), `review_r7_glitch` (a 30 ns EN-low glitch mid-search), `review_rx_late` (the rx data set from 1 us), on this cut | see "Review runs of the second cut" below | closed |
+| R8 simulation time had no budget | CPU time of each run in the CI run; the whole CI's wall time | see "Simulation time" below | closed |
 
-- Q10, a 10 mV pulse: 5.96 fC at typical, against >= 6 fC at every corner and the plan's
-  15 to 20 fC at typical: **missed at typical** (and 2.89 to 5.08 fC at the other corners).
-  The cause is the integrator's charge loss at iop/ion (notes/integrator-charge-loss.md);
-  the bench aligns GATE with the pulse late in the window to keep what it can.
-- sigma_n: 0.51 fC before the integrator's charge sharing at typical (bbnoise; 0.22 fC of
-  white noise in the window, 0.46 fC of the loads' sampled gate noise), **missed by 2%**
-  there; the same noise, injected in the transient, spreads empty windows by only 0.036 fC
-  at the integration capacitor, because the charge sharing and the output conductance that
-  lose signal lose noise too, and more of it (the window weighs late charge most).
-- Zero-level spread before trim: sigma 0.68 fC, 1.1 LSB (review_r2, 30 seeds), against
-  <= 5 LSB: met. LSB 0.61 to 0.63 fC at typical (review_r3, review_r7_frozen), about Q10 / 9.5, against
-  <= Q10 / 8 at the weakest corner: met at typical; with the typical LSB, slow_hot's Q10 is
-  only 4.6 LSB.
-- Threshold: VTH 0.38 V gives about 2.6 fC with the residual; the window between the
-  residual plus 4 sigma and Q10 less 4 sigma is wide at typical (sigma at the integration
-  capacitor) but at slow_hot Q10 less the threshold leaves 0.3 fC. VTH is fixed from the
-  corner data in the second issue.
+## Review runs of the second cut
+
+Run on commit 0094552 (the CI run's circuits and benches; its later change is the README),
+2026-12-21, `signoff sim signoff/autir.toml review_r7_frozen review_r7_glitch review_r3
+review_rx_late --corner typ -j 4`, the LNA core and squarer extracted as in the CI run. Each
+deck's header in `benches/review/` says what it does; `measure/review_post.py` and
+`measure/rx_post.py` print the figures.
+
+| run | what | result (typ) |
+|---|---|---|
+| `review_r7_frozen` (R7) | the receiver from its blocks with code 32 and CAL held from t = 0 (no controller), no noise, EN at 7 ns, to 2 us; code 33 after 2 us for the LSB | zero-level in the first search window (cycle from 120 ns) 0.5285 fC against 0.5285 fC at 2 us: drift 0.00002 LSB (LSB 1.39 fC); the largest drift over every window from the first search window to 2 us is the same 0.00002 LSB, against the architecture's 1/4 LSB |
+| `review_r7_glitch` (R7) | `wake` with a 30 ns EN-low glitch in the middle of the search | VALID low at the glitch; 3 ns after it the code is back at 32 and CAL high; the new calibration raises VALID 253.84 ns after EN's return; final code 32, residual -0.23 fC |
+| `review_r3` (R3) | `wake` with seven calibrations in one transient, an offset current stepped -2.4 to +2.4 uA (three LSB of window current) in the EN-low gaps | final codes 33, 32, 32, 32, 31, 31, 31 (two codes crossed); residual over the six empty windows after VALID +0.02, +0.64, +0.22, -0.13, +0.59, -0.00, -0.16 LSB (LSB 1.22 fC from the sweep's fit): the rounding sawtooth, its two largest points 0.14 and 0.09 LSB past 1/2 LSB, about one sigma of the six windows' mean (one window's noise 0.31 to 0.71 fC in this run); every calibration VALID at 253.84 ns |
+| `review_rx_late` (R7) | `rx` with its data from 1 us (the zero-level given 750 ns more to move after VALID) | 0 errors at 10 and 70 mV; Q10 48.8 fC; margins 76.8 (one) and 31.7 (zero) sigma_n, against 78.0 and 31.4 in the CI run's rx, where data starts after VALID; residual -0.03 fC, trim code 32 |
+
+R7 is closed: with the code frozen the zero-level does not move after the bias wait, an EN
+glitch starts a fresh calibration, and the decisions 750 ns later carry the same margins.
+R3 is closed as the rounding's sawtooth; the calibration's tail under search noise is the
+listed miss `logic-noise-tail` (G5).
+
+## Simulation time
+
+One run's time in the CI run (each run is one ngspice thread on a shared 8-core machine; wall
+time from its deck to its log, with seven other runs beside it): `rx` 732 s at typ and 702 s
+at slow_hot; one `mc` seed 336 s at typ and 303 s at slow_hot; `wake` 262 s at typ. The sign-off
+runs 4 rx, 40 mc seeds (30 at typ, 10 at slow_hot), 4 wake and the short benches: about
+4 x 12 + 40 x 5.4 + 4 x 4.4 + 10 = 292 CPU minutes, 37 minutes on 8 cores; its spec check took
+2338 s (39 minutes), and the whole `.ci/run` (pytest, layouts, extractions, the sign-off with
+its faults, the drawn cells' configurations) 2583 s (43 minutes), against the architecture's
+90 minutes. The first cut's rx took 7.4 to 11.2
+CPU minutes; this cut's is slower for the extracted cores' wiring, the larger comparator and
+the integrator's phase logic, and faster for the noise sources' coarser steps
+(`notes/rx-runtime-noise-steps.md`: with the old 25 ps RF noise steps an rx run did not
+finish in 30 minutes).
+
+## The window budget
+
+From the CI run, charges on C_int, at typ / slow_cold / slow_hot / fast_hot:
+
+| budget (architecture) | limit | typ | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| Q10, a 10 mV pulse centred in the gate | >= 6 fC (aim 7 to 8 at the weakest) | 49.1 | 65.1 | 27.8 | 28.8 |
+| sigma_n, one window's noise | <= 0.5 fC | 0.415 | 0.405 | 0.449 | 0.430 |
+| mean '1' above the decision, in sigma_n | >= 5 | 78.0 | 120.7 | 33.9 | 36.0 |
+| decision above the mean empty window, in sigma_n | >= 5 | 31.4 | 24.4 | 28.1 | 28.1 |
+| one trim LSB (int_weight) | <= Q10 / 8 at the weakest corner (3.5 fC) | 1.26 | 1.22 | 1.27 | 1.35 |
+| kept fraction of a charge in the gate, least / most | >= 0.6, >= 0.85 | 0.709 / 0.942 | 0.686 / 0.945 | 0.692 / 0.954 | 0.707 / 0.946 |
+| droop, window end to latch | <= 0.05 | 0.0020 | 0.0008 | 0.0008 | 0.0024 |
+| memory after a 70 mV '1' (isi_fc) | <= 0.1 fC | 0.21 | 0.55 | 0.31 | 0.22 |
+
+The integration capacitor is 0.6 pF a side, above the plan's 100 to 300 fF: xp/xn's own
+0.13 pF keeps its share when the integration switch opens, and the comparator and switches
+add 0.12 pF on vip/vin; against 250 fF the capacitor kept about half of what arrived
+(`notes/integrator-parasitic-share.md`).
 
 ## Cases from the second review of the plan
 

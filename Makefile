@@ -13,6 +13,9 @@
 #   make extract  the same, then each drawn cell checked (DRC, LVS, extraction and its own
 #                 row, in signoff/CELL.toml) and the drawn blocks' benches rerun on them
 #   make layout-png  docs/CELL_layout.png of each drawn cell
+#   make model    the model against the transistors (command bench model) at every corner
+#   make ber      the model's bit error rate from 1 to 20 mV at every corner (command bench
+#                 ber) and docs/ber.png (model/plot_ber.py)
 # signoff (on PATH) is the project's sign-off tool; only SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
@@ -29,7 +32,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 include rtl/rtl.mk
 
-.PHONY: typ corners test pytest signoff pending stimulus layout extracted extract layout-png
+.PHONY: typ corners test pytest signoff pending stimulus layout extracted extract layout-png model ber
 
 typ: rtl
 	signoff sim $(CONFIG) rx --corner typ
@@ -82,6 +85,15 @@ extract: extracted
 # The committed pictures of the drawn cells (generated: layout/plot_layout.py).
 layout-png: layout
 	$(foreach cell,$(DRAWN),KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_layout.py -rd gds=build/layout/$(cell).gds -rd png=docs/$(cell)_layout.png &&) true
+
+# The model and its BER sweep: command benches that run their own block simulations of
+# the drawn cells' extractions (make extracted first).
+model: extracted
+	signoff sim $(CONFIG) model --corner $(CORNERS) -j $(JOBS)
+
+ber: extracted
+	signoff sim $(CONFIG) ber --corner $(CORNERS) -j $(JOBS)
+	$(PYTHON) model/plot_ber.py build/signoff/autir.sim.ber/spec/ber docs/ber.png
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="

@@ -1,0 +1,59 @@
+"""docs/ber.png: the model's bit error rate against amplitude, one curve a corner, with the
+ideal energy detector's (NF 5 dB, 1 ns window) for reference.
+
+Run by `make ber` after `signoff sim signoff/autir.toml ber --corner ...`:
+    python3 model/plot_ber.py RUNS_DIR docs/ber.png [DATE]
+RUNS_DIR holds one folder a corner, each with the ber bench's ber_curve.txt (amp_mv,
+ber_model, ber_ideal_energy_detector). The figure is generated: its caption names the
+bench, the corners and the date of the run. Exits non-zero when a corner's curve is missing.
+"""
+import datetime
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+CORNERS = ["typ", "slow_cold", "slow_hot", "fast_hot"]
+FLOOR = 1e-12   # the plot's lowest BER
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print(__doc__, file=sys.stderr)
+        return 2
+    runs, png = Path(argv[0]), Path(argv[1])
+    date = argv[2] if len(argv) == 3 else datetime.date.today().isoformat()
+    fig, ax = plt.subplots(figsize=(5.6, 3.8), dpi=100)
+    ideal = None
+    for corner in CORNERS:
+        path = runs / corner / "ber_curve.txt"
+        if not path.exists():
+            print(f"plot_ber: no {path}", file=sys.stderr)
+            return 1
+        d = np.loadtxt(path, ndmin=2)
+        if d.shape[1] != 3 or not np.all(np.isfinite(d)):
+            print(f"plot_ber: malformed {path}", file=sys.stderr)
+            return 1
+        ax.semilogy(d[:, 0], np.maximum(d[:, 1], FLOOR), label=f"model, {corner}")
+        ideal = d
+    ax.semilogy(ideal[:, 0], np.maximum(ideal[:, 2], FLOOR), "k--", lw=1,
+                label="ideal energy detector (NF 5 dB, 1 ns)")
+    ax.axhline(1e-3, color="grey", lw=0.5)
+    ax.set_xlim(0, 20)
+    ax.set_ylim(FLOOR, 1)
+    ax.set_xlabel("pulse amplitude, available peak (mV)")
+    ax.set_ylabel("bit error rate")
+    ax.set_title(f"AUTIR model BER (bench ber, signoff sim, {date})", fontsize=9)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7, loc="lower left")
+    fig.tight_layout()
+    fig.savefig(png)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

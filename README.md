@@ -99,6 +99,16 @@ SIGNOFF PASS is signed off (SIGNOFF OPEN means everything that failed is on the 
 
 `make corners` runs every bench at every corner and the mismatch bench over its 30 seeds at
 typical and 10 at slow_hot.
+`make model` runs the command bench `model` at the four corners: the behavioural model
+(`model/autir_model.py`, one function a block) takes its block figures from its own block
+simulations at the corner (`benches/model/*.sp`: the LNA's complex gain, output noise and
+compression on its receiver load, the squarer's tone conversion, the integrator's weight
+over the gate, droop, C_int, trim step and threshold charge, one window's device noise) and
+predicts a 10 mV pulse's charge on C_int at the window's end; the bench then simulates the
+transistor window and prints error_pct. `make ber` runs the command bench `ber` at the four
+corners (the model's bit error rate from 1 to 20 mV, Gaussian on the window's charge with
+the threshold at VTH 0.65 V after a rounding calibration, checked by a seeded Monte Carlo
+of the model at two points) and draws `docs/ber.png`.
 `make layout` draws the LNA core and the squarer (`layout/lna_core.tcl`,
 `layout/squarer.tcl`, Magic Tcl from the kit's device generators, Magic and KLayout on PATH)
 into `build/layout/`; `make extracted` extracts each (`signoff extract`) and merges each
@@ -111,7 +121,7 @@ sign-off.
 
 ## Layout of the repository
 
-`spice/` blocks, one a file; `layout/` the drawn cores (Magic Tcl); `rtl/` the controller and its bench; `benches/` ngspice decks
+`spice/` blocks, one a file; `layout/` the drawn cores (Magic Tcl); `rtl/` the controller and its bench; `model/` the behavioural model, its BER and the benches `model` and `ber` (their block decks in `benches/model/`); `benches/` ngspice decks
 (one a bench, as the architecture's bench table; `benches/review/` the design review's
 runs); `measure/` post scripts; `tests/` pytest; `signoff/` the configuration, the locked
 limits and the pending list; `notes/` one note a design failure; `docs/` the review table

@@ -4,8 +4,10 @@ ideal energy detector's (NF 5 dB, 1 ns window) for reference.
 Run by `make ber` after `signoff sim signoff/autir.toml ber --corner ...`:
     python3 model/plot_ber.py RUNS_DIR docs/ber.png [DATE]
 RUNS_DIR holds one folder a corner, each with the ber bench's ber_curve.txt (amp_mv,
-ber_model, ber_ideal_energy_detector). The figure is generated: its caption names the
-bench, the corners and the date of the run. Exits non-zero when a corner's curve is missing.
+ber_model, ber_ideal_energy_detector). The ideal energy detector's curve is drawn from its
+closed form (model/ber.py) from 0.3 mV, where it reaches 1e-3 below the sweep's 1 mV. The
+figure is generated: its title names the bench and the date of the run. Exits non-zero
+when a corner's curve is missing.
 """
 import datetime
 import sys
@@ -17,6 +19,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import ber  # noqa: E402
+
 CORNERS = ["typ", "slow_cold", "slow_hot", "fast_hot"]
 FLOOR = 1e-12   # the plot's lowest BER
 
@@ -27,8 +32,7 @@ def main(argv):
         return 2
     runs, png = Path(argv[0]), Path(argv[1])
     date = argv[2] if len(argv) == 3 else datetime.date.today().isoformat()
-    fig, ax = plt.subplots(figsize=(5.6, 3.8), dpi=100)
-    ideal = None
+    fig, ax = plt.subplots(figsize=(6.6, 3.6), dpi=100)
     for corner in CORNERS:
         path = runs / corner / "ber_curve.txt"
         if not path.exists():
@@ -38,18 +42,20 @@ def main(argv):
         if d.shape[1] != 3 or not np.all(np.isfinite(d)):
             print(f"plot_ber: malformed {path}", file=sys.stderr)
             return 1
-        ax.semilogy(d[:, 0], np.maximum(d[:, 1], FLOOR), label=f"model, {corner}")
-        ideal = d
-    ax.semilogy(ideal[:, 0], np.maximum(ideal[:, 2], FLOOR), "k--", lw=1,
-                label="ideal energy detector (NF 5 dB, 1 ns)")
+        ax.loglog(d[:, 0], np.maximum(d[:, 1], FLOOR), label=f"model, {corner}")
+    amps = np.geomspace(0.3, 20.0, 120)
+    ideal = np.array([ber.ideal_energy_detector_ber(a * 1e-3) for a in amps])
+    ax.loglog(amps, np.maximum(ideal, FLOOR), "k--", lw=1, label="ideal energy\ndetector, NF 5 dB,\n1 ns window")
     ax.axhline(1e-3, color="grey", lw=0.5)
-    ax.set_xlim(0, 20)
+    ax.set_xlim(0.3, 20)
     ax.set_ylim(FLOOR, 1)
     ax.set_xlabel("pulse amplitude, available peak (mV)")
     ax.set_ylabel("bit error rate")
     ax.set_title(f"AUTIR model BER (bench ber, signoff sim, {date})", fontsize=9)
     ax.grid(True, which="both", lw=0.3)
-    ax.legend(fontsize=7, loc="lower left")
+    ax.set_xticks([0.3, 0.5, 1, 2, 5, 10, 20])
+    ax.set_xticklabels(["0.3", "0.5", "1", "2", "5", "10", "20"])
+    ax.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
     fig.tight_layout()
     fig.savefig(png)
     return 0

@@ -29,12 +29,6 @@ AUTIR model block run: the integrator's weight over the gate, droop, C_int, trim
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-* reltol 1e-4 (the kit notes' cure): with the default, the transient stopped with 'timestep
-* too small' at 160 ns at slow_hot; with it, the transient's own operating point failed at
-* slow_cold at the bias nodes, which the nodesets (about their values over the corners)
-* start (notes/model-int-weight-timestep.md)
-.options reltol=1e-4
-.nodeset v(nb_sq)=0.8 v(nb_int)=0.5 v(nb_dac)=0.35 v(nb_cmp)=0.4
 .param qtest=10f
 Vdd vdd 0 {vdd}
 Isq vdd nb_sq 50u
@@ -111,7 +105,9 @@ let t_off_s = t_off - 10n
 set tons = "$&t_on_s"
 set toffs = "$&t_off_s"
 reset
-tran 5p 350n 0 20p
+* the time step is held to 10 ps: with 20 ps the transient stopped with 'timestep too
+* small' at 160 ns at slow_hot (notes/model-int-weight-timestep.md)
+tran 5p 350n 0 10p
 let vd = v(vip) - v(vin)
 * C_int from the reference charge (cycle 28 against 27 and 29, at the latch)
 meas tran va find vd at=274.9n

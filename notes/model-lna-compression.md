@@ -13,8 +13,9 @@
 - Fix: the model takes the LNA's compression as an odd polynomial at sq_in,
   v_sq = v_lin + a_3 v_lin^3 + a_5 v_lin^5, fitted to the describing function of tone
   bursts at 3.1 and 4 GHz (benches/model/lna_tones.sp, its own block run at each corner).
-  Model bench, 2026-12-21: error_pct 1.06 at typ (51.3 against 50.8 fC), 3.61 at
-  slow_cold (72.7 against 70.2 fC), 0.03 at fast_hot (29.23 against 29.23 fC).
+  Model bench (signoff sim, four corners, 2026-12-21, the final decks): error_pct 1.00 at
+  typ (51.29 against 50.78 fC at the window's end), 3.69 at slow_cold (72.79 against
+  70.20), 2.37 at slow_hot (29.93 against 29.24), 0.28 at fast_hot (29.31 against 29.23).
 - What is left: the static polynomial compresses the pulse's peak (183 to 173 mV at typ)
   where the transistor LNA also loses some of its later ringing (the tank's energy after
   the peak); and the squarer's and the integrator's own large-signal loss (the transistor

@@ -22,7 +22,8 @@ LNA noise bench: noise figure at 4 GHz from .noise, squarer as load, source at 2
 * the gate (notes/lna-merged-core-retune.md); design review F5 has the schematic's 4.9 dB.
 * inoise at 4 GHz, RS's temperature and resistance go to noise_4g.txt (and the RF model's
 * to noise_4g_rf.txt) in the run folder; measure/noise_post.py prints nf_db and nf_rf_db
-* from them through measure/rf.py, and t_rs_k.
+* from them through measure/rf.py, and t_rs_k. The first .noise is repeated over 1 to 8 GHz
+* into noise_sweep.txt for the datasheet's curve; nothing is measured from it.
 * Figures printed here: inoise_nv and inoise_rf_nv (the input-referred noise, nV/sqrt(Hz)).
 .options sparse
 .include spice/lna.spice
@@ -67,6 +68,13 @@ set numdgt=10
 wrdata noise_4g.txt inoise_spectrum t_rs_k rs_ohm
 let inoise_nv = inoise_spectrum*1e9
 print inoise_nv
+* the same .noise over 1 to 8 GHz in 100 MHz steps (4 GHz a point), RS still at 290 K, to
+* noise_sweep.txt: the datasheet's NF over frequency (measure/datasheet.py); no figure and
+* no row reads it
+noise v(sq_in) vs lin 71 1e9 8e9
+* a sweep adds the integrated-noise plot after the spectrum's: back to the spectrum
+setplot previous
+wrdata noise_sweep.txt inoise_spectrum
 * the kit's RF MOS model in place of RG
 alterparam sg13_lv_nmos rfmode=1
 reset

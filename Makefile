@@ -13,6 +13,8 @@
 #   make extract  the same, then each drawn cell checked (DRC, LVS, extraction and its own
 #                 row, in signoff/CELL.toml) and the drawn blocks' benches rerun on them
 #   make layout-png  docs/CELL_layout.png of each drawn cell
+#   make datasheet  docs/datasheet.md and its curves docs/datasheet_*.png from the last
+#                 sign-off run (make test; RUN=... for another, RUN_NAME="..." to name it)
 # signoff (on PATH) is the project's sign-off tool; only SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
@@ -29,7 +31,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 include rtl/rtl.mk
 
-.PHONY: typ corners test pytest signoff pending stimulus layout extracted extract layout-png
+.PHONY: typ corners test pytest signoff pending stimulus layout extracted extract layout-png datasheet
 
 typ: rtl
 	signoff sim $(CONFIG) rx --corner typ
@@ -82,6 +84,19 @@ extract: extracted
 # The committed pictures of the drawn cells (generated: layout/plot_layout.py).
 layout-png: layout
 	$(foreach cell,$(DRAWN),KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_layout.py -rd gds=build/layout/$(cell).gds -rd png=docs/$(cell)_layout.png &&) true
+
+# The datasheet, generated (measure/datasheet.py) from a sign-off run: RUN holds report.json,
+# spec/values.csv and the benches' run folders, with the drawn cells' runs beside it; it
+# links docs/ber.png (make ber) and the layout pictures. RUN_NAME names the run (default:
+# report.json's time and the commit of RUN's project). It stops, naming what is missing,
+# when the run lacks a figure, file or corner the datasheet needs; ALLOW_MISSING (model,
+# ber, nf_curve) writes such an item as not built yet instead, and says so in the
+# datasheet's first line.
+RUN ?= build/signoff/autir
+RUN_NAME ?=
+ALLOW_MISSING ?=
+datasheet:
+	$(PYTHON) measure/datasheet.py $(RUN) --out docs $(if $(RUN_NAME),--run-name "$(RUN_NAME)") $(foreach item,$(ALLOW_MISSING),--allow-missing $(item))
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="

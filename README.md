@@ -97,6 +97,10 @@ SIGNOFF PASS is signed off (SIGNOFF OPEN means everything that failed is on the 
     make typ     # the main job: the whole receiver at typical (rx bench), its figures, docs/rx_typ.png
     make test    # the tests: pytest, then signoff run signoff/autir.toml, then signoff/pending
 
+`make datasheet` writes `docs/datasheet.md` and its curves (`docs/datasheet_*.png`) from the
+last sign-off run (`measure/datasheet.py`; `RUN=` another run's `build/signoff/autir`,
+`RUN_NAME=` its name); it stops, naming what is missing, when the run lacks a figure, file or
+corner that the datasheet needs.
 `make corners` runs every bench at every corner and the mismatch bench over its 30 seeds at
 typical and 10 at slow_hot.
 `make layout` draws the LNA core and the squarer (`layout/lna_core.tcl`,

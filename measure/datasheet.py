@@ -10,8 +10,9 @@ waveform files that the benches write. Beside it, build/signoff/lna_core and
 build/signoff/squarer hold the drawn cells' own runs (verdict, area). The project that made
 the run is the folder three levels up (RUN = ROOT/build/signoff/autir): its
 signoff/autir.toml with the locked limits it includes (corners, rows, limits), spice/autir_rx.spice
-(the pins) and benches/rx_stimulus.inc (the bits) are read there, as the run used them. The
-pending list is the one of the project that runs this script (what is open as the datasheet
+(the pins) and benches/rx_stimulus.inc (the bits) are read there, as the run used them: every
+file of that project whose hash report.json records among the run's inputs (build/ output
+aside) must be unchanged, or the script stops. The pending list is the one of the project that runs this script (what is open as the datasheet
 is committed), and docs/ber.png (make ber) and the layouts docs/CELL_layout.png are looked
 for in DIR, beside the datasheet that links them.
 
@@ -37,6 +38,7 @@ noise bench writes since its sweep was added).
 import argparse
 import csv
 import datetime
+import hashlib
 import json
 import math
 import re
@@ -717,13 +719,33 @@ def controller_text(run, bench):
 
 # --- the run's name ------------------------------------------------------------------------
 
+def check_inputs(report, root):
+    """The project's files whose hashes report.json records (its inputs, but for build/
+    output) must be as the run read them, since the datasheet reads the project beside the
+    run: raises Missing naming those that changed."""
+    inputs = report.get("inputs")
+    if not inputs:
+        raise Missing("report.json records no inputs")
+    changed = []
+    for name, digest in inputs.items():
+        if name.startswith("build/"):
+            continue
+        p = root / name
+        if not p.exists() or hashlib.sha256(p.read_bytes()).hexdigest() != digest:
+            changed.append(name)
+    if changed:
+        raise Missing(f"{root}: changed since the run: {', '.join(changed)}")
+
+
 def default_run_name(run, root):
-    """'signoff run of DATE TIME UTC on commit HASH' from report.json's time and git."""
+    """'signoff run of DATE TIME UTC on commit HASH' from report.json's time and git, for a
+    checkout with no uncommitted change to a tracked file (but this script's own output)."""
     when = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, datetime.timezone.utc)
     try:
         head = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True,
                               text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+        dirty = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no", "--",
+                                ".", ":!docs/datasheet.md", ":!docs/datasheet_*.png"],
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         raise Missing(f"{root} is not a git checkout: name the run with --run-name") from None
@@ -752,6 +774,7 @@ def build(run, out, run_name, allowed, here):
         if not p.exists():
             raise Missing(f"{p}: not there")
     report = json.loads((run / "report.json").read_text())
+    check_inputs(report, root)
     values = read_values(run / "spec" / "values.csv")
     corners, rows = read_config(root)
     by_name = {r["name"]: r for r in rows}

@@ -223,3 +223,18 @@ def test_a_run_without_its_values_fails_naming_them(tmp_path, capsys):
     (run / "report.json").write_text("{}")
     assert ds.main([str(run), "--out", str(tmp_path), "--run-name", "a made-up run"]) == 1
     assert "values.csv" in capsys.readouterr().err
+
+
+def test_a_project_changed_since_the_run_stops_it(tmp_path):
+    import hashlib
+    (tmp_path / "spice").mkdir()
+    deck = tmp_path / "spice" / "top.spice"
+    deck.write_text(".subckt top a b\n.ends\n")
+    report = {"inputs": {"spice/top.spice": hashlib.sha256(deck.read_bytes()).hexdigest(),
+                         "build/x.gds": "0" * 64}}
+    ds.check_inputs(report, tmp_path)      # build/ output is not the project's
+    deck.write_text(".subckt top a b c\n.ends\n")
+    with pytest.raises(ds.Missing, match="spice/top.spice"):
+        ds.check_inputs(report, tmp_path)
+    with pytest.raises(ds.Missing, match="no inputs"):
+        ds.check_inputs({}, tmp_path)

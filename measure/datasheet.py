@@ -504,7 +504,7 @@ def nf_curves(run, corners):
     return out
 
 
-def plot_lna(curves, rows, path, run_name):
+def plot_lna(curves, rows, path, run_name, mark):
     plt = plt_module()
     fig, ax = plt.subplots(1, 2, figsize=(7, 2.8))
     for name, (f, g, s) in curves.items():
@@ -519,13 +519,13 @@ def plot_lna(curves, rows, path, run_name):
         a.set_ylabel(lab)
         a.grid(alpha=0.3)
         a.legend(loc="best")
-    stamp(fig, "LNA with the squarer as load: lna bench, extracted cores, each corner", run_name)
+    stamp(fig, f"LNA with the squarer as load: lna bench ({mark}), each corner", run_name)
     fig.tight_layout()
     fig.savefig(path, dpi=90)
     plt.close(fig)
 
 
-def plot_nf(curves, row, path, run_name):
+def plot_nf(curves, row, path, run_name, mark):
     plt = plt_module()
     fig, a = plt.subplots(figsize=(6, 3))
     for name, (f, nf) in curves.items():
@@ -536,7 +536,7 @@ def plot_nf(curves, row, path, run_name):
     a.set_ylabel("noise figure (dB), source at 290 K")
     a.grid(alpha=0.3)
     a.legend(loc="best")
-    stamp(fig, "Noise figure, squarer as load: noise bench, extracted cores, each corner", run_name)
+    stamp(fig, f"Noise figure, squarer as load: noise bench ({mark}), each corner", run_name)
     fig.tight_layout()
     fig.savefig(path, dpi=90)
     plt.close(fig)
@@ -557,7 +557,7 @@ def int_weight_figures(run, corners):
     return out
 
 
-def plot_int_weight(figs, row_kept, path, run_name):
+def plot_int_weight(figs, row_kept, path, run_name, mark):
     plt = plt_module()
     fig, a = plt.subplots(figsize=(6, 3))
     x = [0.1, 0.3, 0.5, 0.7, 0.9]
@@ -571,7 +571,7 @@ def plot_int_weight(figs, row_kept, path, run_name):
     a.set_ylabel("fraction of a 10 fC charge kept at the latch")
     a.grid(alpha=0.3)
     a.legend(loc="lower right", ncol=2)
-    stamp(fig, "Integrator weight over the gate: int_weight bench, each corner\n"
+    stamp(fig, f"Integrator weight over the gate: int_weight bench ({mark}), each corner\n"
           "dotted: a charge spread over the whole window", run_name)
     fig.tight_layout()
     fig.savefig(path, dpi=90)
@@ -856,12 +856,14 @@ def build(run, out, run_name, allowed, here):
     # curves
     written = []
     lna = lna_curves(run, corners)
-    plot_lna(lna, by_name, out / "datasheet_lna.png", run_name)
+    def mark(name):
+        return ", ".join(summary[name]["marks"])
+    plot_lna(lna, by_name, out / "datasheet_lna.png", run_name, mark("gain"))
     written.append("datasheet_lna.png")
     nf_png = out / "datasheet_nf.png"
     try:
         nf = nf_curves(run, corners)
-        plot_nf(nf, by_name["nf"], nf_png, run_name)
+        plot_nf(nf, by_name["nf"], nf_png, run_name, mark("nf"))
         written.append("datasheet_nf.png")
     except Missing:
         if "nf_curve" not in allowed:
@@ -870,7 +872,7 @@ def build(run, out, run_name, allowed, here):
         if nf_png.exists():
             nf_png.unlink()
     iw = int_weight_figures(run, corners)
-    plot_int_weight(iw, by_name["int_kept"], out / "datasheet_int_weight.png", run_name)
+    plot_int_weight(iw, by_name["int_kept"], out / "datasheet_int_weight.png", run_name, mark("int_kept"))
     written.append("datasheet_int_weight.png")
     cyc = rx_cycle(run, root)
     plot_rx_cycle(cyc, out / "datasheet_rx_cycle.png", run_name)
@@ -938,7 +940,7 @@ def build(run, out, run_name, allowed, here):
              "peak voltages available at a matched input (half the 50 ohm source's open-circuit voltage).")
     L.append("")
     L.append(f"- LNA gain >= {fmt(g[0])} dB over the band at every corner ({g[1]} the lowest), NF at "
-             f"4 GHz <= {fmt(n[0])} dB ({n[1]}), extracted.")
+             f"4 GHz <= {fmt(n[0])} dB ({n[1]}), {mark('gain')}.")
     e10, e70, emc = worst("errors_10mv"), worst("errors_70mv"), worst("mismatch_errors")
     L.append(f"- Bit errors in 16 pseudo-random bits after trim, most over the corners: {fmt(e10[0])} at "
              f"10 mV, {fmt(e70[0])} at 70 mV; wrong decisions on the mismatch bench, most over "
@@ -1085,7 +1087,7 @@ def build(run, out, run_name, allowed, here):
              "Send no pulse before VALID.")
     L.append("")
     tvs = ", ".join(f"{fmt(e['value'])} ns at {e['where']}" for e in values["t_valid"])
-    L.append(f"EN to VALID (wake bench, schematic): {tvs}; final trim code at typ "
+    L.append(f"EN to VALID (wake bench, {mark('t_valid')}): {tvs}; final trim code at typ "
              f"{int(wk['figs']['trim_code'])}.")
     L.append("")
     L.append("![wake-up at typ](datasheet_wake.png)")
@@ -1099,12 +1101,12 @@ def build(run, out, run_name, allowed, here):
     L.append("## Curves")
     L.append("")
     L.append("LNA gain from the source's available voltage to sq_in, and S11, with the squarer as load "
-             "(lna bench, extracted; the band grey):")
+             f"(lna bench, {mark('gain')}; the band grey):")
     L.append("")
     L.append("![LNA gain and S11](datasheet_lna.png)")
     L.append("")
     if nf is not None:
-        L.append("Noise figure with the squarer as load, source at 290 K (noise bench, extracted; the "
+        L.append(f"Noise figure with the squarer as load, source at 290 K (noise bench, {mark('nf')}; the "
                  "drawn gate's resistance in series with the input device):")
         L.append("")
         L.append("![noise figure](datasheet_nf.png)")
@@ -1115,7 +1117,7 @@ def build(run, out, run_name, allowed, here):
     L.append("")
     L.append("The integrator's weight over the gate: the fraction of a 10 fC test charge, injected at five "
              "points of the integration window, kept on the integration node at the latch (int_weight "
-             "bench, the squarer extracted):")
+             f"bench, {mark('int_kept')}):")
     L.append("")
     L.append("![integrator weight](datasheet_int_weight.png)")
     L.append("")

@@ -153,7 +153,7 @@ LNA gain from the source's available voltage to sq_in, and S11, with the squarer
 
 Noise figure over frequency: not in this run (its noise bench ran at 4 GHz only; the bench writes the sweep, noise_sweep.txt, from the next run on). NF at 4 GHz is in the table above.
 
-The integrator's weight over the gate: the fraction of a 10 fC test charge, injected at five points of the integration window, kept on the integration node at the latch (int_weight bench, the squarer extracted):
+The integrator's weight over the gate: the fraction of a 10 fC test charge, injected at five points of the integration window, kept on the integration node at the latch (int_weight bench, schematic):
 
 ![integrator weight](datasheet_int_weight.png)
 

@@ -16,6 +16,8 @@
 #   make model    the model against the transistors (command bench model) at every corner
 #   make ber      the model's bit error rate from 1 to 20 mV at every corner (command bench
 #                 ber) and docs/ber.png (model/plot_ber.py)
+#   make datasheet  docs/datasheet.md and its curves docs/datasheet_*.png from the last
+#                 sign-off run (make test; RUN=... for another, RUN_NAME="..." to name it)
 # signoff (on PATH) is the project's sign-off tool; only SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
@@ -32,7 +34,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 include rtl/rtl.mk
 
-.PHONY: typ corners test pytest signoff pending stimulus layout extracted extract layout-png model ber
+.PHONY: typ corners test pytest signoff pending stimulus layout extracted extract layout-png model ber datasheet
 
 typ: rtl
 	signoff sim $(CONFIG) rx --corner typ
@@ -94,6 +96,18 @@ model: extracted
 ber: extracted
 	signoff sim $(CONFIG) ber --corner $(CORNERS) -j $(JOBS)
 	$(PYTHON) model/plot_ber.py build/signoff/autir.sim.ber/spec/ber docs/ber.png
+# The datasheet, generated (measure/datasheet.py) from a sign-off run: RUN holds report.json,
+# spec/values.csv and the benches' run folders, with the drawn cells' runs beside it; it
+# links docs/ber.png (make ber) and the layout pictures. RUN_NAME names the run (default:
+# report.json's time and the commit of RUN's project). It stops, naming what is missing,
+# when the run lacks a figure, file or corner the datasheet needs; ALLOW_MISSING (model,
+# ber, nf_curve) writes such an item as not built yet instead, and says so in the
+# datasheet's first line.
+RUN ?= build/signoff/autir
+RUN_NAME ?=
+ALLOW_MISSING ?=
+datasheet:
+	$(PYTHON) measure/datasheet.py $(RUN) --out docs $(if $(RUN_NAME),--run-name "$(RUN_NAME)") $(foreach item,$(ALLOW_MISSING),--allow-missing $(item))
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="

@@ -4,7 +4,7 @@ AUTIR mc: one mismatch seed - calibrate, then four empty and four 10 mV windows
 * noise. EN rises at 7 ns; after VALID (at most 261 ns) the windows of cycles 28 to 35 carry
 * 0 1 0 1 1 0 1 0 at 10 mV (benches/mc_stimulus.inc, generated). VTH then drops to 0 V, so
 * that the four empty windows of cycles 37 to 40 show the zero-level left by the trim.
-* VTH 0.65 V, as rx (the derivation is in benches/rx.sp). Seeded noise as rx: the RF noise
+* VTH 0.50 V, as rx (the derivation is in benches/rx.sp). Seeded noise as rx: the RF noise
 * in the generated source around each pulse, white 0.73 uA per 250 ps and 0.27 uA per cycle
 * at iop/ion (bbnoise's largest corners).
 * Figures (measure/mc_post.py): errors (wrong or missing decisions of the eight windows; a
@@ -20,7 +20,7 @@ Vdd vdd 0 {vdd}
 Vclk clk 0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
 Vgate gate 0 PULSE(0 {vdd} 1.5n 50p 50p 0.95n 10n)
 Ven en 0 PWL(0 0 7n 0 7.05n {vdd})
-Vth vth 0 PWL(0 0.65 362n 0.65 362.1n 0)
+Vth vth 0 PWL(0 0.50 362n 0.50 362.1n 0)
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
 Rs rf_open rfin 50

@@ -234,7 +234,7 @@ class Blocks:
     t_w, w          the integrator's weight at the window's end, times from the CLK rise
     droop           window's end to the latch
     lsb             the trim step (C), zero the empty window's charge at code 32 with VTH at
-                    0 V (C), q_th the threshold's charge at VTH 0.65 V (C)
+                    0 V (C), q_th the threshold's charge at VTH 0.50 V (C)
     sigma_dev       one window's device noise at C_int (C); cmp_offset the comparator's
                     input offset as charge on C_int (C)
     """

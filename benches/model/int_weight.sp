@@ -3,7 +3,7 @@ AUTIR model block run: the integrator's weight over the gate, droop, C_int, trim
 * squarer (extracted), integrator, trim DAC and comparator as in the receiver
 * (spice/autir_rx.spice), with its pin gates and dump timing from the kit's cells (EN high),
 * ideal bias currents into the nb_* ports, sq_in held at a DC level, the trim code at 32, CAL
-* low and VTH at 0.65 V (the receiver in reception).
+* low and VTH at 0.50 V (the receiver in reception).
 * CLK 100 MHz (rise at 0, fall at 5 ns, where the comparator latches), GATE high 1.5 to
 * 2.5 ns with 50 ps edges, the dump made as the top level makes it.
 * A test charge stands for the squarer's signal: a differential current pulse of qtest
@@ -21,8 +21,8 @@ AUTIR model block run: the integrator's weight over the gate, droop, C_int, trim
 *                   10 fC put on vip/vin in the hold of cycle 28 (at 4.0 ns)
 *   lsb_fc          the trim DAC's step: code 33 in cycle 30 against 32 in cycles 29 and 31
 *   zero_fc         the empty window's charge with VTH at 0 V (cycles 32 to 34), the level
-*                   that the calibration trims; zero_vth_fc the same with VTH at 0.65 V
-*   qth_fc          the threshold's charge at VTH 0.65 V: zero_fc - zero_vth_fc
+*                   that the calibration trims; zero_vth_fc the same with VTH at 0.50 V
+*   qth_fc          the threshold's charge at VTH 0.50 V: zero_fc - zero_vth_fc
 *   droop           1 - w_latch / w_end at the point nearest the window's centre
 *   iop_dc_v, ion_dc_v  iop and ion at the operating point (the squarer block run's level)
 * Charges are (vip - vin) x C_int, as int_weight and rx read them.
@@ -47,8 +47,8 @@ Xdly2 clk_d2 clk_d1 vdd 0 sg13g2_dlygate4sd3_1
 Xdly3 clk_d3 clk_d2 vdd 0 sg13g2_dlygate4sd3_1
 Xdump dump clk_g clk_d3 vdd 0 sg13g2_nor2_1
 Vcal cal 0 0
-* VTH 0.65 V, 0 V from 315 ns (cycle 31's dump sets cycles 32 on); cycles 32 to 34 read it
-Vvth vth 0 PWL(0 0.65 315n 0.65 315.1n 0)
+* VTH 0.50 V, 0 V from 315 ns (cycle 31's dump sets cycles 32 on); cycles 32 to 34 read it
+Vvth vth 0 PWL(0 0.50 315n 0.50 315.1n 0)
 * code 32 (t5 high, the others low), 33 in cycle 30 (t0 high)
 Vt5 t5 0 {vdd}
 Vt0 tlo 0 0
@@ -118,7 +118,7 @@ let c_int = 10f / abs(vr - (va + vb) / 2)
 meas tran v30 find vd at=304.9n
 meas tran v31 find vd at=314.9n
 let lsb_fc = -(v30 - (vb + v31) / 2) * c_int * 1e15
-* zero-levels at the window's end (t_off + 50 ps) and at the latch (4.9 ns): VTH 0.65 V in
+* zero-levels at the window's end (t_off + 50 ps) and at the latch (4.9 ns): VTH 0.50 V in
 * the empty cycles 3, 9, 15, 21, 26; VTH 0 V in cycles 32 to 34
 compose ce values 3 9 15 21 26
 let ze = vector(5)

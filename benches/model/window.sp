@@ -3,7 +3,7 @@ AUTIR model transistor window: one 10 mV pulse through the receiver's chain, cha
 * spice/autir_rx.spice and benches/rx.sp, from the 50 ohm source to the comparator's input:
 * the LNA with its ladder (spice/lna.spice, the drawn core extracted), the squarer
 * (extracted), the integrator, the trim DAC at code 32 and the comparator, with the top
-* level's pin gates and dump timing from the kit's cells (EN high), CAL low and VTH 0.65 V
+* level's pin gates and dump timing from the kit's cells (EN high), CAL low and VTH 0.50 V
 * (reception). Bias as in the model's block runs: the LNA's ideal servo of the lna and
 * noise benches, ideal currents into the other nb_* ports.
 * CLK 100 MHz (rise at 0), GATE 1.0 ns from 1.5 ns (50 ps edges) as in rx. The source
@@ -42,7 +42,7 @@ Xdly2 clk_d2 clk_d1 vdd 0 sg13g2_dlygate4sd3_1
 Xdly3 clk_d3 clk_d2 vdd 0 sg13g2_dlygate4sd3_1
 Xdump dump clk_g clk_d3 vdd 0 sg13g2_nor2_1
 Vcal cal 0 0
-Vvth vth 0 0.65
+Vvth vth 0 0.50
 Vt5 t5 0 {vdd}
 Vt0 tlo 0 0
 

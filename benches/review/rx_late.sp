@@ -15,7 +15,7 @@ AUTIR review R7: the rx data set from 1 us on (rx with its data 680 ns later)
 * trrandom currents at iop and ion from the bbnoise bench, the largest of the four corners:
 * white 0.73 uA per 250 ps (fast_hot), and 0.27 uA per cycle (slow_hot) for the auto-zero's
 * hold and the comparator.
-* Threshold (design review R5, G4, G5): VTH 0.65 V at every corner and seed, the same value
+* Threshold (design review R5, G4, G5): VTH 0.50 V at every corner and seed, the same value
 * in mc. The threshold charge Q_th (C_th x VTH as it reaches C_int) must lie between the
 * residual's 99.9 % point plus 5 sigma_n and Q10 less 5 sigma_n, each bound at its own worst
 * corner, with the cap_cmim corner in Q_th (runs of 2026-12-21, merged extracted cores):
@@ -25,9 +25,14 @@ AUTIR review R7: the rx data set from 1 us on (rx with its data 680 ns later)
 *   upper bound: Q10 at slow_hot (the lowest, 27.8 fC) less 5 sigma_n = 25.6 fC;
 *   Q_th per volt of VTH (rx at 0.30 V): 20.0 fC/V at fast_hot (cap bcs), 22.6 at typ,
 *     24.9 at slow_hot and 25.2 at slow_cold (cap wcs);
-*   so VTH lies in [3.9 / 20.0, 25.6 / 24.9] = [0.20, 1.03] V; 0.65 V puts Q_th at about
-*     13 fC at fast_hot (9 fC above the lower bound) and 16 fC at slow_hot (9 fC below the
-*     upper one): the two margins about alike in sigma_n.
+*   so VTH lies in [3.9 / 20.0, 25.6 / 24.9] = [0.20, 1.03] V. 0.50 V puts Q_th at about
+*     10 fC at fast_hot (6 fC, 13 sigma_n, above the lower bound) and 12.5 fC at slow_hot
+*     (13 fC below the upper one). It sits below the window's middle (0.65 V, where the
+*     two margins are alike) because the threshold also sets the sensitivity: a '1' is lost
+*     where its charge, which grows as the amplitude squared, falls to Q_th; the model's
+*     scan at typ (notes/ber-stretch-threshold.md) gives BER 1e-3 at 5.36 mV with 0.65 V
+*     and 4.75 mV with 0.50 V, against the stretch row's 5 mV, while every margin stays
+*     above 13 sigma_n.
 * Figures (measure/rx_post.py, run by signoff as this bench's post): errors_10mv and
 * errors_70mv (DOUT sampled mid-cycle after the register edge that follows each window; a
 * missing decision - VALID low, or DOUT between 10% and 90% of VDD - counts as an error),
@@ -48,9 +53,9 @@ Vdd vdd 0 {vdd}
 Vclk clk 0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
 Vgate gate 0 PULSE(0 {vdd} 1.5n 50p 50p 0.95n 10n)
 Ven en 0 PWL(0 0 7n 0 7.05n {vdd})
-* VTH 0.65 V; after the last data window (cycle 131) it drops to 0 V, so that the four empty
+* VTH 0.50 V; after the last data window (cycle 131) it drops to 0 V, so that the four empty
 * windows of cycles 133 to 136 show the level at which the comparator decides (the residual)
-Vth vth 0 PWL(0 0.65 1326n 0.65 1326.1n 0)
+Vth vth 0 PWL(0 0.50 1326n 0.50 1326.1n 0)
 Vhalf vhalf 0 {vdd / 2}
 * bench reference: own supply, 50 uA with a compliance of a few tens of mV
 Vrs vrs 0 {vdd}

@@ -78,7 +78,7 @@ The project's own rows (the architecture's budgets and the design reviews), same
 | logic_failures, coarse_recovery: the controller's bench | 0 | 0, 0 | | | |
 | printed: isi_fc, the window after a 70 mV '1' (budget 0.1 fC) | listed miss | 0.21 | 0.55 | 0.31 | 0.22 |
 
-VTH is 0.65 V at every corner and seed (its derivation is in `benches/rx.sp`). Final trim
+The CI run above used VTH 0.65 V at every corner and seed. VTH is now 0.50 V, still one value for every corner and seed, chosen for the model's sensitivity (stretch row ber_amplitude; derivation in `benches/rx.sp`, `notes/ber-stretch-threshold.md`). Reruns at 0.50 V on 2026-12-21 (`signoff sim`): rx at typ and slow_cold had 0 errors at 10 and 70 mV; margins were 85.2 / 122.7 sigma (one) and 24.2 / 22.3 sigma (zero). mc at slow_hot, 2 seeds, had 0 wrong decisions. ber reached 1e-3 at 4.76 mV at typ. Final trim
 codes 28 to 35 over the 30 seeds at typ and 31 to 36 over the 10 at slow_hot. The drawn
 cells: lna_core 4354 um^2 and squarer 3079 um^2, DRC clean in the kit's KLayout deck and
 LVS-matched by signoff. `docs/review.md` has the design reviews' tests and runs, the
@@ -111,7 +111,7 @@ over the gate, droop, C_int, trim step and threshold charge, one window's device
 predicts a 10 mV pulse's charge on C_int at the window's end; the bench then simulates the
 transistor window and prints error_pct. `make ber` runs the command bench `ber` at the four
 corners (the model's bit error rate from 1 to 20 mV, Gaussian on the window's charge with
-the threshold at VTH 0.65 V after a rounding calibration, checked by a seeded Monte Carlo
+the threshold at VTH 0.50 V after a rounding calibration, checked by a seeded Monte Carlo
 of the model at two points) and draws `docs/ber.png`.
 `make layout` draws the LNA core and the squarer (`layout/lna_core.tcl`,
 `layout/squarer.tcl`, Magic Tcl from the kit's device generators, Magic and KLayout on PATH)

@@ -37,7 +37,7 @@ sigma_n is one window's noise on it (bbnoise), 0.449 fC at the largest corner.
 | G1 the isolated integrator must fit the stack at 1.08 V | As F2: no tail; iop/ion at VDD - 0.22 V at slow_cold; the headroom sum written in both block files | sat_min 64.9 mV at slow_cold (CI run) | closed (row sat_min) |
 | G2 an auto-zeroed high-gm device fills the noise budget | The auto-zeroed sink MA has a gm of about 1 mS and a 1 pF hold; its held noise is the hold's kT/C (`notes/bbnoise-held-noise-counted-twice.md`); each corner's noise is measured, and the benches inject the largest corner's | held part 0.07 to 0.09 fC of sigma_n (bbnoise, CI run); injected 0.73 uA per 250 ps and 0.27 uA per cycle | closed |
 | G3 holding conversion with squarer current | The squarer runs at 0.5 to 0.6 mA (less than the first cut's 0.8 mA); Q10 is held with the LNA (F6) | as F6 | closed |
-| G4 no single VTH at the budget's edge; margins on extremes | VTH 0.65 V for every corner and seed (rx and mc), derived in `benches/rx.sp` from the bounds [residual 99.9 % + 5 sigma_n, Q10 - 5 sigma_n] at their own worst corners with the cap_cmim corner: [0.20, 1.03] V; margins from window means, in sigma_n, from the calibrated decision level | threshold charge 14.3, 11.4, 13.0, 12.7 fC (rx, CI run); the smallest margins 33.9 (one) and 24.4 (zero) sigma | closed; `vth-fixed` left the pending list |
+| G4 no single VTH at the budget's edge; margins on extremes | VTH 0.65 V for every corner and seed (rx and mc), derived in `benches/rx.sp` from the bounds [residual 99.9 % + 5 sigma_n, Q10 - 5 sigma_n] at their own worst corners with the cap_cmim corner: [0.20, 1.03] V; margins from window means, in sigma_n, from the calibrated decision level | threshold charge 14.3, 11.4, 13.0, 12.7 fC (rx, CI run); the smallest margins 33.9 (one) and 24.4 (zero) sigma | closed; `vth-fixed` left the pending list. Since then VTH is 0.50 V (inside the same bounds, for the model's sensitivity: `notes/ber-stretch-threshold.md`); rx at typ and slow_cold at 0.50 V (signoff sim, 2026-12-21): Q_th 11.1 and 10.4 fC, margins 85.2 / 24.2 and 122.7 / 22.3 sigma, 0 errors |
 | G5 search noise makes the residual's tail larger | The controller's bench (`logic`) runs its noise case at the largest sigma_n / LSB, 0.36 (slow_hot: 0.449 fC over 1.266 fC, int_weight's lsb_fc), 4000 runs, and prints the residual's 99.9 % point | 1.19 LSB (1.6 fC at fast_hot's LSB), taken into VTH's lower bound; 15 of 4000 runs beyond 1 LSB (listed miss `logic-noise-tail`) | closed (the tail stays listed) |
 
 ## Design review of the architecture

@@ -1,4 +1,4 @@
-# The model's BER reaches 1e-3 at 5.36 mV at typical, over the 5 mV stretch goal
+# The model's BER reached 1e-3 at 5.36 mV at typical, over the 5 mV stretch goal
 
 - What failed: the stretch row ber_amplitude (model BER 1e-3 at or below 5 mV, typical):
   amp_1e3_mv 5.36 at typ (ber bench, signoff sim, 2026-12-21); 3.95 at slow_cold, 6.75 at
@@ -22,3 +22,8 @@
   window's charge is skewed a little upward (skewness +0.015 at typ, 5.28 mV, 100000
   windows; the squarer squares the LNA's noise), so the Gaussian tail over-counts '1'
   errors by about 3 % at 1e-2 and 7 to 13 % at 1e-3. On the amplitude that is under 0.01 mV.
+- Fix: VTH lowered to 0.50 V in every bench (rx, mc, the review's rx_late, the model's
+  decks), inside rx's window [0.20, 1.03] V with 6 fC (13 sigma_n) to its lower bound at
+  fast_hot; the new derivation is in benches/rx.sp. The ber and model benches at typ
+  (signoff sim ber model --corner typ, 2026-12-21, VTH 0.50 V): qth_fc 10.98 fC,
+  amp_1e3_mv 4.76 mV (row ber_amplitude met), error_pct 0.98 %.

@@ -58,9 +58,9 @@ judged extracted.
 | EN to VALID | <= 300 ns | 253.8 | 253.9 | 253.9 | 253.8 | met |
 | power-down supply current | <= 10 uA | | | | 4.46 | met |
 | active power (VDD pin, controller not included) | <= 20 mW | 8.52 | 7.20 | 7.35 | 9.86 | met at typ (the row's corner) |
-| model against transistors | <= 15 % | | | | | not built (third issue) |
+| model against transistors (CI run of 2026-12-21 at 6b017ec, VTH 0.50 V) | <= 15 % | 0.98 | 3.68 | 2.39 | 0.28 | met |
 | stretch: NF at typical | <= 3.5 dB | 1.91 (extracted) | | | | met |
-| stretch: model BER 1e-3 amplitude | <= 5 mV | | | | | not built (third issue) |
+| stretch: model BER 1e-3 amplitude (CI run of 2026-12-21 at 6b017ec, VTH 0.50 V) | <= 5 mV | 4.76 | | | | met |
 
 The project's own rows (the architecture's budgets and the design reviews), same run:
 

@@ -13,6 +13,10 @@
 #   make extract  the same, then each drawn cell checked (DRC, LVS, extraction and its own
 #                 row, in signoff/CELL.toml) and the drawn blocks' benches rerun on them
 #   make layout-png  docs/CELL_layout.png of each drawn cell
+#   make flow     the controller through the OpenROAD flow (flow/run_flow.sh: ORFS from
+#                 scratch into build/flow/, then its timing at the kit's corners)
+#   make logic-spice  the flow, then spice/autir_cal_cells.spice from its netlist
+#                 (flow/netlist_to_spice.py): the controller on transistors in pd
 # signoff (on PATH) is the project's sign-off tool; only SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
@@ -20,7 +24,7 @@ PYTHON ?= python3
 JOBS ?= 8
 CONFIG := signoff/autir.toml
 CORNERS := typ,slow_cold,slow_hot,fast_hot
-SIM_BENCHES := lna noise bbnoise int_weight sat cmp_block bias_block wake rx pd
+SIM_BENCHES := lna noise bbnoise int_weight sat cmp_block bias_block wake rx pd logic_power
 # The drawn cells: layout/CELL.tcl, each with its configuration signoff/CELL.toml.
 DRAWN := lna_core squarer
 # The benches whose rows are judged on the extracted cells (the LNA core and the squarer).
@@ -29,7 +33,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 include rtl/rtl.mk
 
-.PHONY: typ corners test pytest signoff pending stimulus layout extracted extract layout-png
+.PHONY: typ corners test pytest signoff pending stimulus layout extracted extract layout-png flow logic-spice
 
 typ: rtl
 	signoff sim $(CONFIG) rx --corner typ
@@ -40,6 +44,7 @@ corners: rtl
 	signoff sim $(CONFIG) mc --corner typ --samples 30
 	signoff sim $(CONFIG) mc --corner slow_hot --samples 10
 	signoff sim $(CONFIG) logic
+	signoff sim $(CONFIG) flow
 
 test: pytest signoff pending
 
@@ -90,3 +95,14 @@ pending:
 # The rx bench's RF source is generated; its generator is committed beside it.
 stimulus:
 	$(PYTHON) benches/gen_rx_stimulus.py
+
+# The controller through the OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2), from scratch;
+# the sign-off runs the same script as its command bench 'flow'. build/flow/ is never committed.
+FLOW_NETLIST := build/flow/results/ihp-sg13g2/autir_cal/base/6_final.v
+
+flow:
+	bash flow/run_flow.sh
+
+# The committed transistor netlist of the controller (generated; its generator beside it).
+logic-spice: flow
+	$(PYTHON) flow/netlist_to_spice.py $(FLOW_NETLIST) spice/autir_cal_cells.spice

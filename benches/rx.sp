@@ -28,15 +28,17 @@ AUTIR rx: wake-up, calibration, then 16 PRBS bits at 10 mV and 16 at 70 mV on tr
 * Figures (measure/rx_post.py, run by signoff as this bench's post): errors_10mv and
 * errors_70mv (DOUT sampled mid-cycle after the register edge that follows each window; a
 * missing decision - VALID low, or DOUT between 10% and 90% of VDD - counts as an error),
-* power_mw (VDD pin, data part), t_valid_ns (EN to VALID at 50%), c_int_ff (below), q10_fc
-* (mean vip - vin at the latch over 10 mV '1' windows less the mean over empty ones, as
-* charge on C_int), q_th_fc (minus the mean over empty 10 mV-set windows: the threshold's
-* effective charge, residual included), q1_min_fc, q0_max_fc, margin1_sigma (the mean 10 mV
-* '1' above the decision) and margin0_sigma (the decision above the mean empty window), each
-* in sigma_n (measure/rx_post.py) and counted from the residual, residual_fc (the mean of
-* the four windows with VTH at 0 V after the data: the calibrated level, at which the
-* comparator flips), isi_fc (the empty windows right after a 70 mV '1' against
-* the other empty windows; design review F3), cm_end_v (window-end common mode), trim_code.
+* power_mw (VDD pin, data part, plus the controller's share, which d_cosim does not draw:
+* the logic_power bench's figure at the corner, added by measure/rx_post.py; power_vdd_mw
+* and logic_power_mw print the two parts), t_valid_ns (EN to VALID at 50%), c_int_ff
+* (below), q10_fc (mean vip - vin at the latch over 10 mV '1' windows less the mean over
+* empty ones, as charge on C_int), q_th_fc (minus the mean over empty 10 mV-set windows: the
+* threshold's effective charge, residual included), q1_min_fc, q0_max_fc, margin1_sigma (the
+* mean 10 mV '1' above the decision) and margin0_sigma (the decision above the mean empty
+* window), each in sigma_n (measure/rx_post.py) and counted from the residual, residual_fc
+* (the mean of the four windows with VTH at 0 V after the data: the calibrated level, at
+* which the comparator flips), isi_fc (the empty windows right after a 70 mV '1' against the
+* other empty windows; design review F3), cm_end_v (window-end common mode), trim_code.
 .include $ROOT/spice/lna.spice
 .include $ROOT/spice/autir_rx.spice
 .include $ROOT/benches/rx_stimulus.inc

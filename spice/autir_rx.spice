@@ -7,7 +7,9 @@
 * cells (about 1.0 ns at typical) after the CLK falling edge, when the comparator has
 * latched, and falls with the next CLK rising edge, well before GATE (1.5 ns or later).
 * (the benches include spice/lna.spice before this file)
-.subckt autir_rx vdd vss rfin iref en clk gate vth dout valid n_white=0 n_samp=0 i_os=0
+* The controller as kit cells (generated from the flow's netlist), for the variant cells=1:
+.include $ROOT/spice/autir_cal_cells.spice
+.subckt autir_rx vdd vss rfin iref en clk gate vth dout valid n_white=0 n_samp=0 i_os=0 cells=0
 * n_white, n_samp: bench noise only (design review R1). ngspice transients carry no device
 * noise, so the receiving benches inject seeded gaussian currents at iop and ion, sized by
 * the bbnoise bench: n_white (A, one value per 250 ps: the window's white noise) and
@@ -17,7 +19,11 @@
 * calibration's rounding. All three default to 0, where no source is placed.
 
 * --- pin gates (kit cells, first thing on each pin) -------------------------------------
-Xclkg clk_g en clk vdd vss sg13g2_and2_1
+* CLK's gate is the stronger and2_2: clk_g drives the comparator's clock, the dump and the
+* controller's clock tree, and the controller's outputs must be valid 0.7 ns after CLK at the
+* kit's slow corner, which the and2_1 left out of reach (flow bench; notes/flow-output-
+* budget-clock-tree.md)
+Xclkg clk_g en clk vdd vss sg13g2_and2_2
 Xgateg gate_g en gate vdd vss sg13g2_and2_1
 
 * --- dump: NOR of the gated clock and the clock delayed by three delay cells -----------
@@ -48,6 +54,13 @@ Insn vss ion trrandom(2 10n 5n {n_samp} 0)
 Bos iop vss I = {i_os} * v(gate_g, vss) / {vdd}
 .endif
 
-* --- calibration controller (d_cosim): clk_g en cmp in; t5..t0 cal valid dout out ------
+* --- calibration controller: clk_g en cmp in; t5..t0 cal valid dout out ------------------
+* cells=0: the RTL through d_cosim (it draws nothing from vdd). cells=1: the flow's netlist
+* as kit cells (spice/autir_cal_cells.spice, which the deck includes): its leakage and
+* switching current are in vdd's.
+.if (cells == 1)
+Xcal clk_g en cmp t5 t4 t3 t2 t1 t0 cal valid dout vdd vss autir_cal_cells
+.else
 .include $ROOT/spice/autir_cal_cosim.spice
+.endif
 .ends autir_rx

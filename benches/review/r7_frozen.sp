@@ -42,7 +42,7 @@ Vt0 t0 0 PWL(0 0 2000.65n 0 2000.75n {vdd})
 Vcal cal 0 {vdd}
 
 * --- the blocks as in spice/autir_rx.spice ----------------------------------------------
-Xclkg clk_g en clk vdd 0 sg13g2_and2_1
+Xclkg clk_g en clk vdd 0 sg13g2_and2_2
 Xgateg gate_g en gate vdd 0 sg13g2_and2_1
 Xdly1 clk_d1 clk_g vdd 0 sg13g2_dlygate4sd3_1
 Xdly2 clk_d2 clk_d1 vdd 0 sg13g2_dlygate4sd3_1

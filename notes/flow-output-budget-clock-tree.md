@@ -1,0 +1,35 @@
+# The controller's outputs missed their 0.7 ns after CLK in the flow
+
+- What failed: the flow bench (OpenSTA on the routed, extracted controller with the kit's
+  slow Liberty alone, 1.08 V, 125 C; 2026-12-21). The outputs trim[5:0], cal, valid and dout
+  are due 0.7 ns after the CLK edge (flow/constraint.sdc: the logic's share of the 1.5 ns
+  from CLK to settled trim current, counted from CLK at the pin gate's input).
+  Attempts, each a whole flow run and its slow-corner setup slack:
+  1. Stock ORFS (both corners, hold margin, tree at fanout 8, output buffers, the pin gate
+     an sg13g2_and2_1, 50 ps setup uncertainty): -0.26 ns; trim[5] 0.91 ns after CLK:
+     pin gate 0.07, a two-level buffer tree 0.37, clock-to-Q 0.31, inverter and output
+     buffer 0.16.
+  2. No port buffers, a denser core (60 %), no setup uncertainty: -0.13 ns. The tree was
+     still 0.43 ns, and each trim register now drove its port and the search's own logic
+     (up to 7 loads, 46 fF: 0.40 ns of clock-to-Q).
+  3. The output registers moved after the tree onto a branch of their own, one buffer from
+     the clock port (flow/post_cts.tcl): -0.05 ns. With the pin gate's other loads on clk_g
+     then put in the SDC (the comparator's clock, the dump: 15 fF), -0.12 ns even with a
+     buffer taking the search's loads off each output and the pins on one edge.
+  A netlist of the branch's best forms (buffers or inverter pairs; OpenSTA, slow Liberty,
+  wire estimates) gave 0.74 to 0.77 ns behind the and2_1 and 0.61 to 0.65 ns behind an
+  sg13g2_and2_2: the and2_1 alone, driving some 40 fF, took 0.16 to 0.20 ns. The and2_2
+  with the stock tree and no branch still gave -0.16 ns (a flow run with POST_CTS_TCL
+  unset).
+- Cause: at the kit's slow corner a buffer level costs about 0.2 ns and clock-to-Q 0.3 ns,
+  so a balanced tree of 26 registers at the Liberty's fanout of 8 (two levels) leaves no
+  room in 0.7 ns, and the weak pin gate took a quarter of it.
+- Fix: the CLK pin gate in spice/autir_rx.spice is an sg13g2_and2_2; the output registers
+  take the clock through two inverters from the port (flow/post_cts.tcl, which also buffers
+  the search's loads off the output nets and upsizes the output registers); the outputs
+  are unbuffered and the pins sit on one edge (flow/config.mk). Slow-corner setup slack
+  +0.059 ns (cal 0.64 ns after CLK), hold +0.237 ns; fast corner +0.430 and +0.071 ns
+  (flow bench, 2026-12-21; +0.045 ns with inv_8 as the branch's second inverters). The
+  and2_2 draws a little more leakage in pd; rx at typ with it (signoff sim, 2026-12-21)
+  gave the CI run's figures within their last digit (errors 0 and 0, q10_fc 49.12,
+  margins 78.0 and 31.4 sigma_n, t_valid_ns 253.82).

@@ -194,13 +194,14 @@ def main(argv):
         "* standard-cell SPICE (sg13g2_stdcell.spice), which the sign-off supplies to the decks.",
         "* Ports: in clk (clk_g), en, cmp; out t5 .. t0 (trim[5:0]), cal, valid, dout; vdd, vss.",
     ]
-    cells_text = ", ".join(f"{c.replace('sg13g2_', '')} {n}" for c, n in sorted(counts.items()))
-    words, line = cells_text.split(" "), "* Cells:"
-    for w in words:
-        if len(line) + 1 + len(w) > 92:
+    items = [f"{c.replace('sg13g2_', '')} {n}" for c, n in sorted(counts.items())]
+    line = "* Cells:"
+    for k, item in enumerate(items):
+        item += "," if k < len(items) - 1 else ""
+        if len(line) + 1 + len(item) > 92:
             header.append(line)
             line = "*"
-        line += " " + w
+        line += " " + item
     header += [
         line,
         f".subckt {SUBCKT} " + " ".join(s for s, _ in PORTS) + " vdd vss",

@@ -28,7 +28,7 @@ SIGMA_N_FC = 0.449
 # plus the logic_power bench's logic_power_mw at the same corner: the flow's netlist on
 # transistors alone, through a calibration and rx's 32 data bits, over the same cycles
 # (signoff sim logic_power at each corner, 2026-12-21; renew these with the netlist).
-LOGIC_POWER_MW = {"typ": 0.10993, "slow_cold": None, "slow_hot": None, "fast_hot": None}
+LOGIC_POWER_MW = {"typ": 0.10505, "slow_cold": 0.081861, "slow_hot": 0.081375, "fast_hot": 0.1409}
 
 
 def expected_bits(name="rx"):

@@ -87,6 +87,32 @@ layouts `docs/lna_core_layout.png` and `docs/squarer_layout.png`:
 
 ![rx at typical](docs/rx_typ.png)
 
+### The controller through the flow, and on transistors (runs of 2026-12-21)
+
+Not in the CI run above: `signoff sim signoff/autir.toml flow`, `logic_power` at each
+corner and `pd` at fast_hot on this branch. Since these, pd counts the controller's
+leakage and rx's power_mw its power, so the CI run's pd (4.46 uA) and power_mw (8.52 mW at
+typ, VDD pin alone) rows are before them.
+
+| figure | value | run |
+|---|---|---|
+| setup / hold slack, kit's slow Liberty (1.08 V, 125 C) alone, routed and extracted | +0.059 / +0.237 ns | flow |
+| setup / hold slack, kit's fast Liberty (1.32 V, -40 C) | +0.430 / +0.071 ns | flow |
+| outputs after CLK, slow Liberty (budget 0.7 ns) | cal 0.641 ns, the latest | flow |
+| detailed-route DRC violations | 0 | flow |
+| outline / standard-cell area | 12616 / 3712 um^2 (278 cells, 26 registers) | flow |
+| final netlist, zero delay, rx's calibration and bits | code 32, VALID 253 ns, 0 DOUT errors | flow |
+| logic power on transistors, rx's data part | 0.105 mW typ, 0.082 slow_cold, 0.081 slow_hot, 0.141 fast_hot (budget 0.3) | logic_power |
+| the same, OpenSTA, typical Liberty, the gate-level run's activity | 0.207 mW | flow |
+| CLK to the latest output on transistors (no wiring) | 0.449 ns typ, 0.718 slow_cold, 0.709 slow_hot, 0.322 fast_hot (CAL; listed miss logic-output-delay-slow) | logic_power |
+| power-down current with the controller on transistors | 6.22 uA at fast_hot (row 10 uA) | pd |
+| rx power_mw at typ, VDD pin plus the controller | 8.52 + 0.105 = 8.63 mW (row 20 mW) | rx (typ), logic_power |
+
+The CLK pin gate is an sg13g2_and2_2 since these runs: with the and2_1 the outputs' 0.7 ns
+was out of reach (notes/flow-output-budget-clock-tree.md); rx at typ with it gave the CI
+run's figures. The controller's layout has the router's DRC count and no LVS (pending
+logic-layout-checks).
+
 ## Commands
 
 Requirements: ngspice 45 with XSPICE d_cosim, Icarus Verilog, Python 3 with the packages in

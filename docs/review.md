@@ -17,7 +17,7 @@ nominal 150 fF.
 | R3 the search truncated | half-LSB rounding cell while CAL is high (`spice/trim_dac.spice`); `review_r3`: seven calibrations in one transient with an offset current of -6 to +6 uA (about three LSB) drawn from iop in the window; the controller's bench sweeps the whole range (`logic`, case convergence) | review_r3 (final blocks): offset -6, -4, -2, 0, +2, +4, +6 uA gave codes 33, 33, 32, 32, 31, 31, 31 and residuals +0.14, -0.29, +0.26, -0.13, +0.43, +0.02, -0.45 LSB (fitted LSB 0.610 fC): a +-1/2 LSB sawtooth, largest 0.447 LSB; the first run, on the trim DAC before its switches were sized, skipped a code (0.97 LSB, notes/trim-dac-msb-step.md); logic: 1247 zero-levels from -31.5 to +30.5 LSB, largest residual 0.500 LSB; mean of `mc` residual_fc over 30 seeds: -0.04 fC (spread 0.73 fC, the comparator's input offset included) (the comparator's own offset is not subtracted) | closed at typical |
 | R4 common mode had no control | auto-zero sets the common mode every cycle; `rx` prints cm_end_v (window end, empty window); `bbnoise` prints sat_min_mv, the smallest Vds - Vdsat of the squarer and loads at the auto-zero operating point | cm_end_v 0.554 V typical, 0.396 slow_cold, 0.416 slow_hot, 0.746 fast_hot (rx at each corner, the CI run); sat_min_mv -96 typical, -62 slow_cold, -100 slow_hot, -133 fast_hot: the tail and the lower pair sit below Vdsat (0.105 and 0.146 V of Vds at typical against 0.20 and 0.19 V); the window's swing is not in it | open: the squarer's headroom under the diode-connected loads (listed in signoff/pending as squarer-saturation) |
 | R5 one threshold had no valid window hot | `rx` prints q10_fc and q_th_fc (the threshold's effective charge, the residual included) at every corner | CI run, rx: q10_fc 5.96 typ, 5.08 slow_cold, 2.89 slow_hot, 3.92 fast_hot; q_th_fc (threshold 0.38 V, residual included) 2.62, 2.61, 2.60, 2.41; the smallest 10 mV '1' clears the decision by 3.05, 2.24, 0.12 and 1.32 fC, the largest empty window stays below it by 2.40, 2.46, 2.48, 2.28 fC; every bit right at every corner | open: Q10 is 5.96 fC at typical and 2.9 to 5.1 fC at the other corners against >= 6 fC (row window_q10, in signoff/pending); VTH is fixed in the second issue |
-| R6 power-down counted or forced the reference | `pd`: EN low, CLK and GATE toggling at the pins, the bench reference on its own supply through a source with 30 mV of compliance, current from the transient at the macro's VDD pin | CI run, pd at fast_hot: idd_ua 1.88 uA (row 10 uA, target 5 uA), I(IREF) 0.028 uA, V(IREF) 1.320 V (the reference's own supply; the opened pin draws only leakage); the largest parts, from a scratch breakdown at fast_hot made at 1.54 uA before the IREF switch became a pMOS: the LNA's input device 0.73 uA, the trim DAC cells' leakage through the integrator's loads 0.35 uA, the comparator 0.29 uA | closed; since the third issue pd runs the controller as the flow's netlist of kit cells (autir_rx cells=1), its leakage in idd_ua: 6.26 uA at fast_hot (signoff sim pd, 2026-12-21, with the stronger CLK pin gate; 4.46 uA in the CI run of 2026-12-21 with d_cosim) |
+| R6 power-down counted or forced the reference | `pd`: EN low, CLK and GATE toggling at the pins, the bench reference on its own supply through a source with 30 mV of compliance, current from the transient at the macro's VDD pin | CI run, pd at fast_hot: idd_ua 1.88 uA (row 10 uA, target 5 uA), I(IREF) 0.028 uA, V(IREF) 1.320 V (the reference's own supply; the opened pin draws only leakage); the largest parts, from a scratch breakdown at fast_hot made at 1.54 uA before the IREF switch became a pMOS: the LNA's input device 0.73 uA, the trim DAC cells' leakage through the integrator's loads 0.35 uA, the comparator 0.29 uA | closed; since the third issue pd runs the controller as the flow's netlist of kit cells (autir_rx cells=1), its leakage in idd_ua: 6.22 uA at fast_hot (signoff sim pd, 2026-12-21, with the stronger CLK pin gate; 4.46 uA in the CI run of 2026-12-21 with d_cosim) |
 | R7 calibration trimmed a moving offset | `review_r7_frozen`: code frozen at 32, CAL high, blocks as in autir_rx, EN to 2 us; `review_r7_glitch`: a 30 ns EN-low glitch mid-search; `review_rx_late`: the rx data set from 1 us on | frozen: drift from the first search decision to 2 us 0.00025 LSB (0.22344 against 0.22328 fC, LSB 0.634 fC), against 1/4 LSB; the first cut drifted 17.9 LSB (notes/zero-level-drift-at-wake.md); glitch: code back to 32 and CAL high 3 ns after EN fell, VALID 253.8 ns after EN rose again, final code 32, VALID falls 0.70 ns after EN; rx_late: 0 errors at 10 and 70 mV with the data from 1 us on, and the empty windows before the data hold at -2.49 fC (threshold included) from 270 ns to 1 us within 0.03 fC (means of six windows) | closed at typical |
 | R8 simulation time had no budget | CPU time of each run from the CI run; the whole sign-off's wall time | one rx run at typical: 7.4 CPU minutes (660 ns, signoff sim of the first cut, lightly loaded machine) to 11.2 (the final blocks, with five other runs beside it); one mc seed: 6.8 CPU minutes (two seeds, 13.5 minutes, final blocks); wake 4.2 to 5.5, pd 0.25, lna and noise seconds. Projection: 4 rx + 30 mc + 4 wake + the rest = about 260 CPU minutes, 33 minutes on 8 cores; measured: the last CI run took 27.6 minutes (196 CPU minutes) on an otherwise idle machine, and an earlier one 36.5 minutes (234 CPU minutes) with two review runs beside it; both gave the same figures. The second issue's extracted netlists add some parasitic nodes; the projection stays under the 90-minute aim. The first rx run took over 26 CPU minutes before the time step was fixed (notes/rx-timestep.md) | closed |
 

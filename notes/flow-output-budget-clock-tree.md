@@ -33,3 +33,9 @@
   and2_2 draws a little more leakage in pd; rx at typ with it (signoff sim, 2026-12-21)
   gave the CI run's figures within their last digit (errors 0 and 0, q10_fc 49.12,
   margins 78.0 and 31.4 sigma_n, t_valid_ns 253.82).
+- Still open: on transistors (the logic_power bench: the netlist without wiring, CLK through
+  the and2_2 with 15 fF beside it, 20 fF on each output; 2026-12-21) CAL falls 0.709 ns after
+  CLK at slow_hot and 0.718 ns at slow_cold, the other outputs 0.672 and 0.676 ns at most,
+  0.449 ns at typ and 0.322 ns at fast_hot. The kit's ss models are slower than its slow
+  Liberty, against which the flow closes; CAL (like trim[5]) resets to 1 and reaches its pin
+  through an inverter. Listed in signoff/pending as logic-output-delay-slow.

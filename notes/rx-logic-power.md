@@ -11,8 +11,10 @@
 - Fix (a choice, not a repair): rx, wake and mc keep the d_cosim controller. The logic's
   dynamic power is measured on transistors apart, in the logic_power bench: the same netlist
   alone from its own supply through a calibration and rx's 32 data bits, with the CLK pin
-  gate and 20 fF on each output (28 min CPU at typ), and measure/rx_post.py adds its
-  logic_power_mw of each corner to rx's power_mw, naming the run. The flow bench prints
-  OpenSTA's figure for the same activity beside it (logic_power_lib_typ_mw, a gate-level run
-  of the same netlist): 0.212 mW against 0.110 mW on transistors at typical, the Liberty's
-  internal power of the registers being the larger part.
+  gate and 20 fF on each output; it takes 22 min at typ and 17 to 35 min at the other
+  corners (signoff sim logic_power, 2026-12-21, on a loaded machine), so only typ is in a
+  row. measure/rx_post.py adds its logic_power_mw of each corner to rx's power_mw, naming
+  the runs: 0.105 mW at typ, 0.082 at slow_cold, 0.081 at slow_hot, 0.141 at fast_hot,
+  against the architecture's 0.3 mW. The flow bench prints OpenSTA's figure for the same
+  activity beside it (logic_power_lib_typ_mw, from a gate-level run of the same netlist):
+  0.207 mW at the typical Liberty, the registers' internal power being most of it.

@@ -19,8 +19,9 @@ for in DIR, beside the datasheet that links them.
 Every figure is marked by the netlist it came from: extracted (every cell of the bench's
 run is an extraction: the drawn LNA core and squarer), schematic (the bench's run holds
 cells on their schematics: the receiver's blocks not drawn yet and the kit cells, with the
-drawn cells extracted), model (the model and ber benches) or RTL (the controller's logic
-bench). The mark comes from the cells.spice of the bench's run folder and is checked
+drawn cells extracted; the logic_power bench's kit cells alone), model (the model and ber
+benches), RTL (the controller's logic bench) or layout (the flow bench: the controller placed
+and routed by OpenROAD, timed with the router's own parasitics). The mark comes from the cells.spice of the bench's run folder and is checked
 against values.csv's netlist column.
 
 NAME names the run in the datasheet and on each curve; without it, the run is named from
@@ -55,6 +56,8 @@ from measure import rf  # noqa: E402
 GENERATOR = "measure/datasheet.py"
 MODEL_BENCHES = ("model", "ber")      # their figures are the model's
 RTL_BENCHES = ("logic",)              # logic simulation of the controller: no netlist
+FLOW_BENCHES = ("flow",)              # the controller through OpenROAD: no SPICE netlist
+KIT_CELL_BENCHES = ("logic_power",)   # kit cells from their SPICE netlists, no cell of ours
 ALLOWABLE = {
     "model": "the model bench (signoff/pending: autir:spec:model_error)",
     "ber": "the ber bench and docs/ber.png (make ber; signoff/pending: ber-sweep)",
@@ -90,7 +93,9 @@ FURTHER = [
     ("int_weight", "c_int_ff", "fF", "integration node's capacitance at the latch"),
     ("int_weight", "lsb_fc", "fC", "trim DAC step as charge on the integration node"),
     ("int_weight", "kept_spread", "", "kept fraction of a charge spread over the window"),
-    ("rx", "power_mw", "mW", "active power at the VDD pin while receiving ({controller})"),
+    ("rx", "power_mw", "mW", "active power while receiving ({controller})"),
+    ("rx", "power_vdd_mw", "mW", "the VDD pin's part of it (controller as d_cosim)"),
+    ("rx", "logic_power_mw", "mW", "the controller's part of it, from the logic_power bench (the flow's netlist on transistors, rx's activity)"),
     ("rx", "q_th_fc", "fC", "threshold's effective charge at VTH, calibration residual included"),
     ("rx", "residual_fc", "fC", "calibrated decision level (VTH at 0 V after the data)"),
     ("rx", "trim_code", "", "final trim code"),
@@ -246,26 +251,30 @@ def cells_of(folder):
 
 
 def netlist_mark(bench, folder):
-    """model, RTL, extracted or schematic for one run folder of a bench (see the module's
-    docstring)."""
+    """model, RTL, layout, extracted or schematic for one run folder of a bench (see the
+    module's docstring)."""
     if bench in MODEL_BENCHES:
         return "model"
     cells, extracted = cells_of(folder)
-    if bench in RTL_BENCHES:
-        if cells:
-            raise ValueError(f"{folder}: the logic bench's run holds cells {cells}")
-        return "RTL"
+    for benches, mark in ((RTL_BENCHES, "RTL"), (FLOW_BENCHES, "layout"), (KIT_CELL_BENCHES, "schematic")):
+        if bench in benches:
+            if cells:
+                raise ValueError(f"{folder}: the {bench} bench's run holds cells {cells}")
+            return mark
     if not cells:
         raise ValueError(f"{folder}: no cells in cells.spice")
     return "extracted" if set(cells) <= set(extracted) else "schematic"
 
 
-def check_mark(mark, netlist, what):
+def check_mark(mark, netlist, what, bench=None):
     """values.csv's netlist column against the mark from the run folder: configured is the
     netlists as configured (extractions where a cell is drawn), schematic that some cell
-    ran on its schematic."""
+    ran on its schematic. A bench that lists no cell of ours (the kit cells alone, the flow)
+    runs as configured."""
     ok = {"extracted": ("extracted", "configured"), "schematic": ("schematic",),
-          "RTL": ("configured",), "model": NETLISTS}[mark]
+          "RTL": ("configured",), "layout": ("configured",), "model": NETLISTS}[mark]
+    if bench in KIT_CELL_BENCHES:
+        ok = ("configured",)
     if netlist not in ok:
         raise ValueError(f"{what}: values.csv says {netlist}, the run folder's cells say {mark}")
 
@@ -412,7 +421,7 @@ def summarise(row, values, corners, run, allowed):
         if e["unit"] != row["unit"]:
             raise ValueError(f"row {row['name']} at {w}: unit '{e['unit']}' in values.csv, '{row['unit']}' in the row")
         mark = netlist_mark(row["bench"], run_folder(run, row["bench"], w))
-        check_mark(mark, e["netlist"], f"row {row['name']} at {w}")
+        check_mark(mark, e["netlist"], f"row {row['name']} at {w}", row["bench"])
         marks.add(mark)
     # the least and the most, each at the first where (in the row's order) that holds it;
     # where every value is the same, no where is named
@@ -705,16 +714,26 @@ def plot_wake(wk, path, run_name):
 
 
 def controller_text(run, bench):
-    """How a bench's runs hold the calibration controller: as d_cosim (its logic draws nothing
-    from VDD) or on transistors; read from the decks of its run folders, which must agree."""
+    """How a bench's runs hold the calibration controller, read from the instance of autir_rx
+    in the decks of its run folders, which must agree: as the flow's netlist of kit cells
+    (autir_rx cells=1) or through d_cosim (its logic draws nothing from VDD). rx's post script
+    adds the logic_power bench's figure to power_mw (the rx bench's logic_power_mw)."""
     kinds = set()
     for folder in sorted((run / "spec" / bench).iterdir()):
         deck = (folder / "run.sp").read_text(errors="replace")
-        kinds.add(bool(re.search(r"^\.model\s+\S+\s+d_cosim\b", deck, flags=re.M | re.I)))
+        inst = [ln for ln in deck.splitlines() if re.match(r"^X\S*\s.*\bautir_rx\b", ln, flags=re.I)]
+        if len(inst) != 1:
+            raise ValueError(f"{folder}/run.sp: {len(inst)} instances of autir_rx, not one")
+        kinds.add(bool(re.search(r"\bcells\s*=\s*1\b", inst[0])))
     if len(kinds) != 1:
-        raise ValueError(f"bench {bench}: the controller is d_cosim in some runs and not in others")
-    return ("the controller runs as d_cosim and draws nothing from VDD" if kinds.pop()
-            else "the controller's logic on transistors included")
+        raise ValueError(f"bench {bench}: the controller is on transistors in some runs and not in others")
+    if kinds.pop():
+        return "the controller's logic on transistors included: the flow's netlist of kit cells"
+    text = "the controller runs as d_cosim and draws nothing from VDD"
+    if bench == "rx":
+        text = ("the VDD pin with the controller as d_cosim, plus the controller's logic on transistors "
+                "at the same activity: the logic_power bench's figure at the corner, added by rx's post script")
+    return text
 
 
 # --- the run's name ------------------------------------------------------------------------
@@ -918,7 +937,9 @@ def build(run, out, run_name, allowed, here):
              f"drawn yet) and the kit's logic cells from their SPICE netlists, with the drawn cells "
              f"({', '.join(drawn)}) extracted;")
     L.append("- **model**: the behavioural model;")
-    L.append("- **RTL**: the calibration controller's logic simulation.")
+    L.append("- **RTL**: the calibration controller's logic simulation;")
+    L.append("- **layout**: the calibration controller placed and routed by OpenROAD (the flow bench), "
+             "timed by OpenSTA with the router's parasitics at the kit's Liberty corners.")
     L.append("")
 
     # summary

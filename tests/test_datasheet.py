@@ -238,3 +238,35 @@ def test_a_project_changed_since_the_run_stops_it(tmp_path):
         ds.check_inputs(report, tmp_path)
     with pytest.raises(ds.Missing, match="no inputs"):
         ds.check_inputs({}, tmp_path)
+
+
+def test_the_flow_and_the_kit_cells_alone_get_their_marks(tmp_path):
+    for bench in ("flow", "logic_power"):
+        (tmp_path / bench).mkdir()
+        (tmp_path / bench / "cells.spice").write_text("* no cells\n")
+    assert ds.netlist_mark("flow", tmp_path / "flow") == "layout"
+    assert ds.netlist_mark("logic_power", tmp_path / "logic_power") == "schematic"
+    # both run as configured: no cell of ours
+    ds.check_mark("layout", "configured", "row logic_setup_slow at typ", "flow")
+    ds.check_mark("schematic", "configured", "row logic_power at typ", "logic_power")
+    with pytest.raises(ValueError, match="schematic"):
+        ds.check_mark("schematic", "configured", "row q10 at typ", "rx")
+    (tmp_path / "flow" / "cells.spice").write_text(MIXED_CELLS)
+    with pytest.raises(ValueError, match="holds cells"):
+        ds.netlist_mark("flow", tmp_path / "flow")
+
+
+def test_the_controller_is_read_from_autir_rx_s_instance(tmp_path):
+    for bench, line in [("pd", "Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx cells=1"),
+                        ("rx", "Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.73u")]:
+        folder = tmp_path / "spec" / bench / "typ"
+        folder.mkdir(parents=True)
+        # the deck holds both branches of autir_rx's .if, d_cosim's model among them
+        (folder / "run.sp").write_text(f"* deck\n.model autir_cal_logic d_cosim simulation=x\n{line}\n.end\n")
+    assert "on transistors" in ds.controller_text(tmp_path, "pd")
+    text = ds.controller_text(tmp_path, "rx")
+    assert "d_cosim" in text and "logic_power" in text
+    (tmp_path / "spec" / "pd" / "fast").mkdir()
+    (tmp_path / "spec" / "pd" / "fast" / "run.sp").write_text("Xrx a b autir_rx\n")
+    with pytest.raises(ValueError, match="some runs"):
+        ds.controller_text(tmp_path, "pd")

@@ -13,10 +13,16 @@
 * EN low (en_q low): the IREF switch opens (no path from the pin), MN0's gate and every
 * nb_* go to VSS, the pMOS gate line p0 and the loop's gate k to VDD, so nothing here
 * conducts; the loop has no start-up path of its own (MS from IREF's MN0 starts it).
+* nb_sq has a start-up window after EN (end of this file): two copies of the squarer's bias
+* path tied to nb_sq for 41 to 55 ns, then off, so that nb_sq settles within the
+* architecture's 60 ns for the bias (40 to 48 ns, bias_block bench, 2026-12-21); in
+* power-down the window's timer capacitor is held at VSS and the copies' gate line at VDD.
 * Currents at typical (lna bench, 2026-12-20): nb_lna 101 uA, nb_sq 49 uA, nb_cmp 20 uA,
 * nb_dac 10 uA, nb_int 20 uA (added with the folded integrator), the replica 93 uA, the loop's comparison 25 uA, MP0's branch 50 uA:
 * 318 uA from VDD with both unloaded outputs at zero in that bench (0.38 mW); IREF itself
-* comes from the bench.
+* comes from the bench. The start-up window adds 110 uA while it lasts and nothing after it
+* (idd_bias 318.39 uA at typ after the window, the same as without it; bias_block bench,
+* 2026-12-21).
 .subckt bias iref en nb_lna nb_sq nb_cmp nb_dac nb_int vdd vss
 
 * --- EN buffer: en_b = not EN, en_q = EN, minimum inverters (the nets switch once a frame)
@@ -85,4 +91,61 @@ XMPO nb_lna k vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=11 as=2.72p ad=2.72p ps=16
 XCK k vdd cap_cmim w=10u l=10u
 * k to VDD in power-down (on while en_q is low): MPO off
 XPUK k en_q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* --- nb_sq start-up: a switched replica of the squarer's bias path, for a time after EN
+* nb_sq alone is the 50 uA mirror XMPS into the squarer's port: RSU (5 kOhm) and its diode MBT,
+* with the four 400 fF gate capacitors behind 10 kOhm each. Seen from nb_sq that is about
+* 7 kOhm to some 1.7 pF, an 11 to 14 ns time constant, and nb_sq took 58 to 69 ns to settle
+* within 1 % (bias_block bench, 2026-12-20). For the first 41 to 55 ns after EN (the window
+* below) XSW ties nb_sq to REP, two more copies of the squarer's bias path (RSU, MBT) fed by
+* two more copies of XMPS. Three equal currents into three equal loads keep nb_sq's final
+* value (the copies are the same devices at the same current and the same drain voltage: no
+* new headroom limit, REP at the end of the window within 4 mV of nb_sq's final value at the
+* four corners, scratch runs of the bias_block deck, 2026-12-21) while nb_sq's resistance
+* falls three-fold, so the gate capacitors charge about three times faster. At the end of
+* the window XSW opens first, with nb_sq settled, and only then do the copies turn off: the
+* mirror alone holds nb_sq from there, as before, with no step (the opening pass lifts nb_sq
+* by at most 8.4 mV for 0.3 ns, at fast_hot; nb_sq within 1 % 40 to 48 ns after EN,
+* bias_block bench, 2026-12-21). No current is left after the window: the squarer's
+* DC current, noise and nb_sq's value are the mirror's as before.
+* Two copies, not more: each copy hangs 5 units on p0 during the window; with two, p0 is
+* within 1 % in 11.5 to 14 ns after EN (7 ns without); with four, nb_sq was no faster at
+* typical (48 ns) and p0 took 16 to 19 ns. With two the block draws 100 to 140 uA more 30 to
+* 40 ns after EN and nothing more after the window (scratch runs of the bias_block deck).
+* A time-limited current boost alone (no replica) or a buffer amplifier onto nb_sq did not
+* meet the 60 ns (notes/bias-nb-sq-settling.md).
+* XSR: passes p0 to the copies' gate line pr while w1 is high (the window, and power-down,
+* where p0 is at VDD); 4 um, because with 1 um pr lagged p0 and held p0 up at the start.
+* Opens with XSW at the window's end: pr then floats with the copies still on, and XPUR
+* (gate w2, which falls 3 to 26 ns later over the corners) pulls pr to VDD; the pass is
+* open before the pull-up conducts, so no path from VDD into p0. XPUR2 holds pr at VDD in
+* power-down.
+XSR pr w1 p0 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPUR pr w2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPUR2 pr en_q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* XMPR: two copies of XMPS (10 units of 2 um / 1 um, 100 uA) into REP
+XMPR rep pr vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* XRR, XMBR: two copies of the squarer's RSU (rppd 0.5 um x 9.6 um) and MBT (5.3 um /
+* 0.13 um diode), the same devices, so REP sits where nb_sq settles at every corner
+XRR rep repl vss rppd w=0.5u l=9.6u m=2
+XMBR repl repl vss vss sg13_lv_nmos w=5.3u l=0.13u ng=1 m=2 as=1.8p ad=1.8p ps=11.3u pd=11.3u
+* XSW: pMOS pass from REP to nb_sq, on while s is low; 4 um / 0.13 um passes 0.67 to 0.82 V
+* with its gate at VSS. It carries current only while nb_sq and REP differ. In power-down
+* both sides are at VSS (XPDS, and no current into REP).
+XSW nb_sq s rep vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Window timer: XMPT (one unit from p0, 10 uA) charges CT (0.79 pF, cap_cmim 23 x 23 um)
+* from EN on, 11 to 15 mV/ns over the corners; XPDT holds CT at VSS in power-down (2 um,
+* so that a short EN low resets it too). XMPT's current stops once t reaches VDD.
+XMPT t p0 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCT t vss cap_cmim w=23u l=23u
+XPDT t en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* w1 = not t, threshold skewed low (nMOS 2 um, pMOS 0.5 um): falls 41 to 55 ns after EN and
+* ends the window; s = not w1 opens XSW
+XT1N w1 t vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XT1P w1 t vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XT3N s w1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XT3P s w1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* w2 = not t, threshold skewed high (nMOS 0.5 um / 2 um, pMOS 2 um): falls after w1 and
+* turns the copies off through XPUR
+XT2N w2 t vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XT2P w2 t vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends bias

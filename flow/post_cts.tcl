@@ -14,7 +14,8 @@
 #   about 0.15 ns less latency. They then clock earlier than the other registers; the paths
 #   between the two groups have the whole 10 ns cycle for setup, and the timing repair below
 #   and in the later stages covers hold;
-# - they take the stronger of the kit's two sizes of their flip-flop.
+# - they take the stronger of the kit's two sizes of their flip-flop, and a register that
+#   resets to 1 drives its pin from its Q_N, with no inverter between (below).
 # Then, as SKIP_CTS_REPAIR_TIMING = 1 leaves it to this script: timing repair with the
 # propagated clock, and detailed placement.
 
@@ -46,11 +47,60 @@ foreach port [get_ports -filter "direction == output"] {
   }
 }
 
+# A register that resets to 1 (cal, trim[5]) is mapped as an sg13g2_dfrbpq (reset to 0, Q
+# only) that keeps the inverted value, with an inverter to the pin. It becomes the kit's
+# sg13g2_dfrbp_2, whose Q_N drives the pin and whose Q keeps the register's other loads, and
+# the inverter goes: Q_N is the slave latch's node through one inverter, where Q and the
+# inverter were three. On transistors at slow_cold CAL then fell 0.689 ns after CLK, against
+# 0.718 ns with the inverter (logic_power, 2026-12-21). sg13g2_dfrbp_2 is on the platform's
+# don't-use list (which the flow's synthesis and repair follow): it is placed here by name,
+# and kept from resizing; the router left no DRC violation with it (flow bench, 2026-12-21).
+proc autir_qn_register {bt} {
+  set block [ord::get_db_block]
+  set port_net [$bt getNet]
+  set inv [autir_driver $port_net]
+  if {![string match sg13g2_inv_* [[$inv getMaster] getName]]} { return "" }
+  set a_net [[$inv findITerm A] getNet]
+  set reg [autir_driver $a_net]
+  if {![string match sg13g2_dfrbpq_* [[$reg getMaster] getName]]} { return "" }
+  set name [$reg getName]
+  set nets {}
+  foreach pin {CLK D RESET_B} {
+    lappend nets $pin [[$reg findITerm $pin] getNet]
+  }
+  lassign [$reg getLocation] x y
+  foreach it [$inv getITerms] { $it disconnect }
+  odb::dbInst_destroy $inv
+  foreach it [$reg getITerms] { $it disconnect }
+  odb::dbInst_destroy $reg
+  set new [odb::dbInst_create $block [[ord::get_db] findMaster sg13g2_dfrbp_2] $name]
+  foreach {pin net} $nets { [$new findITerm $pin] connect $net }
+  [$new findITerm Q_N] connect $port_net
+  # Q keeps the register's other loads, if any are left without the inverter
+  if {[llength [$a_net getITerms]] > 0} {
+    [$new findITerm Q] connect $a_net
+  } else {
+    odb::dbNet_destroy $a_net
+  }
+  $new setLocation $x $y
+  $new setPlacementStatus PLACED
+  puts "autir post_cts: $name is an sg13g2_dfrbp_2, its Q_N on [$bt getName]"
+  return $new
+}
+
 # the registers behind the output ports
 set regs {}
+set qn_regs {}
 foreach bt [$block getBTerms] {
   if {[$bt getIoType] ne "OUTPUT"} continue
   set inst [autir_driver [$bt getNet]]
+  if {![autir_is_register $inst]} {
+    set qn [autir_qn_register $bt]
+    if {$qn ne ""} {
+      lappend qn_regs $qn
+      set inst $qn
+    }
+  }
   if {![autir_is_register $inst]} {
     # one inverter or buffer between a register and the port, no more
     set ins {}
@@ -127,6 +177,9 @@ foreach reg $regs {
   if {[[$reg getMaster] getName] eq "sg13g2_dfrbpq_1"} {
     replace_cell [get_cells [$reg getName]] sg13g2_dfrbpq_2
   }
+}
+foreach reg $qn_regs {
+  set_dont_touch [get_cells [$reg getName]]
 }
 global_connect
 

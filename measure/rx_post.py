@@ -27,8 +27,9 @@ SIGMA_N_FC = 0.449
 # d_cosim, which draws nothing from VDD, so power_mw is the VDD pin's average (power_vdd_mw)
 # plus the logic_power bench's logic_power_mw at the same corner: the flow's netlist on
 # transistors alone, through a calibration and rx's 32 data bits, over the same cycles
-# (signoff sim logic_power at each corner, 2026-12-21; renew these with the netlist).
-LOGIC_POWER_MW = {"typ": 0.10505, "slow_cold": 0.081861, "slow_hot": 0.081375, "fast_hot": 0.1409}
+# (signoff sim logic_power at each corner, 2026-12-21, on the netlist whose cal and trim[5]
+# registers drive their pins from Q_N; renew these with the netlist).
+LOGIC_POWER_MW = {"typ": 0.10506, "slow_cold": 0.081868, "slow_hot": 0.081381, "fast_hot": 0.14091}
 
 
 def expected_bits(name="rx"):

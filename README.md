@@ -96,21 +96,23 @@ typ, VDD pin alone) rows are before them.
 
 | figure | value | run |
 |---|---|---|
-| setup / hold slack, kit's slow Liberty (1.08 V, 125 C) alone, routed and extracted | +0.059 / +0.237 ns | flow |
-| setup / hold slack, kit's fast Liberty (1.32 V, -40 C) | +0.430 / +0.071 ns | flow |
-| outputs after CLK, slow Liberty (budget 0.7 ns) | cal 0.641 ns, the latest | flow |
+| setup / hold slack, kit's slow Liberty (1.08 V, 125 C) alone, routed and extracted | +0.093 / +0.231 ns | flow |
+| setup / hold slack, kit's fast Liberty (1.32 V, -40 C) | +0.445 / +0.069 ns | flow |
+| outputs after CLK, slow Liberty (budget 0.7 ns) | dout 0.607 ns, the latest (cal 0.60) | flow |
 | detailed-route DRC violations | 0 | flow |
-| outline / standard-cell area | 12616 / 3712 um^2 (278 cells, 26 registers) | flow |
+| outline / standard-cell area | 12616 / 3705 um^2 (276 cells, 26 registers) | flow |
 | final netlist, zero delay, rx's calibration and bits | code 32, VALID 253 ns, 0 DOUT errors | flow |
 | logic power on transistors, rx's data part | 0.105 mW typ, 0.082 slow_cold, 0.081 slow_hot, 0.141 fast_hot (budget 0.3) | logic_power |
 | the same, OpenSTA, typical Liberty, the gate-level run's activity | 0.207 mW | flow |
-| CLK to the latest output on transistors (no wiring) | 0.449 ns typ, 0.718 slow_cold, 0.709 slow_hot, 0.322 fast_hot (CAL; listed miss logic-output-delay-slow) | logic_power |
+| CLK to the latest output on transistors (no wiring) | 0.429 ns typ, 0.689 slow_cold, 0.680 slow_hot, 0.303 fast_hot (CAL; with the routed wiring not checked: pending logic-output-delay-wiring) | logic_power |
 | power-down current with the controller on transistors | 6.22 uA at fast_hot (row 10 uA) | pd |
 | rx power_mw at typ, VDD pin plus the controller | 8.52 + 0.105 = 8.63 mW (row 20 mW) | rx (typ), logic_power |
 
 The CLK pin gate is an sg13g2_and2_2 since these runs: with the and2_1 the outputs' 0.7 ns
 was out of reach (notes/flow-output-budget-clock-tree.md); rx at typ with it gave the CI
-run's figures. The controller's layout has the router's DRC count and no LVS (pending
+run's figures. CAL and trim[5], which reset to 1, drive their pins from their registers'
+Q_N (flow/post_cts.tcl): with an inverter after Q, CAL fell 0.718 ns after CLK on
+transistors at slow_cold. The controller's layout has the router's DRC count and no LVS (pending
 logic-layout-checks).
 
 ## Commands

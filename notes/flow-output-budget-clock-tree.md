@@ -33,9 +33,40 @@
   and2_2 draws a little more leakage in pd; rx at typ with it (signoff sim, 2026-12-21)
   gave the CI run's figures within their last digit (errors 0 and 0, q10_fc 49.12,
   margins 78.0 and 31.4 sigma_n, t_valid_ns 253.82).
-- Still open: on transistors (the logic_power bench: the netlist without wiring, CLK through
-  the and2_2 with 15 fF beside it, 20 fF on each output; 2026-12-21) CAL falls 0.709 ns after
-  CLK at slow_hot and 0.718 ns at slow_cold, the other outputs 0.672 and 0.676 ns at most,
-  0.449 ns at typ and 0.322 ns at fast_hot. The kit's ss models are slower than its slow
-  Liberty, against which the flow closes; CAL (like trim[5]) resets to 1 and reaches its pin
-  through an inverter. Listed in signoff/pending as logic-output-delay-slow.
+- Then on transistors (the logic_power bench: the netlist without wiring, CLK through the
+  and2_2 with 15 fF beside it, 20 fF on each output; 2026-12-21) CAL fell 0.709 ns after CLK
+  at slow_hot and 0.718 ns at slow_cold, the other outputs 0.672 and 0.676 ns at most. CAL
+  and trim[5] reset to 1: Yosys maps them as an sg13g2_dfrbpq (reset to 0, Q only) keeping
+  the inverted value, with an inverter to the pin, so CAL's fall came from the flop's slave
+  node through three inverters (the flop's two and the pin's).
+- Attempt 4 (flow/post_cts.tcl): those two registers become the kit's sg13g2_dfrbp_2, whose
+  Q_N (the slave node through one inverter) drives the pin; Q keeps the register's other
+  loads and the inverter goes. The cell is on the platform's don't-use list, which the
+  flow's synthesis and repair follow: the script places it by name and keeps it from
+  resizing; the router left 0 DRC violations with it. A scratch deck of the branch, the
+  register and 20 fF at slow_cold put the Q_N path 22 ps ahead of the old one (pin falling:
+  674 against 696 ps). Flow bench (2026-12-21): slow setup slack +0.093 ns (dout 0.607 ns,
+  cal 0.60 ns after CLK), hold +0.231 ns; fast +0.445 and +0.069 ns; 0 DRC; 276 cells.
+  logic_power on its netlist (signoff sim, 2026-12-21): the latest output 0.689 ns after
+  CLK at slow_cold and 0.680 ns at slow_hot (still CAL; the others 0.676 and 0.672 ns at
+  most), 0.429 ns at typ and 0.303 ns at fast_hot; logic_power_mw 0.105 mW at typ, as
+  before to the third digit. Within the 0.7 ns: logic-output-delay-slow left the pending
+  list.
+- A derate on the slow corner in flow/constraint.sdc, so that the flow closes against what
+  the transistors do, was weighed and not made. The same netlist without its wiring in
+  OpenSTA at the slow Liberty (1.08 V, 125 C) gives cal 0.520 ns after CLK, against 0.689
+  ns on transistors at slow_cold and 0.680 at slow_hot: the ss models are some 30 % slower
+  than the slow Liberty on this path, not 10 % (the 10 % compared the routed STA with the
+  unwired transistors). A late derate of 1.3 on the routed STA (0.607 ns) would leave about
+  -0.1 ns of slow setup slack. So the routed wiring, which OpenSTA puts at 0.08 ns of the
+  0.607 ns, is not in the 11 ps left on transistors: no bench runs the routed netlist with
+  its parasitics on transistors, and signoff/pending lists it (logic-output-delay-wiring).
+  The row logic_setup_slow stays the kit's slow Liberty as it is; a derate taken from one
+  path's ratio would stand in for the transistors without running them, and the gap it
+  would show (about 0.1 ns) is the one that pending row names.
+- The flow's planted fault (tests/faults/flow_outputs_on_tree.patch, signoff/autir.toml's
+  [[fault]] flow_outputs_on_tree) is this failure made again: flow/post_cts.tcl builds the
+  branch but leaves the output registers' clock pins on the tree. On a scratch copy with the
+  patch, bash flow/run_flow.sh (2026-12-21): clock latency 0.49 to 0.50 ns at the output
+  registers, the outputs 0.84 to 0.86 ns after CLK, setup_slack_slow_ns = -0.156 (the row
+  logic_setup_slow fails); 0 DRC, the gate-level run still 0 DOUT errors.

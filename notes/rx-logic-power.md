@@ -15,6 +15,7 @@
   corners (signoff sim logic_power, 2026-12-21, on a loaded machine), so only typ is in a
   row. measure/rx_post.py adds its logic_power_mw of each corner to rx's power_mw, naming
   the runs: 0.105 mW at typ, 0.082 at slow_cold, 0.081 at slow_hot, 0.141 at fast_hot,
-  against the architecture's 0.3 mW. The flow bench prints OpenSTA's figure for the same
+  against the architecture's 0.3 mW (the same to the third digit on the netlist whose cal
+  and trim[5] registers drive their pins from Q_N, rerun the same day). The flow bench prints OpenSTA's figure for the same
   activity beside it (logic_power_lib_typ_mw, from a gate-level run of the same netlist):
   0.207 mW at the typical Liberty, the registers' internal power being most of it.

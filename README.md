@@ -105,7 +105,7 @@ typ, VDD pin alone) rows are before them.
 | logic power on transistors, rx's data part | 0.105 mW typ, 0.082 slow_cold, 0.081 slow_hot, 0.141 fast_hot (budget 0.3) | logic_power |
 | the same, OpenSTA, typical Liberty, the gate-level run's activity | 0.207 mW | flow |
 | CLK to the latest output on transistors (no wiring) | 0.429 ns typ, 0.689 slow_cold, 0.680 slow_hot, 0.303 fast_hot (CAL; with the routed wiring not checked: pending logic-output-delay-wiring) | logic_power |
-| power-down current with the controller on transistors | 6.22 uA at fast_hot (row 10 uA) | pd |
+| power-down current with the controller on transistors | 6.22 uA at fast_hot (row 10 uA; the same on the Q_N netlist) | pd |
 | rx power_mw at typ, VDD pin plus the controller | 8.52 + 0.105 = 8.63 mW (row 20 mW) | rx (typ), logic_power |
 
 The CLK pin gate is an sg13g2_and2_2 since these runs: with the and2_1 the outputs' 0.7 ns

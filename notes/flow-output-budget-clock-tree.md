@@ -50,7 +50,7 @@
   logic_power on its netlist (signoff sim, 2026-12-21): the latest output 0.689 ns after
   CLK at slow_cold and 0.680 ns at slow_hot (still CAL; the others 0.676 and 0.672 ns at
   most), 0.429 ns at typ and 0.303 ns at fast_hot; logic_power_mw 0.105 mW at typ, as
-  before to the third digit. Within the 0.7 ns: logic-output-delay-slow left the pending
+  before to the third digit; pd at fast_hot 6.22 uA, as before. Within the 0.7 ns: logic-output-delay-slow left the pending
   list.
 - A derate on the slow corner in flow/constraint.sdc, so that the flow closes against what
   the transistors do, was weighed and not made. The same netlist without its wiring in

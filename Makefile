@@ -22,6 +22,10 @@
 #                 scratch into build/flow/, then its timing at the kit's corners)
 #   make logic-spice  the flow, then spice/autir_cal_cells.spice from its netlist
 #                 (flow/netlist_to_spice.py): the controller on transistors in pd
+#   make logic-layout  the flow's routed layout (build/flow, from make flow or the sign-off's
+#                 flow bench) checked as a cell: signoff run signoff/autir_cal.toml (the kit's
+#                 KLayout DRC, LVS against the same run's netlist, the extraction, and the
+#                 controller's power on it, its coupling capacitance grounded)
 # signoff (on PATH) is the project's sign-off tool; only SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
@@ -38,7 +42,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 include rtl/rtl.mk
 
-.PHONY: typ corners test pytest signoff pending stimulus layout extracted extract layout-png model ber datasheet flow logic-spice
+.PHONY: typ corners test pytest signoff pending stimulus layout extracted extract layout-png model ber datasheet flow logic-spice logic-layout
 
 typ: rtl
 	signoff sim $(CONFIG) rx --corner typ
@@ -56,9 +60,11 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The controller's routed layout last: the flow bench of $(CONFIG) has just written build/flow/.
 signoff: rtl layout extracted
 	signoff run $(CONFIG) -j $(JOBS)
 	$(foreach cell,$(DRAWN),signoff run signoff/$(cell).toml -j $(JOBS) &&) true
+	$(MAKE) logic-layout
 
 # Magic in batch writes the GDS; KLayout then adds the EXTBlock that Magic leaves out of
 # rppd resistors (layout/extblock.py). build/layout/ is never committed.
@@ -132,3 +138,19 @@ flow:
 # The committed transistor netlist of the controller (generated; its generator beside it).
 logic-spice: flow
 	$(PYTHON) flow/netlist_to_spice.py $(FLOW_NETLIST) spice/autir_cal_cells.spice
+
+# The routed layout as a cell (signoff/autir_cal.toml), on the flow run that build/flow/ holds:
+# its schematic is that run's netlist, named as the layout (netlist_to_spice.py --layout);
+# Magic's extraction (signoff extract, with the configuration's extracted entry emptied) with
+# its coupling capacitance grounded (flow/ground_coupling.py) is the netlist that its bench
+# simulates. All written afresh each time into build/ (never committed).
+LOGIC_LAYOUT_SCHEMATIC := build/logic_layout/autir_cal.spice
+
+logic-layout:
+	@test -s $(FLOW_NETLIST) || { echo "make: no $(FLOW_NETLIST): run make flow first" >&2; exit 1; }
+	@mkdir -p $(dir $(LOGIC_LAYOUT_SCHEMATIC))
+	$(PYTHON) flow/netlist_to_spice.py --layout $(FLOW_NETLIST) $(LOGIC_LAYOUT_SCHEMATIC)
+	rm -f build/extracted/autir_cal.spice build/extracted/autir_cal.grounded.spice
+	signoff extract signoff/autir_cal.toml -D extracted= autir_cal
+	$(PYTHON) flow/ground_coupling.py build/extracted/autir_cal.spice build/extracted/autir_cal.grounded.spice
+	signoff run signoff/autir_cal.toml -j $(JOBS)

@@ -26,8 +26,8 @@
 #                                               netlist (`make logic-spice` renews it), else 0
 # The flow's own `make lvs` fails as installed (it checks nothing and writes "LVS not
 # supported on this platform" in place of a report), so it is not run here: this bench judges
-# timing, routing and the netlist; the layout gets the router's DRC count and no LVS
-# (signoff/pending: logic-layout-checks).
+# timing, routing and the netlist; the layout it leaves (6_final.gds) is checked afterwards as
+# a cell of its own, the kit's DRC deck and LVS (signoff/autir_cal.toml, `make logic-layout`).
 # Exits non-zero when the flow, a report or a figure fails.
 set -euo pipefail
 

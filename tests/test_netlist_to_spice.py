@@ -78,3 +78,29 @@ def test_wrong_ports_fail(tmp_path):
     p.write_text(HEAD.replace(" output valid;\n", "") .replace("valid, ", "") + "endmodule\n")
     with pytest.raises(ValueError, match="ports"):
         n2s.convert(p, KIT)
+
+
+def test_layout_names(tmp_path, monkeypatch):
+    """--layout: the same cells as .subckt autir_cal with the layout's pin and supply names
+    (6_final.gds: trim[5] .. trim[0], VDD, VSS); without it, the committed file's names."""
+    body = (" sg13g2_dfrbpq_1 r (.RESET_B(en), .D(cmp), .Q(dout), .CLK(clk));\n")
+    netlist = write(tmp_path, body)
+    monkeypatch.setenv("PDK_ROOT", str(KIT.parents[4]))
+    plain, named = tmp_path / "plain.spice", tmp_path / "named.spice"
+    assert n2s.main([str(netlist), str(plain)]) == 0
+    assert n2s.main(["--layout", str(netlist), str(named)]) == 0
+    plain_text, named_text = plain.read_text(), named.read_text()
+    assert (".subckt autir_cal_cells clk en cmp t5 t4 t3 t2 t1 t0 cal valid dout vdd vss"
+            in plain_text.splitlines())
+    assert (".subckt autir_cal clk en cmp trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] "
+            "cal valid dout VDD VSS" in named_text.splitlines())
+    assert named_text.rstrip().endswith(".ends autir_cal")
+    ff = next(l for l in named_text.splitlines() if l.endswith("sg13g2_dfrbpq_1")).split()
+    assert ff[1:] == ["dout", "clk", "cmp", "en", "VDD", "VSS", "sg13g2_dfrbpq_1"]
+    tie = next(l for l in named_text.splitlines() if l.startswith("Xt5 ")).split()
+    assert tie[1:] == ["trim[5]", "VDD", "VSS", "sg13g2_tielo"]
+    # the cells are the same, name for name
+    cells = [l for l in plain_text.splitlines() if l.startswith("X")]
+    renamed = [l for l in named_text.splitlines() if l.startswith("X")]
+    back = {"VDD": "vdd", "VSS": "vss", **{f"trim[{i}]": f"t{i}" for i in range(6)}}
+    assert [" ".join(back.get(w, w) for w in l.split()) for l in renamed] == cells

@@ -110,8 +110,26 @@ typ, VDD pin alone) rows are before them.
 
 The CLK pin gate is an sg13g2_and2_2 since these runs: with the and2_1 the outputs' 0.7 ns
 was out of reach (notes/flow-output-budget-clock-tree.md); rx at typ with it gave the CI
-run's figures. The controller's layout has the router's DRC count and no LVS (pending
-logic-layout-checks).
+run's figures.
+
+### The controller's routed layout (runs of 2026-12-21)
+
+The flow's layout (6_final.gds of `make flow` on 2026-12-21, the netlist of the table above:
+278 cells, spice_differs 0) as a cell of its own, `signoff run signoff/autir_cal.toml`
+(`make logic-layout`; not in the CI run above). Its bench, logic_layout, is the
+logic_power bench on the extracted layout, each coupling capacitance grounded
+(notes/logic-layout-coupling-runtime.md); logic_power beside it is the same netlist
+without wiring, rerun the same day (`signoff sim`, typ).
+
+| figure | routed layout | logic_power (no wiring) | run |
+|---|---|---|---|
+| DRC, the kit's KLayout deck (antennas and density not run) | no violation | | autir_cal |
+| LVS against the flow's netlist as kit cells | 2294 devices and 14 ports match | | autir_cal |
+| wiring capacitance (Magic, capacitance only) | 2053 fF | | autir_cal |
+| logic power at typ, rx's data part (budget 0.3 mW) | 0.121 mW | 0.105 mW | logic_layout, logic_power |
+| logic power at typ, the calibration | 0.187 mW | 0.158 mW | logic_layout, logic_power |
+| CLK to the latest output at typ (budget 0.7 ns) | 0.489 ns | 0.449 ns | logic_layout, logic_power |
+| EN to VALID, trim code, DOUT errors at typ | 253.5 ns, 32, 0 | 253.4 ns, 32, 0 | logic_layout, logic_power |
 
 ## Commands
 
@@ -146,6 +164,14 @@ sign-off runs the same script as its bench `flow`. `make logic-spice` runs it an
 `spice/autir_cal_cells.spice` from its netlist, the controller on transistors in pd and
 logic_power; the flow bench fails its row logic_spice_current when that file is not the
 current netlist's.
+`make logic-layout` checks the flow's routed layout in `build/flow/` (from `make flow`, or
+from the sign-off's flow bench, which `make test` runs first) as a cell:
+`flow/netlist_to_spice.py --layout` writes the same run's netlist as `.subckt autir_cal` with
+the layout's pin and supply names into `build/logic_layout/`, `signoff extract` and
+`flow/ground_coupling.py` write the extraction that its bench simulates into
+`build/extracted/`, and `signoff run signoff/autir_cal.toml` runs the kit's DRC deck, LVS,
+the extraction and the bench logic_layout (the controller's power on its layout at typ).
+`make test` runs it after the drawn cells' configurations.
 `make layout` draws the LNA core and the squarer (`layout/lna_core.tcl`,
 `layout/squarer.tcl`, Magic Tcl from the kit's device generators, Magic and KLayout on PATH)
 into `build/layout/`; `make extracted` extracts each (`signoff extract`) and merges each

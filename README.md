@@ -116,16 +116,16 @@ run's figures.
 
 The flow's layout (6_final.gds of `make flow` on 2026-12-21, the netlist of the table above:
 278 cells, spice_differs 0) as a cell of its own, `signoff run signoff/autir_cal.toml`
-(`make logic-layout`; not in the CI run above). Its bench, logic_layout, is the
-logic_power bench on the extracted layout, each coupling capacitance grounded
-(notes/logic-layout-coupling-runtime.md); logic_power beside it is the same netlist
-without wiring, rerun the same day (`signoff sim`, typ).
+(`make logic-layout JOBS=2` at 17492e4, SIGNOFF PASS; not in the CI run above). Its bench,
+logic_layout, is the logic_power bench on the extracted layout, each coupling capacitance
+grounded (notes/logic-layout-coupling-runtime.md; 24 min at typ); logic_power beside it is
+the same netlist without wiring, rerun the same day (`signoff sim`, typ).
 
 | figure | routed layout | logic_power (no wiring) | run |
 |---|---|---|---|
-| DRC, the kit's KLayout deck (antennas and density not run) | no violation | | autir_cal |
+| DRC, the kit's KLayout deck (antennas and density not run; the flow's check_antennas: 0 violating nets) | no violation | | autir_cal, flow |
 | LVS against the flow's netlist as kit cells | 2294 devices and 14 ports match | | autir_cal |
-| wiring capacitance (Magic, capacitance only) | 2053 fF | | autir_cal |
+| wiring capacitance (Magic, capacitance only; the coupling counted on both nets once grounded) | 2053 fF (3157 fF grounded) | | autir_cal |
 | logic power at typ, rx's data part (budget 0.3 mW) | 0.121 mW | 0.105 mW | logic_layout, logic_power |
 | logic power at typ, the calibration | 0.187 mW | 0.158 mW | logic_layout, logic_power |
 | CLK to the latest output at typ (budget 0.7 ns) | 0.489 ns | 0.449 ns | logic_layout, logic_power |

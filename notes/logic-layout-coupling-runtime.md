@@ -24,7 +24,8 @@
   logic-layout`): each net keeps its whole capacitance, and the switching power counts
   every capacitor's charge; what it leaves out is the Miller effect of two nets switching
   together or apart, which moves the delays more than the power. The schematic, the LVS
-  and the DRC are unchanged. On it the bench ends in 20 min at typ (signoff sim, 2026-12-21:
-  0.121 mW over rx's data part against 0.105 mW without wiring, 0 DOUT errors). No run on
+  and the DRC are unchanged. On it the bench ends in 20 to 24 min at typ (signoff sim, and
+  `make logic-layout` at 17492e4, SIGNOFF PASS, 2026-12-21: 0.121 mW over rx's data part
+  against 0.105 mW without wiring, 0 DOUT errors). No run on
   Magic's own netlist ended, so the grounding's effect on the power is not measured. Runs
   and figures: README, "The controller's routed layout".

@@ -22,6 +22,11 @@
 #                 scratch into build/flow/, then its timing at the kit's corners)
 #   make logic-spice  the flow, then spice/autir_cal_cells.spice from its netlist
 #                 (flow/netlist_to_spice.py): the controller on transistors in pd
+#   make logic-layout  a flow run of its own (build/flow_layout), its netlist checked against
+#                 the committed one, then its routed layout as a cell: signoff run
+#                 signoff/autir_cal.toml (the kit's KLayout DRC, LVS against the same run's
+#                 netlist, the extraction, and the controller's power on it, its coupling
+#                 capacitance grounded); make test runs it beside the macro's sign-off
 # signoff (on PATH) is the project's sign-off tool; only SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
@@ -38,7 +43,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 include rtl/rtl.mk
 
-.PHONY: typ corners test pytest signoff pending stimulus layout extracted extract layout-png model ber datasheet flow logic-spice
+.PHONY: typ corners test pytest signoff pending stimulus layout extracted extract layout-png model ber datasheet flow logic-spice logic-layout signoff-macro
 
 typ: rtl
 	signoff sim $(CONFIG) rx --corner typ
@@ -56,9 +61,15 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The sign-off of the macro and, beside it, the controller's routed layout (its own flow run
+# and configuration: about 35 minutes, most of it its one transient), each target's output
+# kept together; then the drawn cells.
 signoff: rtl layout extracted
-	signoff run $(CONFIG) -j $(JOBS)
+	$(MAKE) -j 2 --output-sync=target signoff-macro logic-layout
 	$(foreach cell,$(DRAWN),signoff run signoff/$(cell).toml -j $(JOBS) &&) true
+
+signoff-macro:
+	signoff run $(CONFIG) -j $(JOBS)
 
 # Magic in batch writes the GDS; KLayout then adds the EXTBlock that Magic leaves out of
 # rppd resistors (layout/extblock.py). build/layout/ is never committed.
@@ -132,3 +143,28 @@ flow:
 # The committed transistor netlist of the controller (generated; its generator beside it).
 logic-spice: flow
 	$(PYTHON) flow/netlist_to_spice.py $(FLOW_NETLIST) spice/autir_cal_cells.spice
+
+# The routed layout as a cell (signoff/autir_cal.toml), on a flow run of its own into
+# build/flow_layout/ (so that it can run beside the sign-off, whose flow bench empties
+# build/flow/): that run's netlist must convert to the committed spice/autir_cal_cells.spice
+# (the same check as the flow bench's row logic_spice_current), so the layout checked is the
+# controller that pd and logic_power simulate. Its schematic is that netlist named as the
+# layout (netlist_to_spice.py --layout); Magic's extraction (signoff extract, with the
+# configuration's extracted entry emptied) with its coupling capacitance grounded
+# (flow/ground_coupling.py) is the netlist that its bench simulates. All written afresh each
+# time into build/ (never committed).
+LAYOUT_FLOW := build/flow_layout
+LAYOUT_NETLIST := $(LAYOUT_FLOW)/results/ihp-sg13g2/autir_cal/base/6_final.v
+LOGIC_LAYOUT_SCHEMATIC := build/logic_layout/autir_cal.spice
+LAYOUT_JOBS ?= 2
+
+logic-layout:
+	FLOW_WORK=$(LAYOUT_FLOW) bash flow/run_flow.sh > $(LAYOUT_FLOW).log 2>&1 || { tail -n 40 $(LAYOUT_FLOW).log; exit 1; }
+	@mkdir -p $(dir $(LOGIC_LAYOUT_SCHEMATIC))
+	$(PYTHON) flow/netlist_to_spice.py $(LAYOUT_NETLIST) build/logic_layout/autir_cal_cells.spice
+	cmp build/logic_layout/autir_cal_cells.spice spice/autir_cal_cells.spice
+	$(PYTHON) flow/netlist_to_spice.py --layout $(LAYOUT_NETLIST) $(LOGIC_LAYOUT_SCHEMATIC)
+	rm -f build/extracted/autir_cal.spice build/extracted/autir_cal.grounded.spice
+	signoff extract signoff/autir_cal.toml -D extracted= autir_cal
+	$(PYTHON) flow/ground_coupling.py build/extracted/autir_cal.spice build/extracted/autir_cal.grounded.spice
+	signoff run signoff/autir_cal.toml -j $(LAYOUT_JOBS)

@@ -26,8 +26,8 @@
 #                                               netlist (`make logic-spice` renews it), else 0
 # The flow's own `make lvs` fails as installed (it checks nothing and writes "LVS not
 # supported on this platform" in place of a report), so it is not run here: this bench judges
-# timing, routing and the netlist; the layout gets the router's DRC count and no LVS
-# (signoff/pending: logic-layout-checks).
+# timing, routing and the netlist; the layout it leaves (6_final.gds) is checked afterwards as
+# a cell of its own, the kit's DRC deck and LVS (signoff/autir_cal.toml, `make logic-layout`).
 # Exits non-zero when the flow, a report or a figure fails.
 set -euo pipefail
 
@@ -39,7 +39,9 @@ for tool in openroad yosys iverilog vvp klayout python3; do
 done
 : "${PDK_ROOT:?run_flow: PDK_ROOT is not set}"
 
-work=build/flow
+# its folder: build/flow, or FLOW_WORK (make logic-layout runs a flow of its own beside the
+# sign-off's, into build/flow_layout)
+work=${FLOW_WORK:-build/flow}
 res=$work/results/ihp-sg13g2/autir_cal/base
 logs=$work/logs/ihp-sg13g2/autir_cal/base
 lib=$FLOW_HOME/platforms/ihp-sg13g2/lib
@@ -49,7 +51,7 @@ mkdir -p "$work"
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG=flow/config.mk WORK_HOME="$work" \
         FLOW_HOME="$FLOW_HOME" > "$work/flow.log" 2>&1; then
     tail -n 40 "$work/flow.log"
-    echo "run_flow: the OpenROAD flow failed (build/flow/flow.log)" >&2
+    echo "run_flow: the OpenROAD flow failed ($work/flow.log)" >&2
     exit 1
 fi
 for f in 6_final.odb 6_final.spef 6_final.v 6_final.gds; do

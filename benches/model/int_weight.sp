@@ -40,7 +40,7 @@ Vclk clk 0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
 Vgate gate 0 PULSE(0 {vdd} 1.5n 50p 50p 0.95n 10n)
 Vhalf vhalf 0 {vdd / 2}
 * pin gates and dump, as in spice/autir_rx.spice (EN high)
-Xclkg clk_g vdd clk vdd 0 sg13g2_and2_1
+Xclkg clk_g vdd clk vdd 0 sg13g2_and2_2
 Xgateg gate_g vdd gate vdd 0 sg13g2_and2_1
 Xdly1 clk_d1 clk_g vdd 0 sg13g2_dlygate4sd3_1
 Xdly2 clk_d2 clk_d1 vdd 0 sg13g2_dlygate4sd3_1

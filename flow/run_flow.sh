@@ -65,7 +65,7 @@ yosys -q -p "read_liberty -ignore_miss_func $lib/sg13g2_stdcell_typ_1p20V_25C.li
     > "$work/cells_model.log" 2>&1 || { cat "$work/cells_model.log"; echo "run_flow: Yosys failed" >&2; exit 1; }
 iverilog -g2012 -o "$work/tb_activity.vvp" flow/tb_activity.sv "$res/6_final.v" "$work/cells_model.v" \
     > "$work/tb_activity.log" 2>&1 || { cat "$work/tb_activity.log"; echo "run_flow: iverilog failed" >&2; exit 1; }
-vvp -n "$work/tb_activity.vvp" > "$work/tb_activity.out" 2>&1 || { cat "$work/tb_activity.out"; echo "run_flow: the gate-level run failed" >&2; exit 1; }
+vvp -n "$work/tb_activity.vvp" +vcd="$work/activity.vcd" > "$work/tb_activity.out" 2>&1 || { cat "$work/tb_activity.out"; echo "run_flow: the gate-level run failed" >&2; exit 1; }
 [ -s "$work/activity.vcd" ] || { echo "run_flow: the gate-level run wrote no activity" >&2; exit 1; }
 for name in gate_trim_code gate_t_valid_ns gate_dout_errors; do
     line=$(grep -E "^$name = -?[0-9.]+$" "$work/tb_activity.out" || true)

@@ -1,6 +1,6 @@
 // tb_activity: the controller's gate-level netlist (the flow's final netlist, its cells read
 // from the kit's Liberty functions by Yosys: flow/run_flow.sh) through rx's calibration and
-// data, for the logic's switching activity; dumps build/flow/activity.vcd over the data part
+// data, for the logic's switching activity; dumps activity.vcd into the flow's folder (+vcd=PATH) over the data part
 // (cycles 32 to 64, 320 to 650 ns; rx's power_mw averages 320 to 640 ns) for OpenSTA's power
 // report.
 // Stimulus as in the rx bench (benches/rx.sp): CLK 100 MHz rising at 0, 10, 20 ns..., EN
@@ -43,9 +43,12 @@ module tb_activity;
 
     integer k, errors;
     logic [5:0] code_300;
+    string vcd_path;
     initial begin
         #300 code_300 = trim;
-        #20 $dumpfile("build/flow/activity.vcd");
+        // the run's folder gives the file: +vcd=PATH (flow/run_flow.sh)
+        if (!$value$plusargs("vcd=%s", vcd_path)) vcd_path = "build/flow/activity.vcd";
+        #20 $dumpfile(vcd_path);
         $dumpvars(0, dut);
     end
     initial begin

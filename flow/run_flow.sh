@@ -48,6 +48,10 @@ lib=$FLOW_HOME/platforms/ihp-sg13g2/lib
 
 rm -rf "$work"
 mkdir -p "$work"
+# ORFS's Makefile runs one step at a time: a job server or -j inherited from a make above
+# (make test runs this beside the macro's sign-off with make -j 2) would start its steps out
+# of order
+unset MAKEFLAGS MFLAGS MAKELEVEL
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG=flow/config.mk WORK_HOME="$work" \
         FLOW_HOME="$FLOW_HOME" > "$work/flow.log" 2>&1; then
     tail -n 40 "$work/flow.log"

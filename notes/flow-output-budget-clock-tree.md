@@ -59,8 +59,13 @@
   than the slow Liberty on this path, not 10 % (the 10 % compared the routed STA with the
   unwired transistors). A late derate of 1.3 on the routed STA (0.607 ns) would leave about
   -0.1 ns of slow setup slack. So the routed wiring, which OpenSTA puts at 0.08 ns of the
-  0.607 ns, is not in the 11 ps left on transistors: no bench runs the routed netlist with
-  its parasitics on transistors, and signoff/pending lists it (logic-output-delay-wiring).
+  0.607 ns, is not in the 11 ps left on transistors. The routed layout on transistors
+  (signoff/autir_cal.toml's bench logic_layout: Magic's extraction, its coupling grounded;
+  signoff sim at slow_cold, 2026-12-21 at 916a306, 57 min on a loaded machine) puts the
+  latest output 0.775 ns after CLK: 75 ps beyond the 0.7 ns, listed in signoff/pending as
+  logic-output-delay-wiring. Where the rest could come from: the CLK pin gate alone takes
+  about 0.2 ns at slow_cold (scratch deck), the branch's two inverters and the flop's
+  clock-to-Q the rest.
   The row logic_setup_slow stays the kit's slow Liberty as it is; a derate taken from one
   path's ratio would stand in for the transistors without running them, and the gap it
   would show (about 0.1 ns) is the one that pending row names.

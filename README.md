@@ -37,15 +37,20 @@ RFIN --[band-pass LC ladder]--[lna_core]--sq_in--[squarer]==iop/ion==[integrator
 
 ## Results
 
-All figures below come from one run: `bash .ci/run` on a fresh clone on 2026-12-21 (the "CI
-run": its `signoff run signoff/autir.toml -j 8`, ending SIGNOFF OPEN: every specification row
-that is built is met, and what is open stands in `signoff/pending`; then the drawn cells'
-configurations, each ending SIGNOFF PASS), at the four corners typ (tt, 1.2 V, 25 C),
-slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C).
-The LNA core and the squarer are simulated extracted (Magic, capacitance only, parallel
-fingers merged into one device); the integrator, trim DAC, comparator and bias on their
-schematics (not drawn yet). The gain, S11 and NF rows run on the drawn cells alone and are
-judged extracted.
+All figures below come from one run: `bash .ci/run` on a fresh clone of commit 8471d30 on
+2026-12-21 (the "CI run", 5358 s, exit status 2): its `signoff run signoff/autir.toml -j 8`
+ended **SIGNOFF FAIL** on one item, and beside it `signoff run signoff/autir_cal.toml` (the
+controller's routed layout) ended SIGNOFF PASS; the drawn cells' configurations did not run
+after the failure. The failing item: in the mismatch bench at slow_hot, seed 10, ngspice found
+no operating point (gmin stepping, source stepping and the transient operating point all
+failed), so the row mismatch_errors_weak got no value; the other nine seeds decided every
+window right. It is listed in `signoff/pending` (autir:spec:mismatch_errors_weak) with its
+cause; the CI run was not repeated after that row was added. Every other row was met and all
+four planted faults were caught. Corners: typ (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V,
+-20 C), slow_hot (ss, 1.08 V, 85 C), fast_hot (ff, 1.32 V, 85 C). The LNA core and the squarer
+are simulated extracted (Magic, capacitance only, parallel fingers merged into one device);
+the integrator, trim DAC, comparator and bias on their schematics (not drawn); the gain, S11
+and NF rows run on the drawn cells alone and are judged extracted.
 
 | row (specification) | limit | typ | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|
@@ -56,82 +61,56 @@ judged extracted.
 | bit errors, 16 PRBS bits at 70 mV | 0 | 0 | 0 | 0 | 0 | met |
 | mismatch bench, wrong decisions of 8 windows, 30 seeds at typ | 0 | 0 in every seed | | | | met |
 | EN to VALID | <= 300 ns | 253.8 | 253.9 | 253.9 | 253.8 | met |
-| power-down supply current | <= 10 uA | | | | 4.46 | met |
-| active power (VDD pin, controller not included) | <= 20 mW | 8.52 | 7.20 | 7.35 | 9.86 | met at typ (the row's corner) |
-| model against transistors (CI run of 2026-12-21 at 6b017ec, VTH 0.50 V) | <= 15 % | 0.98 | 3.68 | 2.39 | 0.28 | met |
+| power-down supply current, the controller on transistors | <= 10 uA | | | | 6.24 | met |
+| active power: VDD pin plus the controller on transistors | <= 20 mW | 8.63 (8.52 + 0.105) | 7.28 | 7.43 | 10.00 | met at typ (the row's corner) |
+| model against transistors, charge at the window's end | <= 15 % | 0.98 | 3.68 | 2.39 | 0.28 | met |
 | stretch: NF at typical | <= 3.5 dB | 1.91 (extracted) | | | | met |
-| stretch: model BER 1e-3 amplitude (CI run of 2026-12-21 at 6b017ec, VTH 0.50 V) | <= 5 mV | 4.76 | | | | met |
+| stretch: the model's BER reaches 1e-3 at | <= 5 mV | 4.76 | | | | met |
 
 The project's own rows (the architecture's budgets and the design reviews), same run:
 
 | row | limit | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| window_q10: a 10 mV pulse's charge on C_int, pulse centred in the gate | >= 6 fC | 49.1 | 65.1 | 27.8 | 28.8 |
+| window_q10: a 10 mV pulse's charge on C_int, pulse centred in the gate | >= 6 fC | 49.0 | 65.1 | 27.8 | 28.7 |
 | window_sigma_n: one window's noise on C_int (bbnoise) | <= 0.5 fC | 0.415 | 0.405 | 0.449 | 0.430 |
-| margin_one: mean 10 mV '1' above the decision, in sigma_n | >= 5 | 78.0 | 120.7 | 33.9 | 36.0 |
-| margin_zero: decision above the mean empty window, in sigma_n | >= 5 | 31.4 | 24.4 | 28.1 | 28.1 |
-| int_kept: least kept fraction of a charge in the gate (int_weight) | >= 0.6 | 0.709 | 0.686 | 0.692 | 0.707 |
+| margin_one: mean 10 mV '1' above the decision, in sigma_n | >= 5 | 85.0 | 122.6 | 38.6 | 42.3 |
+| margin_zero: decision above the mean empty window, in sigma_n | >= 5 | 24.2 | 22.3 | 23.2 | 21.6 |
+| int_kept: least kept fraction of a charge in the gate (int_weight) | >= 0.6 | 0.708 | 0.686 | 0.692 | 0.707 |
 | int_flatness: least over most kept fraction | >= 0.85 | 0.942 | 0.945 | 0.954 | 0.946 |
 | int_droop: window end to latch | <= 0.05 | 0.0020 | 0.0008 | 0.0008 | 0.0024 |
-| sat_min: smallest Vds - Vdsat on the signal path (sat) | >= 50 mV | 108.1 | 64.9 | 87.3 | 86.7 |
-| mismatch_errors_weak: 10 seeds at slow_hot | 0 | | | 0 in every seed | |
+| sat_min: smallest Vds - Vdsat on the signal path (sat) | >= 50 mV | 108.1 | 65.0 | 87.3 | 86.7 |
+| mismatch_errors_weak: 10 seeds at slow_hot | 0 | | | 0 in seeds 1 to 9; seed 10 no operating point (pending) | |
 | logic_failures, coarse_recovery: the controller's bench | 0 | 0, 0 | | | |
-| printed: isi_fc, the window after a 70 mV '1' (budget 0.1 fC) | listed miss | 0.21 | 0.55 | 0.31 | 0.22 |
+| logic_setup_slow / logic_hold_slow: the routed controller, the kit's slow Liberty (1.08 V, 125 C) | >= 0 ns | +0.093 / +0.231 | | | |
+| logic_setup_fast / logic_hold_fast: the kit's fast Liberty (1.32 V, -40 C) | >= 0 ns | +0.445 / +0.069 | | | |
+| logic_drc: the detailed router's DRC count | 0 | 0 | | | |
+| logic_spice_current, logic_gate_errors: the committed transistor netlist is the flow's; the final netlist's DOUT errors | 0, 0 | 0, 0 | | | |
+| logic_power: the controller on transistors through rx's data part | <= 0.3 mW | 0.105 | | | |
+| printed: isi_fc, the window after a 70 mV '1' (budget 0.1 fC) | listed miss | 0.21 | 0.64 | 0.40 | 0.20 |
 
-The CI run above used VTH 0.65 V at every corner and seed. VTH is now 0.50 V, still one value for every corner and seed, chosen for the model's sensitivity (stretch row ber_amplitude; derivation in `benches/rx.sp`, `notes/ber-stretch-threshold.md`). Reruns at 0.50 V on 2026-12-21 (`signoff sim`): rx at typ and slow_cold had 0 errors at 10 and 70 mV; margins were 85.2 / 122.7 sigma (one) and 24.2 / 22.3 sigma (zero). mc at slow_hot, 2 seeds, had 0 wrong decisions. ber reached 1e-3 at 4.76 mV at typ. Final trim
-codes 28 to 35 over the 30 seeds at typ and 31 to 36 over the 10 at slow_hot. The drawn
-cells: lna_core 4354 um^2 and squarer 3079 um^2, DRC clean in the kit's KLayout deck and
-LVS-matched by signoff. `docs/review.md` has the design reviews' tests and runs, the
-window budget and the simulation time; `docs/rx_typ.png` the rx bench at typical, and the
-layouts `docs/lna_core_layout.png` and `docs/squarer_layout.png`:
+Trim codes after calibration: 28 to 37 over the 30 seeds at typ (margins 76.7 to 89.6 sigma
+for a '1', 22.0 to 25.6 for a '0'), 27 to 36 over the nine slow_hot seeds that ran. VTH is
+0.50 V at every corner and seed (derivation in `benches/rx.sp`; `notes/ber-stretch-threshold.md`).
+The logic_power figure of each corner is added to rx's power_mw by `measure/rx_post.py`
+(rx itself runs the controller through d_cosim: `notes/rx-logic-power.md`); OpenSTA's power
+for the same activity is 0.207 mW at the typical Liberty (flow bench).
+
+The controller through the flow (flow bench, same run): 276 cells, 3705 um^2 of cells in a
+12616 um^2 outline; CAL and trim[5] drive their pins from an sg13g2_dfrbp_2's Q_N
+(`flow/post_cts.tcl`). Its routed layout as a cell (`signoff run signoff/autir_cal.toml`,
+same run, SIGNOFF PASS): the kit's KLayout DRC deck without violation, LVS of 2294 devices and
+14 ports against the flow's netlist, the controller's power on its extraction 0.121 mW at typ
+with 0 DOUT errors (bench logic_layout: coupling capacitance grounded,
+`notes/logic-layout-coupling-runtime.md`). On transistors with that wiring the latest output
+comes 0.775 ns after CLK at slow_cold (`signoff sim signoff/autir_cal.toml logic_layout
+--corner slow_cold`, 2026-12-21 at 916a306), past the architecture's 0.7 ns: listed miss
+`logic-output-delay-wiring`. The drawn cells: lna_core 4354 um^2 and squarer 3079 um^2
+(DRC and LVS in their own configurations, CI run of 2026-12-21 at 6b017ec; not rerun in
+this CI run). `docs/review.md` has the design reviews' tests and runs, the window budget and
+the simulation time; `docs/rx_typ.png` the rx bench at typical, and the layouts
+`docs/lna_core_layout.png` and `docs/squarer_layout.png`:
 
 ![rx at typical](docs/rx_typ.png)
-
-### The controller through the flow, and on transistors (runs of 2026-12-21)
-
-Not in the CI run above: `signoff sim signoff/autir.toml flow`, `logic_power` at each
-corner and `pd` at fast_hot on this branch. Since these, pd counts the controller's
-leakage and rx's power_mw its power, so the CI run's pd (4.46 uA) and power_mw (8.52 mW at
-typ, VDD pin alone) rows are before them.
-
-| figure | value | run |
-|---|---|---|
-| setup / hold slack, kit's slow Liberty (1.08 V, 125 C) alone, routed and extracted | +0.093 / +0.231 ns | flow |
-| setup / hold slack, kit's fast Liberty (1.32 V, -40 C) | +0.445 / +0.069 ns | flow |
-| outputs after CLK, slow Liberty (budget 0.7 ns) | dout 0.607 ns, the latest (cal 0.60) | flow |
-| detailed-route DRC violations | 0 | flow |
-| outline / standard-cell area | 12616 / 3705 um^2 (276 cells, 26 registers) | flow |
-| final netlist, zero delay, rx's calibration and bits | code 32, VALID 253 ns, 0 DOUT errors | flow |
-| logic power on transistors, rx's data part | 0.105 mW typ, 0.082 slow_cold, 0.081 slow_hot, 0.141 fast_hot (budget 0.3) | logic_power |
-| the same, OpenSTA, typical Liberty, the gate-level run's activity | 0.207 mW | flow |
-| CLK to the latest output on transistors (no wiring) | 0.429 ns typ, 0.689 slow_cold, 0.680 slow_hot, 0.303 fast_hot (CAL; with the routed wiring not checked: pending logic-output-delay-wiring) | logic_power |
-| power-down current with the controller on transistors | 6.22 uA at fast_hot (row 10 uA; the same on the Q_N netlist) | pd |
-| rx power_mw at typ, VDD pin plus the controller | 8.52 + 0.105 = 8.63 mW (row 20 mW) | rx (typ), logic_power |
-
-The CLK pin gate is an sg13g2_and2_2 since these runs: with the and2_1 the outputs' 0.7 ns
-was out of reach (notes/flow-output-budget-clock-tree.md); rx at typ with it gave the CI
-run's figures. CAL and trim[5], which reset to 1, drive their pins from their registers'
-Q_N (flow/post_cts.tcl): with an inverter after Q, CAL fell 0.718 ns after CLK on
-transistors at slow_cold.
-
-### The controller's routed layout (runs of 2026-12-21)
-
-The flow's layout (6_final.gds of `make flow` on 2026-12-21, the netlist of the table above:
-278 cells, spice_differs 0) as a cell of its own, `signoff run signoff/autir_cal.toml`
-(`make logic-layout JOBS=2` at 17492e4, SIGNOFF PASS; not in the CI run above). Its bench,
-logic_layout, is the logic_power bench on the extracted layout, each coupling capacitance
-grounded (notes/logic-layout-coupling-runtime.md; 24 min at typ); logic_power beside it is
-the same netlist without wiring, rerun the same day (`signoff sim`, typ).
-
-| figure | routed layout | logic_power (no wiring) | run |
-|---|---|---|---|
-| DRC, the kit's KLayout deck (antennas and density not run; the flow's check_antennas: 0 violating nets) | no violation | | autir_cal, flow |
-| LVS against the flow's netlist as kit cells | 2294 devices and 14 ports match | | autir_cal |
-| wiring capacitance (Magic, capacitance only; the coupling counted on both nets once grounded) | 2053 fF (3157 fF grounded) | | autir_cal |
-| logic power at typ, rx's data part (budget 0.3 mW) | 0.121 mW | 0.105 mW | logic_layout, logic_power |
-| logic power at typ, the calibration | 0.187 mW | 0.158 mW | logic_layout, logic_power |
-| CLK to the latest output at typ (budget 0.7 ns) | 0.489 ns | 0.449 ns | logic_layout, logic_power |
-| EN to VALID, trim code, DOUT errors at typ | 253.5 ns, 32, 0 | 253.4 ns, 32, 0 | logic_layout, logic_power |
 
 ## Commands
 

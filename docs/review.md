@@ -12,6 +12,11 @@ extracted LNA core and squarer (merged-finger netlists, `make extracted`) with t
 blocks on their schematics, at the four corners typ (tt, 1.2 V, 25 C), slow_cold (ss,
 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C). Other runs are
 named: `signoff sim signoff/autir.toml BENCH --corner C` on the same commit unless said.
+The third issue's CI run, `bash .ci/run` on a fresh clone of commit 8471d30 on 2026-12-21
+(VTH 0.50 V, the bias block's start-up window, the controller through the flow and on
+transistors in pd and in rx's power), is named "CI run of 8471d30" where its figures are
+quoted; it ended SIGNOFF FAIL on one item (the mismatch bench's seed 10 at slow_hot found no
+operating point: `notes/mc-seed-operating-point.md`, listed in signoff/pending).
 
 Charges are on C_int, the integration node's capacitance at the latch: the integrator's
 cap_cmim (0.6 pF a side) with the comparator's input and the switches in parallel, which
@@ -24,7 +29,7 @@ sigma_n is one window's noise on it (bbnoise), 0.449 fC at the largest corner.
 |---|---|---|---|
 | F1 the integrator did not integrate | Folded cascode into isolated integration capacitors (`spice/integrator.spice`); the window at the switch extended past the gate for the squarer-to-C_int lag (`notes/integrator-transfer-lag.md`). Bench `int_weight`: a 10 fC test charge at 0.1 to 0.9 ns of the gate (as the integration switch sees it) and spread over it; rows int_kept (>= 0.6), int_flatness (>= 0.85), int_droop (<= 0.05). `rx`, `mc`, `wake` with the pulse centred (derivation in `benches/gen_rx_stimulus.py`, checked by rx's t_gate_switch_ps) | kept_min 0.709 typ, 0.686 slow_cold, 0.692 slow_hot, 0.707 fast_hot; flatness 0.942 to 0.954; droop 0.0008 to 0.0024. On the cap_cmim alone (kept_ci_min, printed): 0.57 to 0.58. The GATE pin to the switch: 379 ps typ, 594 slow, 274 fast_hot. Q10 with the pulse centred: 49.1, 65.1, 27.8, 28.8 fC | closed (rows) |
 | F2 the squarer's tail and lower pair not saturated | No tail (`notes/squarer-bias-headroom.md`); folded integrator at VDD - 0.25 V. Bench `sat`: every squarer device, MP, MC, MF, MA and the trim cells, at rest and with a 70 mV pulse train's bias shift; row sat_min (>= 50 mV); the headroom sum at slow_cold in `spice/squarer.spice` and `spice/integrator.spice` | sat_min 108.1 typ, 64.9 slow_cold (MP), 87.3 slow_hot (MP), 86.7 mV fast_hot (lower pair); the train shifts the squarer's gates by under 1.1 mV | closed (row) |
-| F3 a strong '1' leaves memory in the next window | `rx` prints isi_fc: the empty windows right after a 70 mV '1' against the other empty windows | 0.21 typ, 0.55 slow_cold, 0.31 slow_hot, 0.22 fC fast_hot, against 0.1 fC; every bit right (margins below). Two recorded attempts (gate resistors 2.5 kOhm; a stronger common-mode restore), and scratch runs place the cause in the comparator inside the receiver (`notes/rx-memory-after-strong-one.md`) | open: `rx-memory-isi` in signoff/pending |
+| F3 a strong '1' leaves memory in the next window | `rx` prints isi_fc: the empty windows right after a 70 mV '1' against the other empty windows | 0.21 typ, 0.55 slow_cold, 0.31 slow_hot, 0.22 fC fast_hot, against 0.1 fC (VTH 0.65 V); CI run of 8471d30 (VTH 0.50 V): 0.21, 0.64, 0.40, 0.20 fC; every bit right (margins below). Two recorded attempts (gate resistors 2.5 kOhm; a stronger common-mode restore), and scratch runs place the cause in the comparator inside the receiver (`notes/rx-memory-after-strong-one.md`) | open: `rx-memory-isi` in signoff/pending |
 | F4 signal and noise compared at different nodes | Bench `bbnoise`: one window's noise as charge on C_int with the signal's weighting (white noise of squarer, sources, cascodes, sinks and trim cells from a .noise of the window state, the hold's kT/C, the comparator's input noise from 1 MHz); row window_sigma_n (<= 0.5 fC); its injection sizes feed `rx`, `wake`, `mc`; `rx` prints margin1_sigma and margin0_sigma from the calibrated decision level (rows margin_one, margin_zero, >= 5) | sigma_n 0.415 typ, 0.405 slow_cold, 0.449 slow_hot, 0.430 fC fast_hot; margins in 0.449 fC: margin_one 78.0, 120.7, 33.9, 36.0; margin_zero 31.4, 24.4, 28.1, 28.1 | closed (rows) |
 | F5 the NF had no gate resistance | The drawn input device's gate resistance (1.08 ohm, formula in `spice/lna.spice`) in series with the gate; `noise` prints nf_db with it and nf_rf_db under the kit's RF MOS model | final CI run: see the README's table (nf_db 1.64 to 2.28 dB, nf_rf_db 3.56 to 4.54 dB, extracted) | closed |
 | F6 Q10 halved from typical to slow_hot | The LNA's input current held over corners by a replica loop in the bias block (`notes/lna-bias-constant-gm.md`: a constant-gm or PTAT current lowers the hot gain); the ladder searched again on the drawn core for the pulse's energy gain at the weakest corner (`notes/lna-merged-core-retune.md`); no extra squarer current | Q10 27.8 fC at slow_hot against 49.1 at typical (0.57), 65.1 at slow_cold, 28.8 at fast_hot; window_q10 (>= 6 fC) met with 4.6 times margin | closed (row) |
@@ -49,7 +54,7 @@ sigma_n is one window's noise on it (bbnoise), 0.449 fC at the largest corner.
 | R3 the search truncated | Half-LSB rounding cell while CAL is high; `logic` case convergence (1247 zero-levels: largest residual 0.500 LSB); review run `review_r3` (seven calibrations, an offset swept over three LSB, on this cut) | see "Review runs of the second cut" below | closed |
 | R4 common mode had no control | The auto-zero sets each side's level every cycle; the dump returns vip/vin to a common-mode replica; `rx` prints cm_end_v; `sat` the saturation margins | cm_end_v 0.41 typ, 0.44 slow_cold, 0.43 slow_hot, 0.39 V fast_hot (CI run); sat_min as F2 | closed |
 | R5 one threshold had no valid window hot | As G4 | as G4 | closed |
-| R6 power-down counted or forced the reference | `pd`: EN low, CLK and GATE toggling at the pins, the bench reference on its own supply | idd_ua 4.46 uA at fast_hot (CI run; row 10 uA, target 5 uA); the controller's leakage waits for the synthesised logic (pending `pd-synthesised-logic`) | closed |
+| R6 power-down counted or forced the reference | `pd`: EN low, CLK and GATE toggling at the pins, the bench reference on its own supply; the controller as the flow's netlist of kit cells (autir_rx cells=1), so that its leakage counts | idd_ua 6.24 uA at fast_hot (CI run of 8471d30; row 10 uA, target 5 uA); 4.46 uA in the CI run of 6b017ec, with the d_cosim controller, which draws nothing | closed |
 | R7 calibration trimmed an offset still moving | Review runs `review_r7_frozen` (code frozen at 32, EN to 2 us), `review_r7_glitch` (a 30 ns EN-low glitch mid-search), `review_rx_late` (the rx data set from 1 us), on this cut | see "Review runs of the second cut" below | closed |
 | R8 simulation time had no budget | CPU time of each run in the CI run; the whole CI's wall time | see "Simulation time" below | closed |
 
@@ -74,6 +79,15 @@ R3 is closed as the rounding's sawtooth; the calibration's tail under search noi
 listed miss `logic-noise-tail` (G5).
 
 ## Simulation time
+
+The CI run of 8471d30 took 5358 s (89 minutes) against the architecture's 90: its spec check
+now holds the flow (about 6 minutes), logic_power (22 minutes at typ; it started last, alone at the
+end of the spec check, and it is the last bench in the configuration), pd with the controller's 2,294
+transistors (6.5 minutes), the model's planted fault (the model bench at four corners, two at
+a time), and beside it the controller's routed layout (`make logic-layout`: its own flow run
+and a 24-minute transient). Moving logic_power and flow ahead of the receiver benches in
+`signoff/autir.toml` is the first saving to make; it was not made after this run.
+The figures below are from the CI run of 23dd703.
 
 One run's time in the CI run (each run is one ngspice thread on a shared 8-core machine; wall
 time from its deck to its log, with seven other runs beside it): `rx` 732 s at typ and 702 s

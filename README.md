@@ -44,8 +44,11 @@ controller's routed layout) ended SIGNOFF PASS; the drawn cells' configurations 
 after the failure. The failing item: in the mismatch bench at slow_hot, seed 10, ngspice found
 no operating point (gmin stepping, source stepping and the transient operating point all
 failed), so the row mismatch_errors_weak got no value; the other nine seeds decided every
-window right. It is listed in `signoff/pending` (autir:spec:mismatch_errors_weak) with its
-cause; the CI run was not repeated after that row was added. Every other row was met and all
+window right. Since then `benches/mc.sp` puts a 1 Tohm shunt on every node
+(`notes/mc-seed-operating-point.md`): `signoff sim signoff/autir.toml mc` at 73990c5 gave 0
+wrong decisions in each of the 10 seeds at slow_hot (codes 27 to 36, margins 30.6 to 42.7
+sigma for a '1', 22.0 to 24.4 for a '0') and of the 30 at typ (the same codes and margins as
+the CI run's). The whole CI was not rerun after that change. Every other row was met and all
 four planted faults were caught. Corners: typ (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V,
 -20 C), slow_hot (ss, 1.08 V, 85 C), fast_hot (ff, 1.32 V, 85 C). The LNA core and the squarer
 are simulated extracted (Magic, capacitance only, parallel fingers merged into one device);
@@ -79,7 +82,7 @@ The project's own rows (the architecture's budgets and the design reviews), same
 | int_flatness: least over most kept fraction | >= 0.85 | 0.942 | 0.945 | 0.954 | 0.946 |
 | int_droop: window end to latch | <= 0.05 | 0.0020 | 0.0008 | 0.0008 | 0.0024 |
 | sat_min: smallest Vds - Vdsat on the signal path (sat) | >= 50 mV | 108.1 | 65.0 | 87.3 | 86.7 |
-| mismatch_errors_weak: 10 seeds at slow_hot | 0 | | | 0 in seeds 1 to 9; seed 10 no operating point (pending) | |
+| mismatch_errors_weak: 10 seeds at slow_hot | 0 | | | 0 in seeds 1 to 9; seed 10 no operating point (0 in all ten with the shunt, signoff sim at 73990c5) | |
 | logic_failures, coarse_recovery: the controller's bench | 0 | 0, 0 | | | |
 | logic_setup_slow / logic_hold_slow: the routed controller, the kit's slow Liberty (1.08 V, 125 C) | >= 0 ns | +0.093 / +0.231 | | | |
 | logic_setup_fast / logic_hold_fast: the kit's fast Liberty (1.32 V, -40 C) | >= 0 ns | +0.445 / +0.069 | | | |

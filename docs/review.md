@@ -16,7 +16,9 @@ The third issue's CI run, `bash .ci/run` on a fresh clone of commit 8471d30 on 2
 (VTH 0.50 V, the bias block's start-up window, the controller through the flow and on
 transistors in pd and in rx's power), is named "CI run of 8471d30" where its figures are
 quoted; it ended SIGNOFF FAIL on one item (the mismatch bench's seed 10 at slow_hot found no
-operating point: `notes/mc-seed-operating-point.md`, listed in signoff/pending).
+operating point: `notes/mc-seed-operating-point.md`; with a 1 Tohm shunt on every node in
+the mc deck, signoff sim mc at 73990c5 gave 0 wrong decisions in all 10 seeds at slow_hot and
+30 at typ; the whole CI was not rerun).
 
 Charges are on C_int, the integration node's capacitance at the latch: the integrator's
 cap_cmim (0.6 pF a side) with the comparator's input and the switches in parallel, which

@@ -11,7 +11,9 @@
   source stepping (CI run of 6b017ec: all ten seeds). The bias block's start-up devices and the
   stronger CLK pin gate, added since, change the mismatch drawn for the devices after them, so
   seed 10 is a new draw, and source stepping no longer reaches it.
-- Fix: not made in this session; listed in signoff/pending (autir:spec:mismatch_errors_weak).
-  What it needs: an operating point that does not hang on leakage, such as an initial state
-  for the power-down nodes or the op taken with EN high, then the ten seeds at slow_hot and the
-  thirty at typ rerun.
+- Fix: benches/mc.sp sets `.option rshunt=1e12`, a 1 Tohm shunt from every node to ground
+  (1 pA per volt, some 1e-20 C over a window against the fC charges decided on). Seed 10's
+  deck from the CI run with that option alone converged and ran through (scratch folder,
+  2026-12-21). signoff sim mc at 73990c5 (2026-12-21): slow_hot, 10 seeds: 0 wrong decisions
+  in every seed, codes 27 to 36, margins 30.6 to 42.7 (one) and 22.0 to 24.4 (zero) sigma;
+  typ, 30 seeds: 0 wrong decisions in every seed. The whole CI was not rerun after it.

@@ -103,7 +103,7 @@ The controller through the flow (flow bench, same run): 276 cells, 3705 um^2 of 
 (`flow/post_cts.tcl`). Its routed layout as a cell (`signoff run signoff/autir_cal.toml`,
 same run, SIGNOFF PASS): the kit's KLayout DRC deck without violation, LVS of 2294 devices and
 14 ports against the flow's netlist, the controller's power on its extraction 0.121 mW at typ
-with 0 DOUT errors (bench logic_layout: coupling capacitance grounded,
+with 0 DOUT errors and its latest output 0.474 ns after CLK (bench logic_layout: coupling capacitance grounded,
 `notes/logic-layout-coupling-runtime.md`). On transistors with that wiring the latest output
 comes 0.775 ns after CLK at slow_cold (`signoff sim signoff/autir_cal.toml logic_layout
 --corner slow_cold`, 2026-12-21 at 916a306), past the architecture's 0.7 ns: listed miss

@@ -1,6 +1,6 @@
 # AUTIR receiver macro: the project's commands. Run from the project's root.
 #   make typ      the rx bench at typical (the whole receiver on transistors), its figures
-#                 and docs/rx_typ.png (RFIN, sq_in, vip - vin, DOUT)
+#                 and doc/rx_typ.png (RFIN, sq_in, vip - vin, DOUT)
 #   make corners  every bench at every corner, and the mismatch bench over its 30 seeds at
 #                 typical and 10 at slow_hot (the corner of the lowest Q10)
 #   make test     pytest, then signoff run (the sign-off, whose last line is the verdict),
@@ -12,11 +12,11 @@
 #                 the netlists that the sign-off simulates (signoff/autir.toml says why)
 #   make extract  the same, then each drawn cell checked (DRC, LVS, extraction and its own
 #                 row, in signoff/CELL.toml) and the drawn blocks' benches rerun on them
-#   make layout-png  docs/CELL_layout.png of each drawn cell
+#   make layout-png  doc/CELL_layout.png of each drawn cell
 #   make model    the model against the transistors (command bench model) at every corner
 #   make ber      the model's bit error rate from 1 to 20 mV at every corner (command bench
-#                 ber) and docs/ber.png (model/plot_ber.py)
-#   make datasheet  docs/datasheet.md and its curves docs/datasheet_*.png from the last
+#                 ber) and doc/ber.png (model/plot_ber.py)
+#   make datasheet  doc/datasheet.md and its curves doc/datasheet_*.png from the last
 #                 sign-off run (make test; RUN=... for another, RUN_NAME="..." to name it)
 #   make flow     the controller through the OpenROAD flow (flow/run_flow.sh: ORFS from
 #                 scratch into build/flow/, then its timing at the kit's corners)
@@ -45,9 +45,9 @@ include rtl/rtl.mk
 
 .PHONY: typ corners test pytest signoff pending stimulus layout extracted extract layout-png model ber datasheet flow logic-spice logic-layout signoff-macro
 
-typ: rtl
+typ: rtl extracted
 	signoff sim $(CONFIG) rx --corner typ
-	$(PYTHON) measure/plot_rx.py build/signoff/autir.sim.rx/spec/rx/typ/rx_wave.txt docs/rx_typ.png
+	$(PYTHON) measure/plot_rx.py build/signoff/autir.sim.rx/spec/rx/typ/rx_wave.txt doc/rx_typ.png
 
 corners: rtl
 	signoff sim $(CONFIG) $(SIM_BENCHES) --corner $(CORNERS)
@@ -102,7 +102,7 @@ extract: extracted
 
 # The committed pictures of the drawn cells (generated: layout/plot_layout.py).
 layout-png: layout
-	$(foreach cell,$(DRAWN),KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_layout.py -rd gds=build/layout/$(cell).gds -rd png=docs/$(cell)_layout.png &&) true
+	$(foreach cell,$(DRAWN),KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_layout.py -rd gds=build/layout/$(cell).gds -rd png=doc/$(cell)_layout.png &&) true
 
 # The model and its BER sweep: command benches that run their own block simulations of
 # the drawn cells' extractions (make extracted first).
@@ -111,10 +111,10 @@ model: extracted
 
 ber: extracted
 	signoff sim $(CONFIG) ber --corner $(CORNERS) -j $(JOBS)
-	$(PYTHON) model/plot_ber.py build/signoff/autir.sim.ber/spec/ber docs/ber.png
+	$(PYTHON) model/plot_ber.py build/signoff/autir.sim.ber/spec/ber doc/ber.png
 # The datasheet, generated (measure/datasheet.py) from a sign-off run: RUN holds report.json,
 # spec/values.csv and the benches' run folders, with the drawn cells' runs beside it; it
-# links docs/ber.png (make ber) and the layout pictures. RUN_NAME names the run (default:
+# links doc/ber.png (make ber) and the layout pictures. RUN_NAME names the run (default:
 # report.json's time and the commit of RUN's project). It stops, naming what is missing,
 # when the run lacks a figure, file or corner the datasheet needs; ALLOW_MISSING (model,
 # ber, nf_curve) writes such an item as not built yet instead, and says so in the
@@ -123,7 +123,7 @@ RUN ?= build/signoff/autir
 RUN_NAME ?=
 ALLOW_MISSING ?=
 datasheet:
-	$(PYTHON) measure/datasheet.py $(RUN) --out docs $(if $(RUN_NAME),--run-name "$(RUN_NAME)") $(foreach item,$(ALLOW_MISSING),--allow-missing $(item))
+	$(PYTHON) measure/datasheet.py $(RUN) --out doc $(if $(RUN_NAME),--run-name "$(RUN_NAME)") $(foreach item,$(ALLOW_MISSING),--allow-missing $(item))
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="

@@ -2,7 +2,8 @@
 # alone (flow/run_flow.sh runs it once a corner, each in a fresh openroad session).
 # Reads the flow's final database and the parasitics that the flow extracted from the routed
 # layout (OpenRCX with the platform's rules, 6_final.spef), then the committed SDC, with the
-# clock propagated through the built tree.
+# clock propagated through the built tree and every delay derated by 5 % (late 1.05, early
+# 0.95).
 # Env: AUTIR_CORNER (slow, fast or typ), AUTIR_LIB, AUTIR_RESULTS (the flow's results folder),
 # AUTIR_SDC, AUTIR_VCD (the gate-level run's activity, flow/tb_activity.sv). Prints the reports and then 'setup_slack_CORNER_ns = X',
 # 'hold_slack_CORNER_ns = X', 'drv_violations_CORNER = N' (pins beyond the Liberty's or
@@ -16,6 +17,10 @@ read_liberty $::env(AUTIR_LIB)
 read_sdc $::env(AUTIR_SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(AUTIR_RESULTS)/6_final.spef
+# on-chip variation: every cell and wire delay, clock and data paths alike, 5 % late and 5 %
+# early (the specification's slack rows)
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
 
 # The tree's dummy loads (clkload*, inverters that CTS adds to balance a leaf) drive no net,
 # so they are the only drivers without parasitics.

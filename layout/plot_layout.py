@@ -1,6 +1,6 @@
 # Writes a PNG of a drawn cell with the kit's KLayout layer colours: the generator of
-# docs/CELL_layout.png (`make layout-png`: lna_core, squarer). Run in KLayout's headless mode:
-#   klayout -zz -r layout/plot_layout.py -rd gds=build/layout/lna_core.gds -rd png=docs/lna_core_layout.png
+# doc/CELL_layout.png (`make layout-png`: lna_core, squarer). Run in KLayout's headless mode:
+#   klayout -zz -r layout/plot_layout.py -rd gds=build/layout/lna_core.gds -rd png=doc/lna_core_layout.png
 import os
 
 import pya

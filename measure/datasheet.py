@@ -1,4 +1,4 @@
-"""Writes the datasheet, docs/datasheet.md, and its curves, docs/datasheet_*.png, from one
+"""Writes the datasheet, doc/datasheet.md, and its curves, doc/datasheet_*.png, from one
 sign-off run (make datasheet).
 
 Usage: python3 measure/datasheet.py RUN [--run-name NAME] [--out DIR] [--allow-missing ITEM ...]
@@ -13,7 +13,7 @@ signoff/autir.toml with the locked limits it includes (corners, rows, limits), s
 (the pins) and benches/rx_stimulus.inc (the bits) are read there, as the run used them: every
 file of that project whose hash report.json records among the run's inputs (build/ output
 aside) must be unchanged, or the script stops. The pending list is the one of the project that runs this script (what is open as the datasheet
-is committed), and docs/ber.png (make ber) and the layouts docs/CELL_layout.png are looked
+is committed), and doc/ber.png (make ber) and the layouts doc/CELL_layout.png are looked
 for in DIR, beside the datasheet that links them.
 
 Every figure is marked by the netlist it came from: extracted (every cell of the bench's
@@ -29,12 +29,14 @@ report.json's time and the commit of RUN's project (a git checkout with no uncom
 change; otherwise give NAME).
 
 Anything the datasheet needs that the run lacks (a row's value at a corner, a bench's run
-folder or waveform file, a printed figure, docs/ber.png) stops the script with a message
+folder or waveform file, a printed figure, doc/ber.png) stops the script with a message
 naming it and exit status 1: no entry is left blank, zero or out. --allow-missing ITEM lets
 one item through, written in the datasheet as not built yet (or not in the run) and named
 in its first line: ITEM is model (the model bench's rows and figures), ber (the ber bench's
-rows and figures and docs/ber.png) or nf_curve (the noise bench's noise_sweep.txt, which the
-noise bench writes since its sweep was added).
+rows and figures and doc/ber.png) or nf_curve (the noise bench's noise_sweep.txt, which the
+noise bench writes since its sweep was added). A row whose bench the configuration does not
+hold yet is written as not built yet when the pending list names it (autir:spec:ROW), and
+stops the script otherwise.
 """
 import argparse
 import csv
@@ -59,8 +61,8 @@ RTL_BENCHES = ("logic",)              # logic simulation of the controller: no n
 FLOW_BENCHES = ("flow",)              # the controller through OpenROAD: no SPICE netlist
 KIT_CELL_BENCHES = ("logic_power",)   # kit cells from their SPICE netlists, no cell of ours
 ALLOWABLE = {
-    "model": "the model bench (signoff/pending: autir:spec:model_error)",
-    "ber": "the ber bench and docs/ber.png (make ber; signoff/pending: ber-sweep)",
+    "model": "the model bench",
+    "ber": "the ber bench and doc/ber.png (make ber)",
     "nf_curve": "noise_sweep.txt, the noise bench's .noise over 1 to 8 GHz",
 }
 BAND = (3.1e9, 5.0e9)
@@ -180,6 +182,28 @@ def read_config(root):
             if key not in c:
                 raise ValueError(f"{path}: corner {c.get('name', '?')} has no {key}")
     return corners, rows
+
+
+def config_benches(root):
+    """The names of the benches that ROOT/signoff/autir.toml configures."""
+    top = tomllib.loads((root / "signoff" / "autir.toml").read_text())
+    return {b["name"] for b in top.get("bench", [])}
+
+
+def unbuilt_benches(rows, benches, pending):
+    """The benches that rows read but the configuration does not hold, where every row that
+    reads one stands on the pending list as autir:spec:ROW (not built yet): their rows are
+    written as not built. A row whose bench is missing and not listed stops the script."""
+    keys = {k for k, _ in pending}
+    out = set()
+    for bench in {r["bench"] for r in rows} - set(benches):
+        names = [r["name"] for r in rows if r["bench"] == bench]
+        unlisted = [n for n in names if f"autir:spec:{n}" not in keys]
+        if unlisted:
+            raise Missing(f"bench {bench}: not in signoff/autir.toml, and its rows {', '.join(unlisted)} "
+                          "are not on signoff/pending")
+        out.add(bench)
+    return out
 
 
 def drawn_cells(root):
@@ -446,8 +470,8 @@ def summarise(row, values, corners, run, allowed):
 def row_line(row, s, state):
     """A table line: parameter, conditions, min, typ, max, limit, unit, mark, state."""
     if s is None:
-        return (f"| {row['about']} | | | | | {limit_text(row)} | {row['unit']} | model | "
-                f"not built yet |")
+        return (f"| {row['about']} | | | | | {limit_text(row)} | {row['unit']} | | "
+                f"not built yet ({row['bench']}) |")
     if s["single"]:
         v = fmt(s["min"][0])
         if s["typ"] is not None:
@@ -764,7 +788,7 @@ def default_run_name(run, root):
         head = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True,
                               text=True, check=True).stdout.strip()
         dirty = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no", "--",
-                                ".", ":!docs/datasheet.md", ":!docs/datasheet_*.png"],
+                                ".", ":!doc/datasheet.md", ":!doc/datasheet_*.png"],
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         raise Missing(f"{root} is not a git checkout: name the run with --run-name") from None
@@ -800,11 +824,14 @@ def build(run, out, run_name, allowed, here):
     states = row_states(report)
     run_name = run_name or default_run_name(run, root)
     names = [c["name"] for c in corners]
+    pending = pending_rows(here / "signoff" / "pending")
+    unbuilt = unbuilt_benches(rows, config_benches(root), pending)
 
-    # every row, summarised; the model's and ber's may be missing only when allowed
+    # every row, summarised; the model's and ber's may be missing only when allowed, and the
+    # rows of a bench not built yet only when the pending list names each
     summary = {}
     for r in rows:
-        s = summarise(r, values, corners, run, allowed)
+        s = summarise(r, values, corners, run, allowed | unbuilt)
         if r["name"] not in states and s is not None:
             raise Missing(f"row {r['name']}: report.json gives it no state")
         summary[r["name"]] = s
@@ -967,7 +994,13 @@ def build(run, out, run_name, allowed, here):
              f"10 mV, {fmt(e70[0])} at 70 mV; wrong decisions on the mismatch bench, most over "
              f"{by_name['mismatch_errors']['samples']} seeds: {fmt(emc[0])}. EN to VALID at most "
              f"{fmt(tv[0])} ns ({tv[1]}), calibration included.")
-    L.append(f"- Active power {fmt(summary['power']['min'][0])} mW at typ ({controller_text(run, 'rx')}); "
+    if summary["power"] is not None:
+        active = f"Active power {fmt(summary['power']['min'][0])} mW at typ ({controller_text(run, by_name['power']['bench'])})"
+    else:
+        rx_power = next(at for b, f, _, _, at in further if (b, f) == ("rx", "power_mw"))
+        active = (f"Active power: the specification's row reads the bench {by_name['power']['bench']}, not built "
+                  f"yet; the rx bench gives {fmt(rx_power['typ'][0])} mW at typ ({controller_text(run, 'rx')})")
+    L.append(f"- {active}; "
              f"power-down current {fmt(summary['idd_pd']['min'][0])} uA at fast_hot "
              f"({controller_text(run, 'pd')}).")
     L.append("- Drawn: " + ", ".join(f"{c} {fmt(a)} um^2" for c, (_, a) in cells.items()) + ".")
@@ -1069,7 +1102,7 @@ def build(run, out, run_name, allowed, here):
             L.append(f"| {k} | " + " | ".join(fmt(model[c][k]) for c in names) + " |")
         L.append("")
     else:
-        L.append("The model bench is not built yet (signoff/pending: autir:spec:model_error): its block "
+        L.append("The model bench is not in this run: its block "
                  "figures and its error against the transistors are not in this run.")
         L.append("")
     if ber:
@@ -1079,7 +1112,7 @@ def build(run, out, run_name, allowed, here):
             L.append(f"| {k} | " + " | ".join(fmt(ber[c][k]) if k in ber[c] else "(not printed)" for c in sorted(ber)) + " |")
         L.append("")
     else:
-        L.append("The ber bench is not built yet (signoff/pending: ber-sweep): the bit error rate at "
+        L.append("The ber bench is not in this run: the bit error rate at "
                  "10 mV and the amplitude of BER 1e-3 are not in this run.")
         L.append("")
     if ber_png.exists():
@@ -1088,7 +1121,7 @@ def build(run, out, run_name, allowed, here):
         L.append("")
         L.append("![BER against amplitude](ber.png)")
     else:
-        L.append("docs/ber.png (make ber) is not built yet.")
+        L.append("doc/ber.png (make ber) is not built yet.")
     L.append("")
 
     # timing
@@ -1169,7 +1202,7 @@ def build(run, out, run_name, allowed, here):
         L.append("")
     L.append("The project's pending list (signoff/pending, as committed with this datasheet):")
     L.append("")
-    for key, reason in pending_rows(here / "signoff" / "pending"):
+    for key, reason in pending:
         L.append(f"- **{key}**: {reason}")
     L.append("")
 
@@ -1181,7 +1214,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("run", type=Path, help="the sign-off run's folder, e.g. build/signoff/autir")
     ap.add_argument("--run-name", default=None)
-    ap.add_argument("--out", type=Path, default=Path("docs"))
+    ap.add_argument("--out", type=Path, default=Path("doc"))
     ap.add_argument("--allow-missing", action="append", default=[], choices=sorted(ALLOWABLE))
     a = ap.parse_args(argv)
     here = Path(__file__).resolve().parent.parent

@@ -5,7 +5,7 @@
     python3 -m model.bench ber     block runs, the model's BER from 1 to 20 mV (analytic),
                                    the seeded Monte Carlo at two points, amp_1e3_mv, ber_10mv;
                                    the curve to ber_curve.txt in the run folder (make ber
-                                   plots the corners' curves into docs/ber.png)
+                                   plots the corners' curves into doc/ber.png)
 
 Both run under signoff, once a corner, from the project's root, in $SIGNOFF_DIR. Every
 block figure comes from this run's own simulations (benches/model/*.sp through

@@ -1,8 +1,8 @@
-"""docs/ber.png: the model's bit error rate against amplitude, one curve a corner, with the
+"""doc/ber.png: the model's bit error rate against amplitude, one curve a corner, with the
 ideal energy detector's (NF 5 dB, 1 ns window) for reference.
 
 Run by `make ber` after `signoff sim signoff/autir.toml ber --corner ...`:
-    python3 model/plot_ber.py RUNS_DIR docs/ber.png [DATE]
+    python3 model/plot_ber.py RUNS_DIR doc/ber.png [DATE]
 RUNS_DIR holds one folder a corner, each with the ber bench's ber_curve.txt (amp_mv,
 ber_model, ber_ideal_energy_detector). The ideal energy detector's curve is drawn from its
 closed form (model/ber.py) from 0.3 mV, where it reaches 1e-3 below the sweep's 1 mV. The

@@ -270,3 +270,19 @@ def test_the_controller_is_read_from_autir_rx_s_instance(tmp_path):
     (tmp_path / "spec" / "pd" / "fast" / "run.sp").write_text("Xrx a b autir_rx\n")
     with pytest.raises(ValueError, match="some runs"):
         ds.controller_text(tmp_path, "pd")
+
+
+def test_a_bench_not_built_passes_only_with_its_rows_on_the_pending_list():
+    rows = [row("power", "rx_cells.power_mw", max=20, unit="mW"),
+            row("function_typ", "rx_cells.errors", max=0),
+            row("gain", "lna.gain_min_db", min=10, unit="dB")]
+    both = [("autir:spec:power", "not built yet"), ("autir:spec:function_typ", "not built yet")]
+    assert ds.unbuilt_benches(rows, {"lna"}, both) == {"rx_cells"}
+    # one of its two rows unlisted: stops, naming it
+    with pytest.raises(ds.Missing, match="function_typ"):
+        ds.unbuilt_benches(rows, {"lna"}, both[:1])
+    # a configured bench is never passed over, listed or not
+    assert ds.unbuilt_benches(rows, {"lna", "rx_cells"}, both) == set()
+    # nor is a row's bench that is missing from the configuration but listed under another key
+    with pytest.raises(ds.Missing, match="gain"):
+        ds.unbuilt_benches(rows, set(), both)

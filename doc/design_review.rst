@@ -1,8 +1,8 @@
 Design review: cases from the second review of the plan
 =======================================================
 
-Cases found by reading the plan and the specification (the project's issue "Cases from a
-second review of the plan"), each restated here in the project's words, with what was run
+Cases found by reading the plan and the specification ("Cases from a second review of
+the plan"), each restated here in the project's words, with what was run
 and what was done. Figures name the run that made them.
 
 1. A noisy coarse search decision leaves more than half an LSB
@@ -22,7 +22,7 @@ and each of bits 5 to 2 forced wrong within 1.5 LSB of its decision, 2524 runs, 
 residual 0.500 LSB, 0 failed); a copy of the controller without the redundant step failed the
 same case (run by the helper that wrote the bench, not kept). The row ``logic_failures``
 holds it. Taking the real residual off both ends of the threshold window is part of fixing
-VTH from the corner data (the second issue).
+VTH from the corner data (the second cut).
 
 2. The threshold circuit was off during calibration, so its offset was never trimmed
 -------------------------------------------------------------------------------------
@@ -48,5 +48,5 @@ Held for the plan. Handled by the design: the DAC's cells run all the time and a
 only moves them between two buses with small switches, so the DAC settles in tens of ps; the
 controller's outputs in d_cosim come 0.7 ns after its CLK input (the logic's budget share),
 and the receiving benches run with GATE at 1.5 ns, the earliest position (``rx``, ``wake``).
-The flow constraint of the logic's 0.7 ns belongs to the controller's flow (the third issue;
+The flow constraint of the logic's 0.7 ns belongs to the controller's flow (the third cut;
 listed in ``signoff/pending``).

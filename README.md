@@ -7,7 +7,7 @@ error-free reception from 10 mV peak over corners and mismatch. It runs from one
 on sg13_lv MOS, wakes and calibrates its own offset after EN, and draws microamps in
 power-down. Circuits are hand-written SPICE, the calibration controller is SystemVerilog.
 
-This is the second cut (the project's second issue): an integrator that integrates (a folded
+This is the second cut: an integrator that integrates (a folded
 cascode into isolated integration capacitors), every row at every corner and mismatch seed
 with the pulse centred in the gate, one threshold for all, and the LNA core and the squarer
 drawn in Magic Tcl, checked and extracted. The model, the BER sweep, the controller through
@@ -109,11 +109,11 @@ comes 0.775 ns after CLK at slow_cold (`signoff sim signoff/autir_cal.toml logic
 --corner slow_cold`, 2026-12-21 at 916a306), past the architecture's 0.7 ns: listed miss
 `logic-output-delay-wiring`. The drawn cells: lna_core 4354 um^2 and squarer 3079 um^2
 (DRC and LVS in their own configurations, CI run of 2026-12-21 at 6b017ec; not rerun in
-this CI run). `docs/review.md` has the design reviews' tests and runs, the window budget and
-the simulation time; `docs/rx_typ.png` the rx bench at typical, and the layouts
-`docs/lna_core_layout.png` and `docs/squarer_layout.png`:
+this CI run). `doc/review.md` has the design reviews' tests and runs, the window budget and
+the simulation time; `doc/rx_typ.png` the rx bench at typical, and the layouts
+`doc/lna_core_layout.png` and `doc/squarer_layout.png`:
 
-![rx at typical](docs/rx_typ.png)
+![rx at typical](doc/rx_typ.png)
 
 ## Commands
 
@@ -122,10 +122,10 @@ Requirements: ngspice 45 with XSPICE d_cosim, Icarus Verilog, Python 3 with the 
 sign-off tool, on PATH. The project needs `signoff`: only a run whose last line is
 SIGNOFF PASS is signed off (SIGNOFF OPEN means everything that failed is on the pending list).
 
-    make typ     # the main job: the whole receiver at typical (rx bench), its figures, docs/rx_typ.png
+    make typ     # the main job: the whole receiver at typical (rx bench), its figures, doc/rx_typ.png
     make test    # the tests: pytest, then signoff run signoff/autir.toml, then signoff/pending
 
-`make datasheet` writes `docs/datasheet.md` and its curves (`docs/datasheet_*.png`) from the
+`make datasheet` writes `doc/datasheet.md` and its curves (`doc/datasheet_*.png`) from the
 last sign-off run (`measure/datasheet.py`; `RUN=` another run's `build/signoff/autir`,
 `RUN_NAME=` its name); it stops, naming what is missing, when the run lacks a figure, file or
 corner that the datasheet needs.
@@ -140,7 +140,7 @@ predicts a 10 mV pulse's charge on C_int at the window's end; the bench then sim
 transistor window and prints error_pct. `make ber` runs the command bench `ber` at the four
 corners (the model's bit error rate from 1 to 20 mV, Gaussian on the window's charge with
 the threshold at VTH 0.50 V after a rounding calibration, checked by a seeded Monte Carlo
-of the model at two points) and draws `docs/ber.png`.
+of the model at two points) and draws `doc/ber.png`.
 `make flow` takes the controller through the OpenROAD flow from scratch (`flow/run_flow.sh`:
 ORFS in `$FLOW_HOME`, default `/opt/orfs/flow`, platform ihp-sg13g2, into `build/flow/`;
 OpenROAD, Yosys and Icarus Verilog on PATH) and prints its timing at the kit's corners; the
@@ -164,7 +164,7 @@ device's parallel fingers into one device (`build/extracted/CELL.merged.spice`,
 `layout/merge_fingers.py`): the netlists that the sign-off simulates; `make extract` then
 checks each (`signoff run signoff/CELL.toml`: DRC, LVS, extraction and the cell's own row)
 and reruns the benches of the drawn blocks on the extracted cells; `make layout-png`
-redraws `docs/CELL_layout.png`. `make test` draws and extracts the layouts before the
+redraws `doc/CELL_layout.png`. `make test` draws and extracts the layouts before the
 sign-off.
 
 ## Layout of the repository
@@ -172,5 +172,5 @@ sign-off.
 `spice/` blocks, one a file; `layout/` the drawn cores (Magic Tcl); `rtl/` the controller and its bench; `flow/` the controller's OpenROAD flow (configuration, SDC, scripts); `model/` the behavioural model, its BER and the benches `model` and `ber` (their block decks in `benches/model/`); `benches/` ngspice decks
 (one a bench, as the architecture's bench table; `benches/review/` the design review's
 runs); `measure/` post scripts; `tests/` pytest; `signoff/` the configuration, the locked
-limits and the pending list; `notes/` one note a design failure; `docs/` the review table
+limits and the pending list; `notes/` one note a design failure; `doc/` the review table
 and plots.

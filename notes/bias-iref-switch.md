@@ -9,4 +9,4 @@
   compliance and only about 20 uA came in.
 - Fix: a pMOS switch (gate on en_b). The same deck now gives 92 uA and 42 uA at slow_cold
   (V(IREF) 0.71 V) and 100 uA and 49 uA at typical. What is left at slow_cold is the
-  pMOS mirrors' headroom under nb_sq (0.87 V): part of the corners' work in the second issue.
+  pMOS mirrors' headroom under nb_sq (0.87 V): part of the corners' work in the second cut.

@@ -8,11 +8,11 @@
   (the half-LSB rounding cell puts the two candidate codes at +-0.5 LSB on average),
   which is 1.7 to 3.3 sigma at 0.3 LSB; a majority of three is still wrong there
   about 0.7 % of the time at 1.7 sigma. No fixed vote count removes the tail.
-- Fix (open, the lead's choice): the same model gives 0.050 % with bit 0 on a
+- Fix (open, a choice of the design): the same model gives 0.050 % with bit 0 on a
   majority of five (two more windows: VALID at 270 ns plus up to 10 ns of phase),
   0.030 % with bits 1 and 0 on five (290 ns plus phase: over the 300 ns row at the
   worst phase), 0.007 % with all three fine steps on five (over the row). Or judge
   the tail as a rate. The residual within +-0.5 LSB: 84 % of the noisy runs.
-- Status: the lead's decision keeps the case, its seeds and its +-1 LSB check, and lists
+- Status: the project keeps the case, its seeds and its +-1 LSB check, and lists
   it as a miss that does not fail the row: bench `logic` prints `noise_tail_runs` and
   `noise_tail_runs_of` before `failures = N`, which leaves these runs out (2 of 3000).

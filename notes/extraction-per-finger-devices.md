@@ -18,7 +18,7 @@
   finger width on each side, once a device whatever its finger count (the inner gate edges
   face shared diffusion). Magic's netlist makes every finger a device of its own, so a
   58-finger device gets the outer fringe 58 times, as if each finger stood alone.
-- Fix, built but not switched on (the lead decides): layout/merge_fingers.py, run by
+- Fix, built but not switched on (to be decided): layout/merge_fingers.py, run by
   `make extract`, writes build/extracted/CELL.merged.spice, each set of fingers that share
   their four nets one device of the summed width with ng fingers and the junction areas and
   perimeters summed net by net; every capacitor and every other device copied. It matches

@@ -18,6 +18,6 @@
   typical, 5.08 at slow_cold, 3.92 at fast_hot and 2.89 at slow_hot, against the window
   budget's 6 fC at every corner: the budget misses, at typical too (row window_q10, in
   signoff/pending). Every bit still reads right at every corner, at slow_hot by 0.12 fC.
-- Still open for the second issue: more headroom or a cascode at iop/ion (the 1.08 V corners
-  need it anyway, see design review R4 in docs/review.md), a smaller iop/ion capacitance, and
+- Still open for the second cut: more headroom or a cascode at iop/ion (the 1.08 V corners
+  need it anyway, see design review R4 in doc/review.md), a smaller iop/ion capacitance, and
   VTH fixed from the corner data.

@@ -24,7 +24,7 @@
 - What is left: the pulse's energy gain is still 0.3 dB (typ) and 0.4 dB (slow_hot) under
   the first cut's schematic (pulse_gain_db 25.55 and 24.01, lna bench on the first cut's
   files, 2026-12-20), and Q10 follows it: rx at typical with the extracted core and this
-  ladder gave q10_fc 5.59 fC against 5.96 in the first issue's CI run, 0 errors at 10 and
+  ladder gave q10_fc 5.59 fC against 5.96 in the first cut's CI run, 0 errors at 10 and
   70 mV (signoff sim, 2026-12-20). That rx run took 17.8 minutes on a loaded machine
   against 7.4 to 11.2 for the first cut: the extraction turns M1, the cascode and MB into
   83 one-finger devices.

@@ -1,4 +1,4 @@
-# LNA noise figure under the kit's RF MOS model (rfmode=1): 4.9 dB (open, for the lead)
+# LNA noise figure under the kit's RF MOS model (rfmode=1): 4.9 dB (open)
 
 - What failed: with `rfmode=1` on M1 and M2 (scratch decks, typ, same circuit), NF at
   4 GHz reads 4.9 dB (budget 4.0 typ, row 5.0) and gain_min 20.5 dB, against 2.05 dB and
@@ -13,7 +13,7 @@
   many contacts): each ohm of gate resistance costs about 0.06 dB of NF (the 40 ohm
   offset's noise was 0.89 of RS's).
 
-## Drawn gate (second issue, 2026-12-20)
+## Drawn gate (second cut, 2026-12-20)
 
 - The drawn gate's resistance, computed from layout/lna_core.tcl (58 fingers of
   5 x 0.13 um contacted at both ends, salicided poly 7 ohm/sq, contacts, vias and the M2

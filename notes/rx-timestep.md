@@ -7,4 +7,4 @@
   and XSPICE's d_cosim, for which ngspice lowers trtol to 1. With the default reltol the
   same piece took 4,600 points; without the A devices 7,500 at 1e-4.
 - Fix: [spice] options = "method=gear" (default reltol). The rx bench's CPU time is measured
-  in docs/review.md (design review R8).
+  in doc/review.md (design review R8).

@@ -8,4 +8,4 @@
   so about a third of C_th x VTH reaches the integration capacitor.
 - Fix: 30 fF threshold capacitors (and their vin dummy); rx at typical then gave 2.7 fC at
   0.33 V, and VTH is 0.38 V in rx and mc (2.6 fC with the residual in the CI run). One VTH
-  for every corner is fixed in the second issue (signoff/pending, vth-fixed).
+  for every corner is fixed in the second cut (signoff/pending, vth-fixed).

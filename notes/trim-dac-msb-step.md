@@ -14,4 +14,4 @@
   4 um) and the bus crossing switches are 8 um. DC operating points of trim_dac alone over
   all 64 codes (typical, GATE high, CAL low, iop/ion at 0.55 V, scratch deck, 2026-12-20):
   every step lies between 4.05 and 4.33 uA (mean 4.14 uA), monotonic. The corners' check
-  is part of the second issue.
+  is part of the second cut.

@@ -10,7 +10,7 @@
   about 60 % of its step (see the note on the trim step and the auto-zero).
 - Fix: the two causes' fixes (the squarer's gate biases settle in 4 ns; the trim DAC no
   longer steers by the code while GATE is low); nothing in the controller or the bench.
-  The wake bench's figures on the present design are in docs/review.md.
+  The wake bench's figures on the present design are in doc/review.md.
 - Rerun with both fixes in the blocks (the squarer's gate bias, the trim DAC's half cells;
   bench wake at typical, later the same day): trim_code 32, residual_fc +0.275 fC, which
   is +0.41 LSB at the 0.669 fC LSB of review_r7_frozen; sigma_q_fc 0.037 fC. Met at

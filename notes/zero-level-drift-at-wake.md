@@ -18,4 +18,4 @@
   frozen at 32 and no noise (typical, 2026-12-20) then gave 0.5604 fC at the first search
   decision and 0.5598 fC from 200 ns on: 0.0004 fC, against a quarter LSB (0.16 fC at the
   present 0.645 fC LSB). The review run review_r7_frozen gives the figure on the present
-  design (docs/review.md, R7).
+  design (doc/review.md, R7).

@@ -1,6 +1,6 @@
 # Design review: tests and runs
 
-The findings of the project's three design reviews (`../shared/design-review.md`: "Design
+The findings of the project's three design reviews (the design reviews' document: "Design
 review of the architecture", R1 to R8, on the plan; "Review of the first cut", F1 to F7; and
 "Review of the revised plan", G1 to G5), each with the test or run that covers it in the
 second cut, its result and its state: closed (shown at every corner unless said), open (missed,
@@ -12,7 +12,7 @@ extracted LNA core and squarer (merged-finger netlists, `make extracted`) with t
 blocks on their schematics, at the four corners typ (tt, 1.2 V, 25 C), slow_cold (ss,
 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C). Other runs are
 named: `signoff sim signoff/autir.toml BENCH --corner C` on the same commit unless said.
-The third issue's CI run, `bash .ci/run` on a fresh clone of commit 8471d30 on 2026-12-21
+The CI run of the third cut, `bash .ci/run` on a fresh clone of commit 8471d30 on 2026-12-21
 (VTH 0.50 V, the bias block's start-up window, the controller through the flow and on
 transistors in pd and in rx's power), is named "CI run of 8471d30" where its figures are
 quoted; it ended SIGNOFF FAIL on one item (the mismatch bench's seed 10 at slow_hot found no
@@ -126,5 +126,5 @@ add 0.12 pF on vip/vin; against 250 fF the capacitor kept about half of what arr
 
 ## Cases from the second review of the plan
 
-The three cases of the issue "Cases from a second review of the plan" are entered, with
-what was run, in `docs/design_review.rst`.
+The three cases of "Cases from a second review of the plan" are entered, with
+what was run, in `doc/design_review.rst`.

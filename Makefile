@@ -34,7 +34,7 @@ PYTHON ?= python3
 JOBS ?= 8
 CONFIG := signoff/autir.toml
 CORNERS := typ,slow_cold,slow_hot,fast_hot
-SIM_BENCHES := lna noise bbnoise int_weight sat cmp_block bias_block wake rx pd logic_power
+SIM_BENCHES := lna noise bbnoise int_weight sat cmp_block bias_block bias_loop wake rx pd logic_power
 # The drawn cells: layout/CELL.tcl, each with its configuration signoff/CELL.toml.
 DRAWN := lna_core squarer
 # The benches whose rows are judged on the extracted cells (the LNA core and the squarer).

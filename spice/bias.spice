@@ -70,7 +70,11 @@ XMR dr nb_lna vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u p
 XMR2 q vdd dr vss sg13_lv_nmos w=2.07u l=0.13u ng=1 as=0.70p ad=0.70p ps=4.82u pd=4.82u
 * MD: pMOS diode that takes the replica's current, 11 units of 8 um / 0.5 um: wide, so its
 * Vsg stays low and q (MR2's drain) keeps MR2 saturated at slow_cold (q 0.56 V, MR2 50 mV
-* above Vdsat), standing in for the LNA's load, which drops only 0.3 V.
+* above Vdsat), standing in for the LNA's load, which drops only 0.3 V. Short (0.5 um) for
+* the loop's second pole: q's pole is MD's gm over the gates of MD and MDC. Units of 16 um /
+* 1 um for MD and MDC (same W/L; the LNA's current moved by 0.2 % or less) left 51.7 to 57.1
+* degrees of phase margin (bias_loop bench at the four corners on a patched copy,
+* 2026-12-21; the planted fault bias_mirror_long).
 XMD q q vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=11 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * MDC: 3 units of MD, so it sources 3/11 of the replica's current into k.
 XMDC k q vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -88,6 +92,10 @@ XMPO nb_lna k vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=11 as=2.72p ad=2.72p ps=16
 * CK: 0.15 pF (cap_cmim 10 x 10 um) from k to VDD, beside MPO's and MDC's gates: k is the
 * loop's one slow node (a step drawn from nb_lna settles without overshoot at typ,
 * slow_cold and fast_hot, scratch transient), and the cap holds MPO's Vsg on a supply step.
+* The loop's dominant pole is at k, most of it from MPO's own gate: phase margin 72.0 to
+* 76.1 degrees, unity gain at 57 to 70 MHz (bias_loop bench, four corners, 2026-12-21);
+* without CK 69.7 to 72.9 degrees at 78 to 95 MHz (scratch runs of that deck), so CK is
+* for the supply step more than for the margin.
 XCK k vdd cap_cmim w=10u l=10u
 * k to VDD in power-down (on while en_q is low): MPO off
 XPUK k en_q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,6 +1,11 @@
 LNA noise bench: noise figure at 4 GHz from .noise, squarer as load, source at 290 K
-* The LNA (spice/lna.spice) drives the drawn squarer, both biased as in
-* the lna bench. The source is a 50 ohm resistor held at 290 K whatever the corner
+* The LNA (spice/lna.spice) drives the drawn squarer, both biased and powered as in the lna
+* bench: through the package model (benches/package.spice, every pad through its own 1 nH
+* and 0.2 ohm bond wire) from an ideal board supply, the LNA on its own pad vdd_lna, the
+* squarer on the macro's VDD with the supply network (spice/supply.spice). The source sits
+* on the board side of RFIN's bond wire (rfin), and the output is sq_in against the macro's
+* VSS, as the squarer sees it: .noise of v(sq_in,vss). The wires' 0.2 ohm count in the
+* noise. The source is a 50 ohm resistor held at 290 K whatever the corner
 * temperature:
 *   F = inoise^2 / (4 k 290 K 50 ohm),
 * where inoise is .noise's equivalent input noise referred to the AC source VS in series
@@ -27,9 +32,11 @@ LNA noise bench: noise figure at 4 GHz from .noise, squarer as load, source at 2
 * Figures printed here: inoise_nv and inoise_rf_nv (the input-referred noise, nV/sqrt(Hz)).
 .options sparse
 .include spice/lna.spice
+.include benches/package.spice
 
-VDDL vddl 0 {vdd}
-VDDS vdds 0 {vdd}
+VBRD brd_vdd 0 {vdd}
+Xpkg brd_vdd rfin vdd vdd_lna vss vss2 rfin_pad package
+Xsup vdd vss vss2 supply
 * Bias: the drawn cells alone (lna_core, squarer), so that the rows judge their extraction.
 * The bias block's replica loop holds the LNA input device's current at 58 x 11/3 x IREF/2 =
 * 5.32 mA (spice/bias.spice; 5.0 to 5.4 mA over the corners in its own bench); here an ideal
@@ -37,20 +44,26 @@ VDDS vdds 0 {vdd}
 * supply current (VDDL) against 5.32 mA, through a low-pass of 1 s, so that it acts at the
 * operating point only and is an ideal current source in the AC and noise analyses (the bias
 * block's own noise into nb_lna is left out: RB and CC filter it at 4 GHz). nb_sq takes the
-* bias block's plain 50 uA mirror as an ideal source.
-Hsns isns 0 VDDL -1
+* bias block's plain 50 uA mirror as an ideal source. Both feeds come from the macro's VDD;
+* VDDL measures the LNA's current between its pad and the cell. .nodeset as in the lna bench
+* (the servo's node at its target, the damping legs' middle nodes at VDD, their DC value):
+* without it the operating point failed at slow_cold on the RF model
+* (notes/lna-package-operating-point.md).
+VDDL vdd_lna vddl 0
+Hsns isns 0 VDDL 1
 Rsf isns isf 1k
 Csf isf 0 1
-Bsrv vdds nb_lna I = max(0, 100u + 5 * (5.32m - v(isf)))
-Isq vdds nb_sq 50u
+.nodeset v(isf)=5.32m v(xsup.nd)={vdd} v(xlna.ndl)={vdd}
+Bsrv vdd nb_lna I = max(0, 100u + 5 * (5.32m - v(isf)))
+Isq vdd nb_sq 50u
 
 VS vs 0 dc 0 ac 1
 RS vs rfin 50
 
-XLNA rfin sq_in nb_lna vddl 0 lna
-Xsq sq_in iop ion nb_sq vdds 0 squarer
-VIOP iop 0 {vdd - 0.3}
-VION ion 0 {vdd - 0.3}
+XLNA rfin_pad sq_in nb_lna vddl vss lna
+Xsq sq_in iop ion nb_sq vdd vss squarer
+VIOP vdd iop 0.3
+VION vdd ion 0.3
 
 .control
 set num_threads=1
@@ -59,7 +72,7 @@ op
 let tc_rs = @rs[temp]
 let dt_rs = 16.85 - tc_rs
 alter rs dtemp = $&dt_rs
-noise v(sq_in) vs lin 1 4e9 4e9
+noise v(sq_in,vss) vs lin 1 4e9 4e9
 let t_rs_k = @rs[temp] + @rs[dtemp] + 273.15
 let rs_ohm = @rs[resistance]
 set wr_singlescale
@@ -71,7 +84,7 @@ print inoise_nv
 * the same .noise over 1 to 8 GHz in 100 MHz steps (4 GHz a point), RS still at 290 K, to
 * noise_sweep.txt: the datasheet's NF over frequency (measure/datasheet.py); no figure and
 * no row reads it
-noise v(sq_in) vs lin 71 1e9 8e9
+noise v(sq_in,vss) vs lin 71 1e9 8e9
 * a sweep adds the integrated-noise plot after the spectrum's: back to the spectrum
 setplot previous
 wrdata noise_sweep.txt inoise_spectrum
@@ -83,7 +96,7 @@ op
 let tc_rs = @rs[temp]
 let dt_rs = 16.85 - tc_rs
 alter rs dtemp = $&dt_rs
-noise v(sq_in) vs lin 1 4e9 4e9
+noise v(sq_in,vss) vs lin 1 4e9 4e9
 let t_rs_k = @rs[temp] + @rs[dtemp] + 273.15
 let rs_ohm = @rs[resistance]
 wrdata noise_4g_rf.txt inoise_spectrum t_rs_k rs_ohm

@@ -102,3 +102,39 @@ def group_delay(freq, v):
     """Group delay -d(phase)/d(omega) of the complex response v over freq (seconds)."""
     phase = np.unwrap(np.angle(np.asarray(v, dtype=complex)))
     return -np.gradient(phase, 2.0 * np.pi * np.asarray(freq, dtype=float))
+
+
+def two_port_z(v1, i1, v2, i2):
+    """Z matrices (n, 2, 2) of a two-port from two independent excitations.
+
+    v1, i1: port 1's voltage and the current into it; v2, i2: port 2's. Each is an array
+    (n, 2) whose column k holds excitation k at the n frequencies. The two excitations
+    must be independent (the 2 x 2 current matrix invertible at every frequency): Z is
+    V I^-1, whatever terminates the ports in each run.
+    """
+    V = np.stack([np.asarray(v1, dtype=complex), np.asarray(v2, dtype=complex)], axis=1)
+    I = np.stack([np.asarray(i1, dtype=complex), np.asarray(i2, dtype=complex)], axis=1)
+    return V @ np.linalg.inv(I)
+
+
+def s_from_z(z, z0=Z0):
+    """S matrices (n, 2, 2) referred to z0 at both ports, from Z matrices (n, 2, 2)."""
+    return skrf.network.z2s(np.asarray(z, dtype=complex), z0)
+
+
+def stability_mu(s):
+    """Edwards-Sinsky stability factor of two-port S matrices (n, 2, 2):
+    mu = (1 - |S11|^2) / (|S22 - Delta conj(S11)| + |S12 S21|), Delta = S11 S22 - S12 S21.
+    mu > 1 at a frequency is necessary and sufficient for unconditional stability there."""
+    s = np.asarray(s, dtype=complex)
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1.0 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def impedance_peak(freq, v, i):
+    """Largest |v / i| over the sweep and the frequency where it lies: a one-port's
+    impedance from a probe current i and the voltage v it makes."""
+    z = np.abs(np.asarray(v, dtype=complex) / np.asarray(i, dtype=complex))
+    k = int(np.argmax(z))
+    return float(z[k]), float(np.asarray(freq)[k])

@@ -32,6 +32,7 @@ LNA bench: gain, S11 and stability factor of the LNA on its package, squarer as 
 * Figures printed here, at the operating point: idd_lna_ma (the LNA's current, ammeter VDDL
 * between its pad and the cell), inb_lna_ua (the current into nb_lna), vsq_dc_v (DC level of
 * sq_in against the macro's VSS).
+.options noopiter
 .include spice/lna.spice
 .include benches/package.spice
 
@@ -50,15 +51,13 @@ Xsup vdd vss vss2 supply
 * block's own noise into nb_lna is left out: RB and CC filter it at 4 GHz). nb_sq takes the
 * bias block's plain 50 uA mirror as an ideal source. Both feeds come from the macro's VDD,
 * as the bias block does.
-* .nodeset: the servo's low-pass node starts at its target, and the two damping legs' middle
-* nodes (behind an rsil that carries no DC current) at VDD, their DC value: without them
-* the operating point's Newton iteration failed for some ladder values and corners
-* (notes/lna-package-operating-point.md).
+* noopiter: the operating point starts with gmin stepping (ngspice's first plain Newton
+* iteration failed for some ladder values and corners once the package was in;
+* notes/lna-package-operating-point.md).
 VDDL vdd_lna vddl 0
 Hsns isns 0 VDDL 1
 Rsf isns isf 1k
 Csf isf 0 1
-.nodeset v(isf)=5.32m v(xsup.nd)={vdd} v(xlna.ndl)={vdd}
 Bsrv vdd nb_lna I = max(0, 100u + 5 * (5.32m - v(isf)))
 Isq vdd nb_sq 50u
 

@@ -30,7 +30,7 @@ LNA noise bench: noise figure at 4 GHz from .noise, squarer as load, source at 2
 * from them through measure/rf.py, and t_rs_k. The first .noise is repeated over 1 to 8 GHz
 * into noise_sweep.txt for the datasheet's curve; nothing is measured from it.
 * Figures printed here: inoise_nv and inoise_rf_nv (the input-referred noise, nV/sqrt(Hz)).
-.options sparse
+.options sparse noopiter
 .include spice/lna.spice
 .include benches/package.spice
 
@@ -45,15 +45,12 @@ Xsup vdd vss vss2 supply
 * operating point only and is an ideal current source in the AC and noise analyses (the bias
 * block's own noise into nb_lna is left out: RB and CC filter it at 4 GHz). nb_sq takes the
 * bias block's plain 50 uA mirror as an ideal source. Both feeds come from the macro's VDD;
-* VDDL measures the LNA's current between its pad and the cell. .nodeset as in the lna bench
-* (the servo's node at its target, the damping legs' middle nodes at VDD, their DC value):
-* without it the operating point failed at slow_cold on the RF model
-* (notes/lna-package-operating-point.md).
+* VDDL measures the LNA's current between its pad and the cell. noopiter as in the lna
+* bench (notes/lna-package-operating-point.md).
 VDDL vdd_lna vddl 0
 Hsns isns 0 VDDL 1
 Rsf isns isf 1k
 Csf isf 0 1
-.nodeset v(isf)=5.32m v(xsup.nd)={vdd} v(xlna.ndl)={vdd}
 Bsrv vdd nb_lna I = max(0, 100u + 5 * (5.32m - v(isf)))
 Isq vdd nb_sq 50u
 

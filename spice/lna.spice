@@ -24,9 +24,9 @@
 * Ls 0.30 nH, Ll 10.27 nH, found on an ideal supply) gives S11 up to -4.8 dB on the package
 * (scratch run on this network, 2026-12-21; notes/lna-package-ladder-retune.md).
 * lna and noise benches with these values (signoff sim, 2026-12-21), typ / slow_cold /
-* slow_hot / fast_hot: gain_min_db 23.82 / 24.37 / 22.69 / 22.61, s11_max_db -10.48 / -10.58
-* / -10.63 / -10.21, pulse_gain_db 28.37 / 29.39 / 26.57 / 26.64, nf_db 1.97 / 1.67 / 2.33 /
-* 2.37, mu_min 1.055 / 1.047 / 1.062 / 1.070 (each at 20 GHz, the sweep's top: there sq_in is
+* slow_hot / fast_hot: gain_min_db 23.82 / 24.37 / 22.69 / 22.60, s11_max_db -10.48 / -10.58
+* / -10.63 / -10.23, pulse_gain_db 28.37 / 29.39 / 26.57 / 26.63, nf_db 1.97 / 1.67 / 2.33 /
+* 2.38, mu_min 1.055 / 1.047 / 1.062 / 1.070 (each at 20 GHz, the sweep's top: there sq_in is
 * nearly a pure capacitance and mu tends to 1 / |S22|), gd_4g_ps 194 / 200 / 190 / 184. The
 * gain peaks near 3.1 GHz and falls about 10 dB to 5.0 GHz: the pulse's energy lies on both
 * sides of 4 GHz and the core's gain is higher low.

@@ -12,9 +12,11 @@ LNA bench: gain, S11 and stability factor of the LNA on its package, squarer as 
 *   gain = (v(sq_in) - v(vss)) / 0.5,   S11 = (Zin - 50)/(Zin + 50) = 2 v(rfin) / 1 V - 1.
 * That AC sweep (1 to 8 GHz in 10 MHz steps) goes to lna_ac.txt (v(vs), v(rfin), v(sq_in))
 * and lna_vss.txt (v(vss)) in the run folder; measure/lna_post.py --package prints from
-* them, through measure/rf.py: gain_min_db, s11_max_db,
-* gain_max_db (over 3.1 to 5.0 GHz), gain_4g_db, s11_4g_db, gd_4g_ps (group delay from the
-* source to sq_in at 4 GHz) and pulse_gain_db (the monocycle's energy gain).
+* them, through measure/rf.py: gain_min_db, s11_max_db, gain_max_db (over 3.1 to 5.0 GHz),
+* gain_4g_db, s11_4g_db, gd_4g_ps (group delay from the source to sq_in at 4 GHz) and
+* pulse_gain_db (the monocycle's energy gain). lna_ac.txt keeps the columns of the bench
+* before the package, so its v(sq_in) is against board ground (0.04 dB from the rows' gain
+* in the band at typ and slow_hot, scratch comparison of the run of 2026-12-21).
 * Stability: the two-port from RFIN's board side (port 1: rfin to board ground) to the
 * squarer's input (port 2: sq_in to the macro's VSS), the squarer, package and supply
 * network inside it. Two AC sweeps from 0.1 to 20 GHz, 100 points a decade: (a) driven by

@@ -282,8 +282,10 @@ def netlist_mark(bench, folder):
     cells, extracted = cells_of(folder)
     for benches, mark in ((RTL_BENCHES, "RTL"), (FLOW_BENCHES, "layout"), (KIT_CELL_BENCHES, "schematic")):
         if bench in benches:
-            if cells:
-                raise ValueError(f"{folder}: the {bench} bench's run holds cells {cells}")
+            # the kit's standard cells (sg13g2_*) are what a kit-cell bench simulates
+            ours = [c for c in cells if not (bench in KIT_CELL_BENCHES and c.startswith("sg13g2_"))]
+            if ours:
+                raise ValueError(f"{folder}: the {bench} bench's run holds cells {ours}")
             return mark
     if not cells:
         raise ValueError(f"{folder}: no cells in cells.spice")

@@ -254,6 +254,15 @@ def test_the_flow_and_the_kit_cells_alone_get_their_marks(tmp_path):
     (tmp_path / "flow" / "cells.spice").write_text(MIXED_CELLS)
     with pytest.raises(ValueError, match="holds cells"):
         ds.netlist_mark("flow", tmp_path / "flow")
+    # the kit's cells, as signoff lists them for the logic_power bench, keep its mark; a cell of
+    # ours there stops it
+    (tmp_path / "logic_power" / "cells.spice").write_text(
+        "* sg13g2_inv_1\n.subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
+    assert ds.netlist_mark("logic_power", tmp_path / "logic_power") == "schematic"
+    (tmp_path / "logic_power" / "cells.spice").write_text(
+        "* sg13g2_inv_1\n.subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n" + MIXED_CELLS)
+    with pytest.raises(ValueError, match="holds cells"):
+        ds.netlist_mark("logic_power", tmp_path / "logic_power")
 
 
 def test_the_controller_is_read_from_autir_rx_s_instance(tmp_path):

@@ -295,12 +295,12 @@ def netlist_mark(bench, folder):
 def check_mark(mark, netlist, what, bench=None):
     """values.csv's netlist column against the mark from the run folder: configured is the
     netlists as configured (extractions where a cell is drawn), schematic that some cell
-    ran on its schematic. A bench that lists no cell of ours (the kit cells alone, the flow)
-    runs as configured."""
+    ran on its schematic. A bench that lists no cell of ours runs as configured (the flow), or
+    on the kit cells' SPICE netlists, which signoff calls schematic (the kit cells alone)."""
     ok = {"extracted": ("extracted", "configured"), "schematic": ("schematic",),
           "RTL": ("configured",), "layout": ("configured",), "model": NETLISTS}[mark]
     if bench in KIT_CELL_BENCHES:
-        ok = ("configured",)
+        ok = ("configured", "schematic")
     if netlist not in ok:
         raise ValueError(f"{what}: values.csv says {netlist}, the run folder's cells say {mark}")
 
@@ -855,7 +855,9 @@ def build(run, out, run_name, allowed, here):
             at[c] = (figs[fig], netlist_mark(bench, folder))
         if not at:
             raise Missing(f"bench {bench}: no run at a corner of {names}")
-        further.append((bench, fig, unit, what.format(controller=controller_text(run, bench)), at))
+        if "{controller}" in what:
+            what = what.format(controller=controller_text(run, bench))
+        further.append((bench, fig, unit, what, at))
 
     # the model's own figures
     model = {}

@@ -2,11 +2,12 @@
 ideal energy detector's (NF 5 dB, 1 ns window) for reference.
 
 Run by `make ber` after `signoff sim signoff/autir.toml ber --corner ...`:
-    python3 model/plot_ber.py RUNS_DIR doc/ber.png [DATE]
+    python3 model/plot_ber.py RUNS_DIR doc/ber.png [RUN]
 RUNS_DIR holds one folder a corner, each with the ber bench's ber_curve.txt (amp_mv,
 ber_model, ber_ideal_energy_detector). The ideal energy detector's curve is drawn from its
 closed form (model/ber.py) from 0.3 mV, where it reaches 1e-3 below the sweep's 1 mV. The
-figure is generated: its title names the bench and the date of the run. Exits non-zero
+figure is generated: its title names the bench and the run (RUN, by default "signoff sim,
+DATE" with today's date). Exits non-zero
 when a corner's curve is missing.
 """
 import datetime
@@ -31,7 +32,7 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     runs, png = Path(argv[0]), Path(argv[1])
-    date = argv[2] if len(argv) == 3 else datetime.date.today().isoformat()
+    run = argv[2] if len(argv) == 3 else f"signoff sim, {datetime.date.today().isoformat()}"
     fig, ax = plt.subplots(figsize=(6.6, 3.6), dpi=100)
     for corner in CORNERS:
         path = runs / corner / "ber_curve.txt"
@@ -51,7 +52,7 @@ def main(argv):
     ax.set_ylim(FLOOR, 1)
     ax.set_xlabel("pulse amplitude, available peak (mV)")
     ax.set_ylabel("bit error rate")
-    ax.set_title(f"AUTIR model BER (bench ber, signoff sim, {date})", fontsize=9)
+    ax.set_title(f"AUTIR model BER (bench ber, {run})", fontsize=9)
     ax.grid(True, which="both", lw=0.3)
     ax.set_xticks([0.3, 0.5, 1, 2, 5, 10, 20])
     ax.set_xticklabels(["0.3", "0.5", "1", "2", "5", "10", "20"])

@@ -7,11 +7,10 @@ error-free reception from 10 mV peak over corners and mismatch. It runs from one
 on sg13_lv MOS, wakes and calibrates its own offset after EN, and draws microamps in
 power-down. Circuits are hand-written SPICE, the calibration controller is SystemVerilog.
 
-This is the second cut: an integrator that integrates (a folded
-cascode into isolated integration capacitors), every row at every corner and mismatch seed
-with the pulse centred in the gate, one threshold for all, and the LNA core and the squarer
-drawn in Magic Tcl, checked and extracted. The model, the BER sweep, the controller through
-the flow and the datasheet come next; what is open is listed in `signoff/pending`.
+This is the third cut: the behavioural model and its BER sweep, the controller through the
+OpenROAD flow (its routed layout checked as a cell), the synthesised controller on
+transistors in power-down, and the datasheet (`doc/datasheet.md`, generated). What is open,
+the specification's rows that have no bench yet among them, is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -37,23 +36,21 @@ RFIN --[band-pass LC ladder]--[lna_core]--sq_in--[squarer]==iop/ion==[integrator
 
 ## Results
 
-All figures below come from one run: `bash .ci/run` on a fresh clone of commit 8471d30 on
-2026-12-21 (the "CI run", 5358 s, exit status 2): its `signoff run signoff/autir.toml -j 8`
-ended **SIGNOFF FAIL** on one item, and beside it `signoff run signoff/autir_cal.toml` (the
-controller's routed layout) ended SIGNOFF PASS; the drawn cells' configurations did not run
-after the failure. The failing item: in the mismatch bench at slow_hot, seed 10, ngspice found
-no operating point (gmin stepping, source stepping and the transient operating point all
-failed), so the row mismatch_errors_weak got no value; the other nine seeds decided every
-window right. Since then `benches/mc.sp` puts a 1 Tohm shunt on every node
-(`notes/mc-seed-operating-point.md`): `signoff sim signoff/autir.toml mc` at 73990c5 gave 0
-wrong decisions in each of the 10 seeds at slow_hot (codes 27 to 36, margins 30.6 to 42.7
-sigma for a '1', 22.0 to 24.4 for a '0') and of the 30 at typ (the same codes and margins as
-the CI run's). The whole CI was not rerun after that change. Every other row was met and all
-four planted faults were caught. Corners: typ (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V,
--20 C), slow_hot (ss, 1.08 V, 85 C), fast_hot (ff, 1.32 V, 85 C). The LNA core and the squarer
-are simulated extracted (Magic, capacitance only, parallel fingers merged into one device);
-the integrator, trim DAC, comparator and bias on their schematics (not drawn); the gain, S11
-and NF rows run on the drawn cells alone and are judged extracted.
+All figures below come from one run, the "CI run": `bash .ci/run` on a fresh clone of commit
+ba32c59 on 2026-12-21, with an empty HOME, 8 cores: exit status 0 after 3665 s (61 minutes).
+pytest: 171 passed. `signoff run signoff/autir.toml -j 8` ended **SIGNOFF OPEN** (spec 30 of
+33 items passed, every failing item on the pending list; faults 4 of 4 caught; lock passed);
+beside it `signoff run signoff/autir_cal.toml` (the controller's routed layout) and then
+`signoff/lna_core.toml` and `signoff/squarer.toml` (the drawn cells) each ended SIGNOFF PASS.
+The three open items are rows of the specification whose benches are not built in this cut:
+`power` and `function_typ` read the bench `rx_cells` (the whole macro with the controller on
+transistors), `stability` the bench `bias_loop`. Every bench in this run drives the macro from
+an ideal supply (no package model: listed as `package` in `signoff/pending`). Corners: typ (tt,
+1.2 V, 25 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C), fast_hot (ff, 1.32 V,
+85 C). The LNA core and the squarer are simulated extracted (Magic, capacitance only, parallel
+fingers merged into one device); the integrator, trim DAC, comparator and bias on their
+schematics (not drawn); the gain, S11 and NF rows run on the drawn cells alone and are judged
+extracted.
 
 | row (specification) | limit | typ | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|
@@ -65,8 +62,16 @@ and NF rows run on the drawn cells alone and are judged extracted.
 | mismatch bench, wrong decisions of 8 windows, 30 seeds at typ | 0 | 0 in every seed | | | | met |
 | EN to VALID | <= 300 ns | 253.8 | 253.9 | 253.9 | 253.8 | met |
 | power-down supply current, the controller on transistors | <= 10 uA | | | | 6.24 | met |
-| active power: VDD pin plus the controller on transistors | <= 20 mW | 8.63 (8.52 + 0.105) | 7.28 | 7.43 | 10.00 | met at typ (the row's corner) |
+| active power, rx_cells (the whole macro with the controller on transistors) | <= 20 mW | | | | | not built (pending); rx gives 8.63 mW at typ (8.52 at the VDD pin with the controller in d_cosim, plus 0.105 from the logic_power bench) |
+| bit errors with the controller on transistors, rx_cells | 0 | | | | | not built (pending) |
 | model against transistors, charge at the window's end | <= 15 % | 0.98 | 3.68 | 2.39 | 0.28 | met |
+| the bias replica loop's phase margin, bias_loop | >= 60 deg | | | | | not built (pending) |
+| EN to the LNA's current within 1 % (bias_block) | <= 60 ns | 34.8 | 43.6 | 40.7 | 25.6 | met (schematic) |
+| EN to nb_sq within 1 % (bias_block) | <= 60 ns | 40.5 | 48.5 | 47.0 | 41.3 | met (schematic) |
+| the controller's bench: failed checks | 0 | 0 | | | | met |
+| routed controller, setup / hold slack at the kit's slow Liberty (1.08 V, 125 C), 5 % derate | >= 0 ns | +0.062 / +0.201 | | | | met |
+| the same at the fast Liberty (1.32 V, -40 C), 5 % derate | >= 0 ns | +0.432 / +0.057 | | | | met |
+| the detailed router's DRC count | 0 | 0 | | | | met |
 | stretch: NF at typical | <= 3.5 dB | 1.91 (extracted) | | | | met |
 | stretch: the model's BER reaches 1e-3 at | <= 5 mV | 4.76 | | | | met |
 
@@ -82,36 +87,37 @@ The project's own rows (the architecture's budgets and the design reviews), same
 | int_flatness: least over most kept fraction | >= 0.85 | 0.942 | 0.945 | 0.954 | 0.946 |
 | int_droop: window end to latch | <= 0.05 | 0.0020 | 0.0008 | 0.0008 | 0.0024 |
 | sat_min: smallest Vds - Vdsat on the signal path (sat) | >= 50 mV | 108.1 | 65.0 | 87.3 | 86.7 |
-| mismatch_errors_weak: 10 seeds at slow_hot | 0 | | | 0 in seeds 1 to 9; seed 10 no operating point (0 in all ten with the shunt, signoff sim at 73990c5) | |
-| logic_failures, coarse_recovery: the controller's bench | 0 | 0, 0 | | | |
-| logic_setup_slow / logic_hold_slow: the routed controller, the kit's slow Liberty (1.08 V, 125 C) | >= 0 ns | +0.093 / +0.231 | | | |
-| logic_setup_fast / logic_hold_fast: the kit's fast Liberty (1.32 V, -40 C) | >= 0 ns | +0.445 / +0.069 | | | |
-| logic_drc: the detailed router's DRC count | 0 | 0 | | | |
+| mismatch_errors_weak: 10 seeds at slow_hot | 0 | | | 0 in every seed | |
+| coarse_recovery: the controller's bench | 0 | 0 | | | |
 | logic_spice_current, logic_gate_errors: the committed transistor netlist is the flow's; the final netlist's DOUT errors | 0, 0 | 0, 0 | | | |
 | logic_power: the controller on transistors through rx's data part | <= 0.3 mW | 0.105 | | | |
 | printed: isi_fc, the window after a 70 mV '1' (budget 0.1 fC) | listed miss | 0.21 | 0.64 | 0.40 | 0.20 |
 
 Trim codes after calibration: 28 to 37 over the 30 seeds at typ (margins 76.7 to 89.6 sigma
-for a '1', 22.0 to 25.6 for a '0'), 27 to 36 over the nine slow_hot seeds that ran. VTH is
-0.50 V at every corner and seed (derivation in `benches/rx.sp`; `notes/ber-stretch-threshold.md`).
-The logic_power figure of each corner is added to rx's power_mw by `measure/rx_post.py`
-(rx itself runs the controller through d_cosim: `notes/rx-logic-power.md`); OpenSTA's power
-for the same activity is 0.207 mW at the typical Liberty (flow bench).
+for a '1', 22.0 to 25.6 for a '0'), 27 to 36 over the 10 seeds at slow_hot (30.6 to 42.7 and
+22.0 to 24.4). VTH is 0.50 V at every corner and seed (derivation in `benches/rx.sp`;
+`notes/ber-stretch-threshold.md`). The model's BER (`make ber` on the CI run's clone, the
+four corners, 2026-12-21) reaches 1e-3 at 4.76 mV at typ (the CI run's figure), 3.79 mV at
+slow_cold, 6.17 at slow_hot and 5.99 at fast_hot; the stretch row is judged at typ. In the
+CI run the benches wake and mc converged their operating point only by ngspice's transient
+fallback (listed: `review-operating-point`).
 
 The controller through the flow (flow bench, same run): 276 cells, 3705 um^2 of cells in a
 12616 um^2 outline; CAL and trim[5] drive their pins from an sg13g2_dfrbp_2's Q_N
-(`flow/post_cts.tcl`). Its routed layout as a cell (`signoff run signoff/autir_cal.toml`,
-same run, SIGNOFF PASS): the kit's KLayout DRC deck without violation, LVS of 2294 devices and
-14 ports against the flow's netlist, the controller's power on its extraction 0.121 mW at typ
-with 0 DOUT errors and its latest output 0.474 ns after CLK (bench logic_layout: coupling capacitance grounded,
+(`flow/post_cts.tcl`); OpenSTA's power for rx's activity 0.207 mW at the typical Liberty.
+Its routed layout as a cell (`signoff run signoff/autir_cal.toml`, same run, SIGNOFF PASS):
+the kit's KLayout DRC deck without violation, LVS against the flow's netlist, the extraction,
+and the controller's power on it (bench logic_layout, coupling capacitance grounded:
 `notes/logic-layout-coupling-runtime.md`). On transistors with that wiring the latest output
 comes 0.775 ns after CLK at slow_cold (`signoff sim signoff/autir_cal.toml logic_layout
 --corner slow_cold`, 2026-12-21 at 916a306), past the architecture's 0.7 ns: listed miss
-`logic-output-delay-wiring`. The drawn cells: lna_core 4354 um^2 and squarer 3079 um^2
-(DRC and LVS in their own configurations, CI run of 2026-12-21 at 6b017ec; not rerun in
-this CI run). `doc/review.md` has the design reviews' tests and runs, the window budget and
-the simulation time; `doc/rx_typ.png` the rx bench at typical, and the layouts
-`doc/lna_core_layout.png` and `doc/squarer_layout.png`:
+`logic-output-delay-wiring`. The drawn cells (same run): lna_core 4354 um^2 and squarer
+3079 um^2, each SIGNOFF PASS in its own configuration (DRC, LVS, extraction, its row).
+`doc/datasheet.md` is generated from this run (`make datasheet`, by `measure/datasheet.py` as
+of commit 6390cad: ba32c59's generator with two fixes found on this run, merged into main);
+`doc/review.md` has the design reviews' tests and runs; `doc/rx_typ.png` is the rx bench at
+typical of this run, `doc/ber.png` the `make ber` run above, and `doc/lna_core_layout.png`,
+`doc/squarer_layout.png` the layouts:
 
 ![rx at typical](doc/rx_typ.png)
 

@@ -20,6 +20,18 @@ operating point: `notes/mc-seed-operating-point.md`; with a 1 Tohm shunt on ever
 the mc deck, signoff sim mc at 73990c5 gave 0 wrong decisions in all 10 seeds at slow_hot and
 30 at typ; the whole CI was not rerun).
 
+The CI run of the controller's flow, the model and the datasheet, `bash .ci/run` on a fresh
+clone of commit ba32c59 on 2026-12-21 (the lock's new rows copied in; the flow's timing with
+a 5 % derate), is named "CI run of ba32c59": exit 0 in 3665 s (61 minutes), SIGNOFF OPEN with
+three rows whose benches are not built (power and function_typ: rx_cells; stability:
+bias_loop), faults 4 of 4, the controller's layout and both drawn cells SIGNOFF PASS. Its
+figures of the rows that the earlier runs share are the same to the third digit as the CI
+run of 8471d30 (README, Results); new in it: derated slack +0.062 / +0.201 ns (slow) and
++0.432 / +0.057 ns (fast), model_error 0.98 / 3.68 / 2.39 / 0.28 %, ber_amplitude 4.76 mV
+at typ, mismatch codes 28 to 37 (typ, 30 seeds) and 27 to 36 (slow_hot, 10 seeds, every one
+deciding all windows right with the mc deck's 1 Tohm shunt), the bias block's start-up
+34.8 / 43.6 / 40.7 / 25.6 ns (the LNA's current) and 40.5 / 48.5 / 47.0 / 41.3 ns (nb_sq).
+
 Charges are on C_int, the integration node's capacitance at the latch: the integrator's
 cap_cmim (0.6 pF a side) with the comparator's input and the switches in parallel, which
 each receiving bench measures with a reference charge (0.68 to 0.79 pF over the corners).
@@ -82,7 +94,8 @@ listed miss `logic-noise-tail` (G5).
 
 ## Simulation time
 
-The CI run of 8471d30 took 5358 s (89 minutes) against the architecture's 90: its spec check
+The CI run of ba32c59 took 3665 s (61 minutes); its spec check 2920 s, the faults 701 s,
+and its last 20 minutes the logic_power bench at typ alone. The CI run of 8471d30 took 5358 s (89 minutes) against the architecture's 90: its spec check
 now holds the flow (about 6 minutes), logic_power (22 minutes at typ; it started last, alone at the
 end of the spec check, and it is the last bench in the configuration), pd with the controller's 2,294
 transistors (6.5 minutes), the model's planted fault (the model bench at four corners, two at

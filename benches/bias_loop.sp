@@ -43,24 +43,30 @@ bias loop bench: loop gain and phase margin of the bias block's LNA replica loop
 * Package: the supplies are ideal, as in bias_block; the package model goes between
 * VDDL, VDDB, VDDS (one VDD net at the macro) and the board supply, and on VSS.
 .include spice/lna.spice
+.include benches/package.spice
 
-VDDL vddl 0 {vdd}
-VDDB vddb 0 {vdd}
-VDDS vdds 0 {vdd}
+* the board's supply; the blocks reach it and the board's ground (node 0) through the
+* package's bond wires (benches/package.spice), with the macro's decoupling (spice/supply.spice)
+VBRD brd_vdd 0 {vdd}
+Xpkg brd_vdd brd_rfin vdd vdd_lna vss vss2 rfin package
+Xsup vdd vss vss2 supply
+VDDL vdd_lna vddl 0
+VDDB vdd vddb 0
+VDDS vdd vdds 0
 VEN en 0 {vdd}
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
-Xbias iref en nb_lna nb_sq nb_cmp nb_dac nb_int vddb 0 bias
+Xbias iref en nb_lna nb_sq nb_cmp nb_dac nb_int vddb vss bias
 
-RS rfin 0 50
-XLNA rfin sq_in nb_lna vddl 0 lna
-Xsq sq_in iop ion nb_sq vdds 0 squarer
+RS brd_rfin 0 50
+XLNA rfin sq_in nb_lna vddl vss lna
+Xsq sq_in iop ion nb_sq vdds vss squarer
 VIOP iop 0 0.65
 VION ion 0 0.65
 
 * the test current into k, AC only, and the opening at dr (1 aF until the second run)
-IINJ 0 xbias.k DC 0 AC 1
-CNUL xbias.dr 0 1e-18
+IINJ vss xbias.k DC 0 AC 1
+CNUL xbias.dr vss 1e-18
 
 .control
 set num_threads=1

@@ -5,6 +5,7 @@ CLK cycle from cycle 32 on.
 benches/mc_stimulus.inc: four empty and four 10 mV windows, interleaved, from cycle 28 on.
 benches/rx_late_stimulus.inc: the rx data set from cycle 100 (1 us) on (design review R7).
 benches/sat_stimulus.inc: a 70 mV '1' in each of cycles 2 to 13 (the sat bench's bias shift).
+benches/rx_cells_stimulus.inc: 1010 at 10 mV, then 1010 at 70 mV, from cycle 28 on.
 Each '1' is one monocycle centred OFFSET after its cycle's CLK rising edge; the source is
 50 ohm and swings twice the available voltage.
 Run: python3 benches/gen_rx_stimulus.py  (from the project root)
@@ -42,7 +43,7 @@ OFFSET = 2.21e-9
 NF_DB = 2.36
 NOISE_STEP = 12.5e-12
 NOISE_SIGMA = math.sqrt(4 * 1.380649e-23 * 290.0 * 50.0 * 10 ** (NF_DB / 10) / (2 * NOISE_STEP))
-SEED = {"rx": 1001, "mc": 1002, "rx_late": 1003, "sat": 1004}   # named: "RF noise of bench NAME"
+SEED = {"rx": 1001, "mc": 1002, "rx_late": 1003, "sat": 1004, "rx_cells": 1005}   # named: "RF noise of bench NAME"
 
 SETS = {
     # name: (first data cycle, bits, amplitudes); rx: after VALID (at most 261 ns after EN at 7 ns)
@@ -52,6 +53,10 @@ SETS = {
     "rx_late": (100, prbs7(32, state=0x5A), [0.010] * 16 + [0.070] * 16),
     # the sat bench: a 70 mV '1' every cycle from cycle 2 to 13, for the bias shift (F2)
     "sat": (2, [1] * 12, [0.070] * 12),
+    # rx_cells: the controller on transistors, so as few bits as its row needs: a '1' and a '0'
+    # twice at each amplitude, the '0's right after a '1' (at 70 mV the window after a strong
+    # one), from cycle 28 on (VALID rises at the 27th CLK edge after EN)
+    "rx_cells": (28, [1, 0, 1, 0, 1, 0, 1, 0], [0.010] * 4 + [0.070] * 4),
 }
 
 

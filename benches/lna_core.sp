@@ -15,22 +15,29 @@ LNA core bench: gain from the available voltage and S11 over 3.1 to 5.0 GHz, fix
 * 3.1 to 5.0 GHz), gain_4g_db, s11_4g_db and gd_4g_ps.
 * Figures printed here: idd_lna_ma (the LNA's supply pin at the operating point), vsq_dc_v.
 .include spice/lna.spice
+.include benches/package.spice
+.include spice/supply.spice
 
-VDDL vddl 0 {vdd}
-VDDS vdds 0 {vdd}
+* the board's supply; the blocks reach it and the board's ground (node 0) through the
+* package's bond wires (benches/package.spice), with the macro's decoupling (spice/supply.spice)
+VBRD brd_vdd 0 {vdd}
+Xpkg brd_vdd rfin vdd vdd_lna vss vss2 rfin_pad package
+Xsup vdd vss vss2 supply
+VDDL vdd_lna vddl 0
+VDDS vdd vdds 0
 * bias feed: an ideal 100 uA from vdd into nb_lna, as the bias block's typical current
 INBL vdds nb_lna 100u
 
 VS vs 0 dc 0 ac 1
 RS vs rfin 50
 
-XLNA rfin sq_in nb_lna vddl 0 lna
+XLNA rfin_pad sq_in nb_lna vddl vss lna
 CSQ sq_in 0 89f
 
 .control
 set num_threads=1
 op
-let idd_lna_ma = -i(vddl)*1e3
+let idd_lna_ma = i(vddl)*1e3
 let vsq_dc_v = v(sq_in)
 print idd_lna_ma vsq_dc_v
 ac lin 701 1e9 8e9

@@ -33,9 +33,9 @@ AUTIR rx: wake-up, calibration, then 16 PRBS bits at 10 mV and 16 at 70 mV on tr
 * Figures (measure/rx_post.py, run by signoff as this bench's post): errors_10mv and
 * errors_70mv (DOUT sampled mid-cycle after the register edge that follows each window; a
 * missing decision - VALID low, or DOUT between 10% and 90% of VDD - counts as an error),
-* power_mw (VDD pin, data part, plus the controller's share, which d_cosim does not draw:
-* the logic_power bench's figure at the corner, added by measure/rx_post.py; power_vdd_mw
-* and logic_power_mw print the two parts), t_valid_ns (EN to VALID at 50%), c_int_ff
+* power_vdd_mw (the board supply into both VDD pads over the data part, with the controller
+* in d_cosim, which draws nothing: the whole macro's power is rx_cells'), supply_ripple_mv
+* (VDD - VSS at the macro, peak to peak over the data part), t_valid_ns (EN to VALID at 50%), c_int_ff
 * (below), q10_fc (mean vip - vin at the latch over 10 mV '1' windows less the mean over
 * empty ones, as charge on C_int), q_th_fc (minus the mean over empty 10 mV-set windows: the
 * threshold's effective charge, residual included), q1_min_fc, q0_max_fc, margin1_sigma (the
@@ -46,9 +46,13 @@ AUTIR rx: wake-up, calibration, then 16 PRBS bits at 10 mV and 16 at 70 mV on tr
 * other empty windows; design review F3), cm_end_v (window-end common mode), trim_code.
 .include $ROOT/spice/lna.spice
 .include $ROOT/spice/autir_rx.spice
+.include $ROOT/benches/package.spice
 .include $ROOT/benches/rx_stimulus.inc
 
-Vdd vdd 0 {vdd}
+* the board's supply; the macro's pads reach it and the board's ground (node 0) through the
+* package's bond wires (benches/package.spice)
+Vdd brd_vdd 0 {vdd}
+Xpkg brd_vdd brd_rfin vdd vdd_lna vss vss2 rfin package
 Vclk clk 0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
 Vgate gate 0 PULSE(0 {vdd} 1.5n 50p 50p 0.95n 10n)
 Ven en 0 PWL(0 0 7n 0 7.05n {vdd})
@@ -60,9 +64,9 @@ Vhalf vhalf 0 {vdd / 2}
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
 * RF source: open-circuit PWL with its seeded noise (rx_stimulus.inc), 50 ohm
-Rs rf_open rfin 50
+Rs rf_open brd_rfin 50
 
-Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.73u n_samp=0.27u
+Xrx vdd vdd_lna vss vss2 rfin iref en clk gate vth dout valid autir_rx n_white=0.73u n_samp=0.27u
 * C_int, the integration node's capacitance at the latch (the integrator's cap_cmim with the
 * comparator's input and the switches in parallel on vip/vin): a reference charge of 50 fC
 * (large against the windows' noise) put on vip/vin in the hold of the empty window of cycle 29 (at 294.0 ns, after the window and
@@ -71,7 +75,7 @@ Vqr qr 0 PWL(0 0 293.995n 0 294.005n 1 294.015n 1 294.025n 0)
 Bqrp 0 xrx.vip I = 50f / 20p * v(qr) / 2
 Bqrn xrx.vin 0 I = 50f / 20p * v(qr) / 2
 
-.save v(vhalf) v(gate) v(xrx.xint.phi) v(vdd) v(en) v(clk) v(valid) v(dout) v(rfin) v(xrx.sq_in) v(xrx.vip) v(xrx.vin) v(xrx.cmp) i(Vdd)
+.save v(brd_vdd) v(vhalf) v(gate) v(xrx.xint.phi) v(vdd) v(vss) v(en) v(clk) v(valid) v(dout) v(rfin) v(xrx.sq_in) v(xrx.vip) v(xrx.vin) v(xrx.cmp) i(Vdd)
 .save v(xrx.t0) v(xrx.t1) v(xrx.t2) v(xrx.t3) v(xrx.t4) v(xrx.t5)
 .tran 10p 690n 0 50p
 
@@ -92,10 +96,14 @@ print t_gate_switch_ps
 let vd = v(xrx.vip) - v(xrx.vin)
 let vcm = (v(xrx.vip) + v(xrx.vin)) / 2
 let idd = i(Vdd)
+let vsup = v(vdd) - v(vss)
+* the board supply's voltage, for the power figure (measure/rx_post.py)
+meas tran v_board avg v(brd_vdd) from=320n to=640n
+print v_board
 * waveforms for measure/rx_post.py on a 10 ps grid (the latch samples sit in flat parts)
-linearize v(en) v(valid) v(dout) vd vcm idd v(vdd) v(xrx.t5) v(xrx.t4) v(xrx.t3) v(xrx.t2) v(xrx.t1) v(xrx.t0) v(rfin) v(xrx.sq_in)
+linearize v(en) v(valid) v(dout) vd vcm idd vsup v(xrx.t5) v(xrx.t4) v(xrx.t3) v(xrx.t2) v(xrx.t1) v(xrx.t0) v(rfin) v(xrx.sq_in)
 set wr_singlescale
 set wr_vecnames
-wrdata rx_wave.txt v(en) v(valid) v(dout) vd vcm idd v(vdd) v(xrx.t5) v(xrx.t4) v(xrx.t3) v(xrx.t2) v(xrx.t1) v(xrx.t0) v(rfin) v(xrx.sq_in)
+wrdata rx_wave.txt v(en) v(valid) v(dout) vd vcm idd vsup v(xrx.t5) v(xrx.t4) v(xrx.t3) v(xrx.t2) v(xrx.t1) v(xrx.t0) v(rfin) v(xrx.sq_in)
 .endc
 .end

@@ -14,8 +14,13 @@ AUTIR sat: the smallest Vds - Vdsat on the squarer's and integrator's signal pat
 *   sat_min_mv    the smaller of the two (row sat_min, at least 50 mV at every corner)
 * The device of each minimum is echoed by name. The gates' shifts are printed (mV).
 .include $ROOT/spice/lna.spice
+.include $ROOT/benches/package.spice
 .include $ROOT/benches/sat_stimulus.inc
-Vdd vdd 0 {vdd}
+* the board's supply; the blocks reach it and the board's ground (node 0) through the
+* package's bond wires (benches/package.spice), with the macro's decoupling (spice/supply.spice)
+VBRD brd_vdd 0 {vdd}
+Xpkg brd_vdd brd_rfin vdd vdd_lna vss vss2 rfin package
+Xsup vdd vss vss2 supply
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
 Ven en 0 {vdd}
@@ -25,13 +30,13 @@ Vdump dump 0 PULSE(0 {vdd} 6n 50p 50p 3.95n 10n)
 Vcal cal 0 0
 Vt5 t5 0 {vdd}
 Vt0 tlo 0 0
-Rs rf_open rfin 50
-Xbias iref en nb_lna nb_sq nb_cmp nb_dac nb_int vdd 0 bias
-Rcmp nb_cmp 0 20k
-Xlna rfin sq_in nb_lna vdd 0 lna
-Xsq sq_in iop ion nb_sq vdd 0 squarer
-Xint iop ion vip vin gate dump nb_int vdd 0 integrator
-Xdac tlo tlo tlo tlo tlo t5 cal gate iop ion nb_dac vdd 0 trim_dac
+Rs rf_open brd_rfin 50
+Xbias iref en nb_lna nb_sq nb_cmp nb_dac nb_int vdd vss bias
+Rcmp nb_cmp vss 20k
+Xlna rfin sq_in nb_lna vdd_lna vss lna
+Xsq sq_in iop ion nb_sq vdd vss squarer
+Xint iop ion vip vin gate dump nb_int vdd vss integrator
+Xdac tlo tlo tlo tlo tlo t5 cal gate iop ion nb_dac vdd vss trim_dac
 * the second operating point's forced gates
 Vf1 f1 0 0
 Vf2 f2 0 0

@@ -19,20 +19,27 @@ Squarer bench: charge of a 10 mV pulse through the LNA into iop/ion held at the 
 *   isq_ma      the squarer's current at rest (into iop and ion)
 *   vsq_dc_v    sq_in's DC level
 .include $ROOT/spice/lna.spice
+.include $ROOT/benches/package.spice
+.include $ROOT/spice/supply.spice
 .include $ROOT/spice/bias.spice
 
-VDDL vddl 0 {vdd}
-VDDB vddb 0 {vdd}
-VDDS vdds 0 {vdd}
+* the board's supply; the blocks reach it and the board's ground (node 0) through the
+* package's bond wires (benches/package.spice), with the macro's decoupling (spice/supply.spice)
+VBRD brd_vdd 0 {vdd}
+Xpkg brd_vdd brd_rfin vdd vdd_lna vss vss2 rfin package
+Xsup vdd vss vss2 supply
+VDDL vdd_lna vddl 0
+VDDB vdd vddb 0
+VDDS vdd vdds 0
 VEN en 0 {vdd}
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
-Xbias iref en nb_lna nb_sq nb_cmp nb_dac nb_int vddb 0 bias
+Xbias iref en nb_lna nb_sq nb_cmp nb_dac nb_int vddb vss bias
 
 Bs vs 0 V = 0.02 / 0.4289 * ((time - 2n) / 56p) * exp(-((time - 2n) / 56p)^2)
-RS vs rfin 50
-XLNA rfin sq_in nb_lna vddl 0 lna
-Xsq sq_in iop ion nb_sq vdds 0 squarer
+RS vs brd_rfin 50
+XLNA rfin sq_in nb_lna vddl vss lna
+Xsq sq_in iop ion nb_sq vdds vss squarer
 VIOP iop 0 {vdd - 0.3}
 VION ion 0 {vdd - 0.3}
 

@@ -23,8 +23,12 @@ AUTIR wake: EN to VALID, calibration on empty windows, then 12 empty windows
 * (design review R7). The review decks in benches/review/ measure it.
 .include $ROOT/spice/lna.spice
 .include $ROOT/spice/autir_rx.spice
+.include $ROOT/benches/package.spice
 
-Vdd vdd 0 {vdd}
+* the board's supply; the macro's pads reach it and the board's ground (node 0) through the
+* package's bond wires (benches/package.spice)
+Vdd brd_vdd 0 {vdd}
+Xpkg brd_vdd brd_rfin vdd vdd_lna vss vss2 rfin package
 Vclk clk 0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
 Vgate gate 0 PULSE(0 {vdd} 1.5n 50p 50p 0.95n 10n)
 Ven en 0 PWL(0 0 7n 0 7.05n {vdd})
@@ -33,9 +37,9 @@ Vth vth 0 0
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
 * RF source at 0 V, 50 ohm, and its seeded noise as a Norton current (as in rx)
-Rs rfin 0 50
+Rs brd_rfin 0 50
 
-Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.73u n_samp=0.27u
+Xrx vdd vdd_lna vss vss2 rfin iref en clk gate vth dout valid autir_rx n_white=0.73u n_samp=0.27u
 * C_int, the integration node's capacitance at the latch (the integrator's cap_cmim with the
 * comparator's input and the switches in parallel on vip/vin): a reference charge of 50 fC
 * (large against the windows' noise) put on vip/vin in the hold of the empty window of cycle 40 (at 404.0 ns, after the window and

@@ -36,7 +36,7 @@ in its first line: ITEM is model (the model bench's rows and figures), ber (the 
 rows and figures and doc/ber.png) or nf_curve (the noise bench's noise_sweep.txt, which the
 noise bench writes since its sweep was added). A row whose bench the configuration does not
 hold yet is written as not built yet when the pending list names it (autir:spec:ROW), and
-stops the script otherwise.
+stops the script otherwise (the run's report must hold each such row failed and pending).
 """
 import argparse
 import csv
@@ -71,8 +71,10 @@ BAND = (3.1e9, 5.0e9)
 # them: direction, domain and what each does. Every port of the subcircuit needs a row here
 # and every row a port, or the script stops.
 PINS = {
-    "vdd": ("VDD", "supply", "power", "1.2 V (1.08 to 1.32 V); one supply for analog and logic"),
+    "vdd": ("VDD", "supply", "power", "1.2 V (1.08 to 1.32 V); one supply for analog and logic, every block but the LNA"),
+    "vdd_lna": ("VDD_LNA", "supply", "power", "the same supply, the LNA's own pad and bond wire, decoupled beside the LNA's core"),
     "vss": ("VSS", "supply", "ground", "0 V"),
+    "vss2": ("VSS2", "supply", "ground", "0 V, a second ground pad and bond wire, joined to VSS on the macro"),
     "rfin": ("RFIN", "in", "RF", "RF input for a 50 ohm source; DC-blocked by the ladder's series capacitor"),
     "iref": ("IREF", "in", "analog (current)", "50 uA from a reference on its own supply; opened in power-down"),
     "en": ("EN", "in", "digital, asynchronous", "high: bias on, calibrate, receive; low: power-down and logic reset"),
@@ -95,9 +97,9 @@ FURTHER = [
     ("int_weight", "c_int_ff", "fF", "integration node's capacitance at the latch"),
     ("int_weight", "lsb_fc", "fC", "trim DAC step as charge on the integration node"),
     ("int_weight", "kept_spread", "", "kept fraction of a charge spread over the window"),
-    ("rx", "power_mw", "mW", "active power while receiving ({controller})"),
-    ("rx", "power_vdd_mw", "mW", "the VDD pin's part of it (controller as d_cosim)"),
-    ("rx", "logic_power_mw", "mW", "the controller's part of it, from the logic_power bench (the flow's netlist on transistors, rx's activity)"),
+    ("rx", "power_vdd_mw", "mW", "power into the VDD pads while receiving ({controller})"),
+    ("rx", "supply_ripple_mv", "mV", "VDD - VSS at the macro, peak to peak over the data part ({controller})"),
+    ("rx_cells", "supply_ripple_mv", "mV", "the same with the controller on transistors"),
     ("rx", "q_th_fc", "fC", "threshold's effective charge at VTH, calibration residual included"),
     ("rx", "residual_fc", "fC", "calibrated decision level (VTH at 0 V after the data)"),
     ("rx", "trim_code", "", "final trim code"),
@@ -190,18 +192,19 @@ def config_benches(root):
     return {b["name"] for b in top.get("bench", [])}
 
 
-def unbuilt_benches(rows, benches, pending):
-    """The benches that rows read but the configuration does not hold, where every row that
-    reads one stands on the pending list as autir:spec:ROW (not built yet): their rows are
-    written as not built. A row whose bench is missing and not listed stops the script."""
-    keys = {k for k, _ in pending}
+def unbuilt_benches(rows, benches, report):
+    """The benches that rows read but the run's configuration does not hold, where the run
+    judged every row that reads one failed and on its pending list (not built yet): their
+    rows are written as not built. A row whose bench is missing otherwise stops the script."""
+    items = {i["name"]: i for i in report["checks"]["spec"]["items"]}
     out = set()
     for bench in {r["bench"] for r in rows} - set(benches):
         names = [r["name"] for r in rows if r["bench"] == bench]
-        unlisted = [n for n in names if f"autir:spec:{n}" not in keys]
+        unlisted = [n for n in names if n not in items or items[n]["status"] == "pass"
+                    or not items[n].get("pending")]
         if unlisted:
-            raise Missing(f"bench {bench}: not in signoff/autir.toml, and its rows {', '.join(unlisted)} "
-                          "are not on signoff/pending")
+            raise Missing(f"bench {bench}: not in signoff/autir.toml, and the run's report has its rows "
+                          f"{', '.join(unlisted)} neither failed nor pending")
         out.add(bench)
     return out
 
@@ -613,7 +616,7 @@ def plot_int_weight(figs, row_kept, path, run_name, mark):
     plt.close(fig)
 
 
-RX_NAMES = ["en", "valid", "dout", "vd", "vcm", "idd", "vdd", "t5", "t4", "t3", "t2", "t1", "t0", "rfin", "sq_in"]
+RX_NAMES = ["en", "valid", "dout", "vd", "vcm", "idd", "vsup", "t5", "t4", "t3", "t2", "t1", "t0", "rfin", "sq_in"]
 WAKE_NAMES = ["en", "valid", "vdd", "vd", "t5", "t4", "t3", "t2", "t1", "t0", "cal"]
 
 
@@ -743,7 +746,7 @@ def controller_text(run, bench):
     """How a bench's runs hold the calibration controller, read from the instance of autir_rx
     in the decks of its run folders, which must agree: as the flow's netlist of kit cells
     (autir_rx cells=1) or through d_cosim (its logic draws nothing from VDD). rx's post script
-    adds the logic_power bench's figure to power_mw (the rx bench's logic_power_mw)."""
+    """
     kinds = set()
     for folder in sorted((run / "spec" / bench).iterdir()):
         deck = (folder / "run.sp").read_text(errors="replace")
@@ -755,11 +758,7 @@ def controller_text(run, bench):
         raise ValueError(f"bench {bench}: the controller is on transistors in some runs and not in others")
     if kinds.pop():
         return "the controller's logic on transistors included: the flow's netlist of kit cells"
-    text = "the controller runs as d_cosim and draws nothing from VDD"
-    if bench == "rx":
-        text = ("the VDD pin with the controller as d_cosim, plus the controller's logic on transistors "
-                "at the same activity: the logic_power bench's figure at the corner, added by rx's post script")
-    return text
+    return "the controller runs as d_cosim and draws nothing from VDD"
 
 
 # --- the run's name ------------------------------------------------------------------------
@@ -827,7 +826,7 @@ def build(run, out, run_name, allowed, here):
     run_name = run_name or default_run_name(run, root)
     names = [c["name"] for c in corners]
     pending = pending_rows(here / "signoff" / "pending")
-    unbuilt = unbuilt_benches(rows, config_benches(root), pending)
+    unbuilt = unbuilt_benches(rows, config_benches(root), report)
 
     # every row, summarised; the model's and ber's may be missing only when allowed, and the
     # rows of a bench not built yet only when the pending list names each
@@ -1001,7 +1000,7 @@ def build(run, out, run_name, allowed, here):
     if summary["power"] is not None:
         active = f"Active power {fmt(summary['power']['min'][0])} mW at typ ({controller_text(run, by_name['power']['bench'])})"
     else:
-        rx_power = next(at for b, f, _, _, at in further if (b, f) == ("rx", "power_mw"))
+        rx_power = next(at for b, f, _, _, at in further if (b, f) == ("rx", "power_vdd_mw"))
         active = (f"Active power: the specification's row reads the bench {by_name['power']['bench']}, not built "
                   f"yet; the rx bench gives {fmt(rx_power['typ'][0])} mW at typ ({controller_text(run, 'rx')})")
     L.append(f"- {active}; "
@@ -1040,6 +1039,9 @@ def build(run, out, run_name, allowed, here):
     L.append(f"Supply {fmt(min(vdds))} to {fmt(max(vdds))} V, {fmt(min(temps))} to {fmt(max(temps))} C. "
              "The benches drive the pins as follows (the rx bench's deck at typ, as run):")
     L.append("")
+    L.append("- Package: every pad (VDD, VDD_LNA, VSS, VSS2 and RFIN) reaches the board through its own bond "
+             "wire, 1 nH in series with 0.2 ohm, from an ideal board supply with no decoupling at the macro but "
+             "its own (benches/package.spice); every bench with the LNA powers the macro so.")
     L.append(f"- CLK: {fmt(1e-6 / clk['period'])} MHz, {fmt(clk['rise'] * 1e12)} ps edges, rising at "
              f"{fmt(clk['delay'] * 1e9)} ns; the comparator latches at its fall.")
     L.append(f"- GATE: high from {fmt(gate['delay'] * 1e9)} ns after each CLK rise for "

@@ -1,8 +1,9 @@
 """Post script of the rx bench: reads rx_wave.txt from the run folder and prints figures.
 
 Run by signoff after each rx run (cwd: the project's root, run folder in $SIGNOFF_DIR).
-Figures: errors_10mv, errors_70mv, power_mw (the VDD pin's power_vdd_mw plus the controller's
-logic_power_mw, below), t_valid_ns, c_int_ff, q10_fc, q_th_fc,
+Figures: errors_10mv, errors_70mv, power_vdd_mw (the board supply into the VDD pads over the
+data part; the controller runs in d_cosim and draws nothing), supply_ripple_mv (VDD - VSS at
+the macro, peak to peak over the data part), t_valid_ns, c_int_ff, q10_fc, q_th_fc,
 q1_min_fc, q0_max_fc, residual_fc, margin1_sigma, margin0_sigma, isi_fc, trim_code,
 cm_end_v. See
 benches/rx.sp.
@@ -17,19 +18,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import decisions as d  # noqa: E402
 
-NAMES = ["en", "valid", "dout", "vd", "vcm", "idd", "vdd", "t5", "t4", "t3", "t2", "t1", "t0", "rfin", "sq_in"]
+NAMES = ["en", "valid", "dout", "vd", "vcm", "idd", "vsup", "t5", "t4", "t3", "t2", "t1", "t0", "rfin", "sq_in"]
 FIRST = 32          # first data cycle (benches/gen_rx_stimulus.py)
 # sigma_n, one window's noise as charge on C_int at the latch: the largest of the four
 # corners in the bbnoise bench (slow_hot, 0.449 fC on the integration node, bbnoise run of
 # 2026-12-21); every corner's margins are counted in it, the conservative choice
 SIGMA_N_FC = 0.449
-# The controller's share of power_mw (notes/rx-logic-power.md): rx runs the controller through
-# d_cosim, which draws nothing from VDD, so power_mw is the VDD pin's average (power_vdd_mw)
-# plus the logic_power bench's logic_power_mw at the same corner: the flow's netlist on
-# transistors alone, through a calibration and rx's 32 data bits, over the same cycles
-# (signoff sim logic_power at each corner, 2026-12-21, on the netlist whose cal and trim[5]
-# registers drive their pins from Q_N; renew these with the netlist).
-LOGIC_POWER_MW = {"typ": 0.10506, "slow_cold": 0.081868, "slow_hot": 0.081381, "fast_hot": 0.14091}
 
 
 def expected_bits(name="rx"):
@@ -45,18 +39,18 @@ def main(argv):
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     w = d.read_wrdata(run / "rx_wave.txt", NAMES)
     t = w["en"][0]
-    vdd = float(np.median(w["vdd"][1]))
+    vdd = float(np.median(w["vsup"][1]))
     bits = expected_bits(stimulus)
     got = d.decisions(t, w["dout"][1], w["valid"][1], vdd, first, len(bits))
     errors_10mv = d.count_errors(bits[:16], got[:16])
     errors_70mv = d.count_errors(bits[16:], got[16:])
     t_en = d.crossing(t, w["en"][1], vdd / 2)
     t_valid = d.crossing(t, w["valid"][1], vdd / 2, after=t_en)
-    power_vdd_mw = -d.average(t, w["idd"][1], first * 10e-9, (first + 32) * 10e-9) * vdd * 1e3
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if LOGIC_POWER_MW.get(corner) is None:
-        raise ValueError(f"no logic_power figure for the corner '{corner}'")
-    logic_power_mw = LOGIC_POWER_MW[corner]
+    # the board supply's power (its own voltage, the bond wires' loss included) over the data part
+    data = (t >= first * 10e-9) & (t <= (first + 32) * 10e-9)
+    v_board = d.deck_figure(run / "run.log", "v_board")
+    power_vdd_mw = -d.average(t, w["idd"][1], first * 10e-9, (first + 32) * 10e-9) * v_board * 1e3
+    ripple_mv = float(np.ptp(w["vsup"][1][data])) * 1e3
     c_int = d.deck_figure(run / "run.log", "c_int_ff") * 1e-15
     q = d.window_charge_fc(t, w["vd"][1], first, 16, c_int=c_int)
     b = bits[:16]
@@ -79,9 +73,8 @@ def main(argv):
     figures = {
         "errors_10mv": errors_10mv,
         "errors_70mv": errors_70mv,
-        "power_mw": power_vdd_mw + logic_power_mw,
         "power_vdd_mw": power_vdd_mw,
-        "logic_power_mw": logic_power_mw,
+        "supply_ripple_mv": ripple_mv,
         "t_valid_ns": (t_valid - t_en) * 1e9,
         "c_int_ff": c_int * 1e15,
         "q10_fc": q1.mean() - q0.mean(),

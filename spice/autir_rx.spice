@@ -7,9 +7,14 @@
 * cells (about 1.0 ns at typical) after the CLK falling edge, when the comparator has
 * latched, and falls with the next CLK rising edge, well before GATE (1.5 ns or later).
 * (the benches include spice/lna.spice before this file)
+* Supply pads (architecture, Supply and package): vdd and vss feed every block but the LNA
+* and join, on the macro, the second ground pad vss2 and the macro's decoupling (spice/supply.spice:
+* its capacitance and damping leg); vdd_lna is the LNA's own supply pad, decoupled beside
+* the core (spice/lna.spice), so that the LNA's drain and cascode loop closes on the macro and
+* the logic's and integrator's switching stays off its load and cascode gate.
 * The controller as kit cells (generated from the flow's netlist), for the variant cells=1:
 .include $ROOT/spice/autir_cal_cells.spice
-.subckt autir_rx vdd vss rfin iref en clk gate vth dout valid n_white=0 n_samp=0 i_os=0 cells=0
+.subckt autir_rx vdd vdd_lna vss vss2 rfin iref en clk gate vth dout valid n_white=0 n_samp=0 i_os=0 cells=0
 * n_white, n_samp: bench noise only (design review R1). ngspice transients carry no device
 * noise, so the receiving benches inject seeded gaussian currents at iop and ion, sized by
 * the bbnoise bench: n_white (A, one value per 250 ps: the window's white noise) and
@@ -34,7 +39,8 @@ Xdump dump clk_g clk_d3 vdd vss sg13g2_nor2_1
 
 * --- analog chain -------------------------------------------------------------------
 Xbias iref en nb_lna nb_sq nb_cmp nb_dac nb_int vdd vss bias
-Xlna rfin sq_in nb_lna vdd vss lna
+Xlna rfin sq_in nb_lna vdd_lna vss lna
+Xsup vdd vss vss2 supply
 Xsq sq_in iop ion nb_sq vdd vss squarer
 Xint iop ion vip vin gate_g dump nb_int vdd vss integrator
 Xdac t0 t1 t2 t3 t4 t5 cal gate_g iop ion nb_dac vdd vss trim_dac

@@ -197,9 +197,9 @@ def test_sources_of_a_deck():
 
 
 def test_the_macros_ports_leave_its_parameters_out():
-    text = ".subckt autir_rx vdd vss rfin iref en clk gate vth dout valid n_white=0 i_os=0\n"
-    assert ds.subckt_ports(text, "autir_rx") == ["vdd", "vss", "rfin", "iref", "en", "clk", "gate", "vth",
-                                                 "dout", "valid"]
+    text = ".subckt autir_rx vdd vdd_lna vss vss2 rfin iref en clk gate vth dout valid n_white=0 i_os=0\n"
+    assert ds.subckt_ports(text, "autir_rx") == ["vdd", "vdd_lna", "vss", "vss2", "rfin", "iref", "en", "clk",
+                                                 "gate", "vth", "dout", "valid"]
     assert set(ds.subckt_ports(text, "autir_rx")) == set(ds.PINS)
 
 
@@ -274,24 +274,30 @@ def test_the_controller_is_read_from_autir_rx_s_instance(tmp_path):
         (folder / "run.sp").write_text(f"* deck\n.model autir_cal_logic d_cosim simulation=x\n{line}\n.end\n")
     assert "on transistors" in ds.controller_text(tmp_path, "pd")
     text = ds.controller_text(tmp_path, "rx")
-    assert "d_cosim" in text and "logic_power" in text
+    assert "d_cosim" in text and "draws nothing" in text
     (tmp_path / "spec" / "pd" / "fast").mkdir()
     (tmp_path / "spec" / "pd" / "fast" / "run.sp").write_text("Xrx a b autir_rx\n")
     with pytest.raises(ValueError, match="some runs"):
         ds.controller_text(tmp_path, "pd")
 
 
-def test_a_bench_not_built_passes_only_with_its_rows_on_the_pending_list():
+def test_a_bench_not_built_passes_only_with_its_rows_failed_and_pending_in_the_run():
     rows = [row("power", "rx_cells.power_mw", max=20, unit="mW"),
             row("function_typ", "rx_cells.errors", max=0),
             row("gain", "lna.gain_min_db", min=10, unit="dB")]
-    both = [("autir:spec:power", "not built yet"), ("autir:spec:function_typ", "not built yet")]
+
+    def report(*items):
+        return {"checks": {"spec": {"items": list(items)}}}
+    open_item = lambda n: {"name": n, "status": "fail", "text": "no bench", "pending": "not built yet"}
+    both = report(open_item("power"), open_item("function_typ"), {"name": "gain", "status": "pass"})
     assert ds.unbuilt_benches(rows, {"lna"}, both) == {"rx_cells"}
-    # one of its two rows unlisted: stops, naming it
+    # one of its two rows failed but not pending: stops, naming it
+    half = report(open_item("power"), {"name": "function_typ", "status": "fail", "text": "no bench"},
+                  {"name": "gain", "status": "pass"})
     with pytest.raises(ds.Missing, match="function_typ"):
-        ds.unbuilt_benches(rows, {"lna"}, both[:1])
-    # a configured bench is never passed over, listed or not
+        ds.unbuilt_benches(rows, {"lna"}, half)
+    # a configured bench is never passed over
     assert ds.unbuilt_benches(rows, {"lna", "rx_cells"}, both) == set()
-    # nor is a row's bench that is missing from the configuration but listed under another key
+    # nor a missing bench whose row passed
     with pytest.raises(ds.Missing, match="gain"):
         ds.unbuilt_benches(rows, set(), both)

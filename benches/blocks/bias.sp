@@ -15,18 +15,24 @@ bias block bench: wake-up of the bias outputs and of the LNA's current after EN 
 *   t_nb_sq_ns     nb_sq (the squarer's bias port) within 1 %
 * and the final idd_lna_ma (LNA's own pin), idd_bias_ua (the bias block's own pin).
 .include spice/lna.spice
+.include benches/package.spice
 
-VDDL vddl 0 {vdd}
-VDDB vddb 0 {vdd}
-VDDS vdds 0 {vdd}
+* the board's supply; the blocks reach it and the board's ground (node 0) through the
+* package's bond wires (benches/package.spice), with the macro's decoupling (spice/supply.spice)
+VBRD brd_vdd 0 {vdd}
+Xpkg brd_vdd brd_rfin vdd vdd_lna vss vss2 rfin package
+Xsup vdd vss vss2 supply
+VDDL vdd_lna vddl 0
+VDDB vdd vddb 0
+VDDS vdd vdds 0
 VEN en 0 PULSE(0 {vdd} 20n 50p 50p 1 2)
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
-Xbias iref en nb_lna nb_sq nb_cmp nb_dac nb_int vddb 0 bias
+Xbias iref en nb_lna nb_sq nb_cmp nb_dac nb_int vddb vss bias
 
-RS rfin 0 50
-XLNA rfin sq_in nb_lna vddl 0 lna
-Xsq sq_in iop ion nb_sq vdds 0 squarer
+RS brd_rfin 0 50
+XLNA rfin sq_in nb_lna vddl vss lna
+Xsq sq_in iop ion nb_sq vdds vss squarer
 VIOP iop 0 0.65
 VION ion 0 0.65
 
@@ -36,8 +42,8 @@ VION ion 0 0.65
 .control
 set num_threads=1
 run
-let idd_lna = -i(vddl)
-let idd_bias = -i(vddb)
+let idd_lna = i(vddl)
+let idd_bias = i(vddb)
 set wr_singlescale
 set wr_vecnames
 set numdgt=8

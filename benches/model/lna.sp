@@ -22,21 +22,27 @@ AUTIR model block run: the LNA's complex gain and output noise from 10 MHz to 20
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/lna.spice
+.include $ROOT/benches/package.spice
 .options sparse
 
-VDDL vddl 0 {vdd}
-VDDS vdds 0 {vdd}
-Hsns isns 0 VDDL -1
+* the board's supply; the blocks reach it and the board's ground (node 0) through the
+* package's bond wires (benches/package.spice), with the macro's decoupling (spice/supply.spice)
+VBRD brd_vdd 0 {vdd}
+Xpkg brd_vdd brd_rfin vdd vdd_lna vss vss2 rfin package
+Xsup vdd vss vss2 supply
+VDDL vdd_lna vddl 0
+VDDS vdd vdds 0
+Hsns isns 0 VDDL 1
 Rsf isns isf 1k
 Csf isf 0 1
 Bsrv vdds nb_lna I = max(0, 100u + 5 * (5.32m - v(isf)))
 Isq vdds nb_sq 50u
 
 VS vs 0 dc 0 ac 1
-RS vs rfin 50
+RS vs brd_rfin 50
 
-XLNA rfin sq_in nb_lna vddl 0 lna
-Xsq sq_in iop ion nb_sq vdds 0 squarer
+XLNA rfin sq_in nb_lna vddl vss lna
+Xsq sq_in iop ion nb_sq vdds vss squarer
 Iint vdds nb_int 20u
 Idac vdds nb_dac 10u
 Vgate gate 0 0
@@ -44,13 +50,13 @@ Vdump dump 0 {vdd}
 Vcal cal 0 0
 Vt5 t5 0 {vdd}
 Vt0 tlo 0 0
-Xint iop ion vip vin gate dump nb_int vdds 0 integrator
-Xdac tlo tlo tlo tlo tlo t5 cal gate iop ion nb_dac vdds 0 trim_dac
+Xint iop ion vip vin gate dump nb_int vdds vss integrator
+Xdac tlo tlo tlo tlo tlo t5 cal gate iop ion nb_dac vdds vss trim_dac
 
 .control
 set num_threads=1
 op
-let idd_lna_ma = -i(vddl)*1e3
+let idd_lna_ma = i(vddl)*1e3
 let vsq_dc_v = v(sq_in)
 print idd_lna_ma vsq_dc_v
 ac lin 2000 10e6 20e9

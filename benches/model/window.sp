@@ -19,12 +19,17 @@ AUTIR model transistor window: one 10 mV pulse through the receiver's chain, cha
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/lna.spice
+.include $ROOT/benches/package.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include pulse.inc
 
-Vdd vdd 0 {vdd}
-VDDL vddl 0 {vdd}
-Hsns isns 0 VDDL -1
+* the board's supply; the blocks reach it and the board's ground (node 0) through the
+* package's bond wires (benches/package.spice), with the macro's decoupling (spice/supply.spice)
+VBRD brd_vdd 0 {vdd}
+Xpkg brd_vdd brd_rfin vdd vdd_lna vss vss2 rfin package
+Xsup vdd vss vss2 supply
+VDDL vdd_lna vddl 0
+Hsns isns 0 VDDL 1
 Rsf isns isf 1k
 Csf isf 0 1
 Bsrv vdd nb_lna I = max(0, 100u + 5 * (5.32m - v(isf)))
@@ -35,23 +40,23 @@ Icmp vdd nb_cmp 20u
 Vclk clk 0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
 Vgate gate 0 PULSE(0 {vdd} 1.5n 50p 50p 0.95n 10n)
 Vhalf vhalf 0 {vdd / 2}
-Xclkg clk_g vdd clk vdd 0 sg13g2_and2_2
-Xgateg gate_g vdd gate vdd 0 sg13g2_and2_1
-Xdly1 clk_d1 clk_g vdd 0 sg13g2_dlygate4sd3_1
-Xdly2 clk_d2 clk_d1 vdd 0 sg13g2_dlygate4sd3_1
-Xdly3 clk_d3 clk_d2 vdd 0 sg13g2_dlygate4sd3_1
-Xdump dump clk_g clk_d3 vdd 0 sg13g2_nor2_1
+Xclkg clk_g vdd clk vdd vss sg13g2_and2_2
+Xgateg gate_g vdd gate vdd vss sg13g2_and2_1
+Xdly1 clk_d1 clk_g vdd vss sg13g2_dlygate4sd3_1
+Xdly2 clk_d2 clk_d1 vdd vss sg13g2_dlygate4sd3_1
+Xdly3 clk_d3 clk_d2 vdd vss sg13g2_dlygate4sd3_1
+Xdump dump clk_g clk_d3 vdd vss sg13g2_nor2_1
 Vcal cal 0 0
 Vvth vth 0 0.50
 Vt5 t5 0 {vdd}
 Vt0 tlo 0 0
 
-Rs rf_open rfin 50
-XLNA rfin sq_in nb_lna vddl 0 lna
-Xsq sq_in iop ion nb_sq vdd 0 squarer
-Xint iop ion vip vin gate_g dump nb_int vdd 0 integrator
-Xdac tlo tlo tlo tlo tlo t5 cal gate_g iop ion nb_dac vdd 0 trim_dac
-Xcmp vip vin vth cal clk_g dump cmp nb_cmp vdd 0 comparator
+Rs rf_open brd_rfin 50
+XLNA rfin sq_in nb_lna vddl vss lna
+Xsq sq_in iop ion nb_sq vdd vss squarer
+Xint iop ion vip vin gate_g dump nb_int vdd vss integrator
+Xdac tlo tlo tlo tlo tlo t5 cal gate_g iop ion nb_dac vdd vss trim_dac
+Xcmp vip vin vth cal clk_g dump cmp nb_cmp vdd vss comparator
 
 * the reference charge: 10 fC in 20 ps onto vip (out of vin), in cycle 6's hold
 Vqr qr 0 PWL(0 0 63.995n 0 64.005n 1 64.015n 1 64.025n 0)

@@ -26,8 +26,12 @@ AUTIR review R3: calibration rounding, offset swept over three LSB in seven cali
 * carries about 0.1 LSB). codes_spanned is the range of final codes.
 .include $ROOT/spice/lna.spice
 .include $ROOT/spice/autir_rx.spice
+.include $ROOT/benches/package.spice
 
-Vdd vdd 0 {vdd}
+* the board's supply; the macro's pads reach it and the board's ground (node 0) through the
+* package's bond wires (benches/package.spice)
+Vdd brd_vdd 0 {vdd}
+Xpkg brd_vdd brd_rfin vdd vdd_lna vss vss2 rfin package
 Vclk clk 0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
 Vgate gate 0 PULSE(0 {vdd} 1.5n 50p 50p 0.95n 10n)
 Ven en 0 PWL(0 0 7n 0 7.05n {vdd} 317n {vdd} 317.05n 0 357n 0
@@ -40,9 +44,9 @@ Vth vth 0 0
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
 * RF source at 0 V, 50 ohm (no pulses: no RF noise, as in wake)
-Rs rfin 0 50
+Rs brd_rfin 0 50
 
-Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.73u n_samp=0.27u
+Xrx vdd vdd_lna vss vss2 rfin iref en clk gate vth dout valid autir_rx n_white=0.73u n_samp=0.27u
 
 * the offset (uA), stepped in the EN-low gaps, and the macro's i_os equation on its nets
 Vios ios 0 PWL(0 -2.4 334n -2.4 335n -1.6 684n -1.6 685n -0.8 1034n -0.8

@@ -21,8 +21,12 @@ AUTIR review R7: zero-level with the trim code frozen at 32 and CAL high, EN to 
 * charge); the comparator's own input
 * offset is not in it. The run log lists the zero-level of every cycle.
 .include $ROOT/spice/lna.spice
+.include $ROOT/benches/package.spice
 
-Vdd vdd 0 {vdd}
+* the board's supply; the macro's pads reach it and the board's ground (node 0) through the
+* package's bond wires (benches/package.spice), as autir_rx's blocks do
+Vdd brd_vdd 0 {vdd}
+Xpkg brd_vdd brd_rfin vdd vdd_lna vss vss2 rfin package
 Vclk clk 0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
 Vgate gate 0 PULSE(0 {vdd} 1.5n 50p 50p 0.95n 10n)
 Ven en 0 PWL(0 0 7n 0 7.05n {vdd})
@@ -30,7 +34,7 @@ Vth vth 0 0
 * bench reference: own supply, 50 uA with a compliance of a few tens of mV
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
-Rs rfin 0 50
+Rs brd_rfin 0 50
 
 * frozen trim code and CAL (in place of the controller): 32, then 33 from 2000.7 ns
 Vt5 t5 0 {vdd}
@@ -42,18 +46,19 @@ Vt0 t0 0 PWL(0 0 2000.65n 0 2000.75n {vdd})
 Vcal cal 0 {vdd}
 
 * --- the blocks as in spice/autir_rx.spice ----------------------------------------------
-Xclkg clk_g en clk vdd 0 sg13g2_and2_2
-Xgateg gate_g en gate vdd 0 sg13g2_and2_1
-Xdly1 clk_d1 clk_g vdd 0 sg13g2_dlygate4sd3_1
-Xdly2 clk_d2 clk_d1 vdd 0 sg13g2_dlygate4sd3_1
-Xdly3 clk_d3 clk_d2 vdd 0 sg13g2_dlygate4sd3_1
-Xdump dump clk_g clk_d3 vdd 0 sg13g2_nor2_1
-Xbias iref en nb_lna nb_sq nb_cmp nb_dac nb_int vdd 0 bias
-Xlna rfin sq_in nb_lna vdd 0 lna
-Xsq sq_in iop ion nb_sq vdd 0 squarer
-Xint iop ion vip vin gate_g dump nb_int vdd 0 integrator
-Xdac t0 t1 t2 t3 t4 t5 cal gate_g iop ion nb_dac vdd 0 trim_dac
-Xcmp vip vin vth cal clk_g dump cmp nb_cmp vdd 0 comparator
+Xclkg clk_g en clk vdd vss sg13g2_and2_2
+Xgateg gate_g en gate vdd vss sg13g2_and2_1
+Xdly1 clk_d1 clk_g vdd vss sg13g2_dlygate4sd3_1
+Xdly2 clk_d2 clk_d1 vdd vss sg13g2_dlygate4sd3_1
+Xdly3 clk_d3 clk_d2 vdd vss sg13g2_dlygate4sd3_1
+Xdump dump clk_g clk_d3 vdd vss sg13g2_nor2_1
+Xbias iref en nb_lna nb_sq nb_cmp nb_dac nb_int vdd vss bias
+Xlna rfin sq_in nb_lna vdd_lna vss lna
+Xsup vdd vss vss2 supply
+Xsq sq_in iop ion nb_sq vdd vss squarer
+Xint iop ion vip vin gate_g dump nb_int vdd vss integrator
+Xdac t0 t1 t2 t3 t4 t5 cal gate_g iop ion nb_dac vdd vss trim_dac
+Xcmp vip vin vth cal clk_g dump cmp nb_cmp vdd vss comparator
 
 * C_int, the integration node's capacitance at the latch: a reference charge of 50 fC put
 * on vip/vin in the hold of cycle 208 (at 2084.0 ns), over the change of vip - vin against

@@ -18,8 +18,12 @@ AUTIR review R7: a 30 ns EN-low glitch in the middle of the search, then a fresh
 *   valid_fall_ns              from the EN fall at 527 ns to VALID's fall, both at 50 %
 .include $ROOT/spice/lna.spice
 .include $ROOT/spice/autir_rx.spice
+.include $ROOT/benches/package.spice
 
-Vdd vdd 0 {vdd}
+* the board's supply; the macro's pads reach it and the board's ground (node 0) through the
+* package's bond wires (benches/package.spice)
+Vdd brd_vdd 0 {vdd}
+Xpkg brd_vdd brd_rfin vdd vdd_lna vss vss2 rfin package
 Vclk clk 0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
 Vgate gate 0 PULSE(0 {vdd} 1.5n 50p 50p 0.95n 10n)
 Ven en 0 PWL(0 0 7n 0 7.05n {vdd} 177n {vdd} 177.05n 0 207n 0 207.05n {vdd}
@@ -29,9 +33,9 @@ Vth vth 0 0
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
 * RF source at 0 V, 50 ohm (no pulses: no RF noise, as in wake)
-Rs rfin 0 50
+Rs brd_rfin 0 50
 
-Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.73u n_samp=0.27u
+Xrx vdd vdd_lna vss vss2 rfin iref en clk gate vth dout valid autir_rx n_white=0.73u n_samp=0.27u
 
 * C_int, the integration node's capacitance at the latch: a reference charge of 50 fC put
 * on vip/vin in the hold of cycle 51 (at 514.0 ns), over the change of vip - vin against

@@ -2,25 +2,34 @@
 //
 // After EN it waits a fixed time for bias, then runs a successive-approximation
 // search of the 6-bit trim DAC over empty windows until the integrated zero-level
-// nulls at the comparator, drops CAL and raises VALID; from then on DOUT is the
-// decision of window n, registered at the CLK rising edge after it.
+// nulls at the comparator, drops CAL, and raises VALID once the first window with the
+// threshold's charge has been decided; from then on DOUT is the decision of window n,
+// registered at the CLK rising edge after it.
 //
 // Timing (AUTIR architecture, Timing). A code set at a CLK rising edge acts on that
 // cycle's window; the comparator latches at the falling edge and holds CMP, which
-// this logic reads at the next rising edge. Edges counted from EN rising, E1 the
-// first rising edge of the gated CLK (if EN rises while the pin CLK is high, the
-// pin gate's output rises with EN; the first flop may miss that edge, which costs
-// at most the same one cycle of phase):
+// this logic reads at the next rising edge. The comparator's threshold plate takes its
+// charge during the dump that ends the cycle before the window, so a window has the
+// threshold only when CAL was already low in the cycle before it. Edges counted from EN
+// rising, E1 the first rising edge of the gated CLK (if EN rises while the pin CLK is
+// high, the pin gate's output rises with EN; the first flop may miss that edge, which
+// costs at most the same one cycle of phase):
 //   E1, E2      reset synchroniser; the state machine runs from E3
 //   E2 .. E12   bias wait, 10 cycles, trim = 32, CAL high
 //   E12 .. E25  13 search windows (codes set at E12 .. E24, read at E13 .. E25):
 //                 bits 5, 4, 3, 2           one window each
 //                 redundancy (code - 2) + 4 majority of three
 //                 bit 1, bit 0              majority of three each
-//   E25         final code, CAL low (threshold on, half-LSB cell off)
-//   E26         VALID high; DOUT = decision of window E25 (an empty window)
-// VALID rises at the 26th CLK rising edge after EN: 250 ns plus the CLK phase at
-// EN (0 to 10 ns) plus clock-to-output, against the 300 ns row.
+//   E25         final code, CAL low (half-LSB cell off from window E25 on)
+//   E26         window E25's decision dropped: its threshold plate was charged in
+//               the dump of cycle E24, while CAL was still high, so it decided at the
+//               bare zero-level (design review H1); DOUT stays low
+//   E27         VALID high; DOUT = decision of window E26, the first with the
+//               threshold on and the half-LSB cell off (an empty window)
+// VALID rises at the 27th CLK rising edge after EN: 260 ns plus the CLK phase at
+// EN (0 to 10 ns) plus clock-to-output, against the 300 ns row. Every DOUT sampled
+// while VALID is high is a decision of a window with the threshold on and the
+// half-LSB cell off.
 //
 // Redundancy (a design-review fix: one noisy coarse decision otherwise leaves
 // 1.5 LSB): after bit 2 the kept code C (a multiple of 4) is lowered to
@@ -44,7 +53,7 @@ module autir_cal (
 
     localparam logic [1:0] S_WAIT = 2'd0,  // bias wait
                            S_SAR  = 2'd1,  // search windows
-                           S_LAST = 2'd2,  // final code, CAL low, one cycle
+                           S_LAST = 2'd2,  // final code, CAL low, two cycles
                            S_RUN  = 2'd3;  // VALID, DOUT follows CMP
 
     // Reset: EN low clears every flop asynchronously; the two-flop synchroniser
@@ -59,7 +68,7 @@ module autir_cal (
     wire run = sync[1];
 
     logic [1:0] state;
-    logic [3:0] cnt;    // wait cycles 0..9, then search window 0..12
+    logic [3:0] cnt;    // wait cycles 0..9, search window 0..12, then 13, 14 in S_LAST
     logic [5:0] acc;    // code kept so far
     logic [1:0] ones;   // '1' decisions so far in a majority group
 
@@ -132,9 +141,15 @@ module autir_cal (
                     cnt <= cnt + 4'd1;
                 end
                 S_LAST: begin
-                    valid <= 1'b1;
-                    dout  <= cmp;
-                    state <= S_RUN;
+                    // cnt 13 (E26): window E25 had no threshold; its decision is dropped.
+                    // cnt 14 (E27): window E26 had the threshold: VALID, DOUT follows CMP.
+                    if (cnt == 4'd14) begin
+                        valid <= 1'b1;
+                        dout  <= cmp;
+                        state <= S_RUN;
+                    end else begin
+                        cnt <= cnt + 4'd1;
+                    end
                 end
                 default: begin  // S_RUN
                     dout <= cmp;

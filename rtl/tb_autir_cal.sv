@@ -4,14 +4,29 @@
 // Z - (code - 32) + 0.5 while CAL is high (half-LSB rounding cell on) and
 // Z - (code - 32) after; the comparator latches at the CLK falling edge and holds
 // cmp = (level + noise > 0) until the next one. Noise is Gaussian, fixed seeds.
+// A window has the threshold when CAL was low in the cycle before it (the threshold
+// plate takes its charge in the dump after the previous window's latch), and the
+// half-LSB cell when CAL is high in it; the bench records both for every window.
 // CLK is the pin clock (rising every 10 ns) gated by EN, as at the macro's pins.
 // Windows are counted as the architecture's Timing sets them: E1 is the first gated
 // CLK rising edge after EN; the bit-5 window is the cycle starting at E12, the 13
-// search windows end at E25, VALID rises at E26.
+// search windows end at E25, CAL falls at E25, VALID rises at E27 with the decision
+// of window E26, the first with the threshold.
 //
 // Cases (one failure counted per missed check):
+//   reset        EN unknown at power-up, then low with CLK stopped at the pin gate: every
+//                output known (no x or z) and at its reset value (trim 32, CAL high,
+//                VALID and DOUT low) at once and 40 ns later; then a calibration with
+//                the comparator's output unknown through the bias wait, and EN low again
+//   unknown      every run: any output unknown (x or z) at a CLK edge after reset fails
 //   schedule     every run: code 32 in the bit-5 window, CAL high in every search
-//                window and low from E25, VALID at E26, DOUT low before VALID
+//                window and low from E25, VALID at E27 (CAL's fall plus two edges),
+//                DOUT low before VALID; at every edge with VALID high, DOUT is the
+//                decision of a window with the threshold on and the half-LSB cell off
+//   first_bit    design review H1: the window after CAL's fall (no threshold charge)
+//                decides '1', as an empty window at the bare zero-level can, and every
+//                later empty window '0': DOUT at VALID's rise and the 5 edges after
+//                must read '0' (the VALID-rise decision is window E26's)
 //   convergence  no noise, Z from -31.5 to +30.5 LSB: |residual| <= 0.5 LSB, code 0..63;
 //                beyond the range the code stops at 0 or 63
 //   noise        sigma 0.36 LSB (the receiver's largest sigma_n / LSB over the corners),
@@ -57,8 +72,12 @@ module tb_autir_cal;
     bit     dhist [0:511];    // decision of the window starting at E_n
     integer whist [0:511];    // code seen by that window
     bit     chist [0:511];    // CAL seen by that window
+    bit     thist [0:511];    // the threshold on in that window (CAL low in the cycle before)
+    bit     h1_mode = 1'b0;   // first_bit case: a CAL-low window without threshold decides 1
+    bit     cmp_x_wait = 1'b0;// reset case: cmp unknown before the first search window
 
     integer fail_sched = 0, fail_conv = 0, fail_noise = 0, fail_coarse = 0;
+    integer fail_reset = 0, fail_unknown = 0, fail_first = 0;
     integer noise_tail = 0, noise_runs = 0;   // the noise case's runs beyond 1 LSB, and all
     // the noise case: runs, and sigma_n / LSB (see the case); its residuals and 99.9 % point
     localparam int  NOISE_RUNS = 4000;
@@ -76,6 +95,17 @@ module tb_autir_cal;
         edge_n = edge_n + 1;
         #0.1;
         if (checks_on) begin
+            if (((^{trim, cal, valid, dout}) === 1'bx)) begin
+                fail_unknown = fail_unknown + 1;
+                $display("  unknown: edge %0d trim %b cal %b valid %b dout %b",
+                         edge_n, trim, cal, valid, dout);
+            end
+            if (valid === 1'b1 && edge_n >= 3 && edge_n <= 511
+                    && (chist[edge_n - 1] !== 1'b0 || thist[edge_n - 1] !== 1'b1)) begin
+                fail_sched = fail_sched + 1;
+                $display("  schedule: VALID high at edge %0d, but window %0d had CAL %b, threshold %b",
+                         edge_n, edge_n - 1, chist[edge_n - 1], thist[edge_n - 1]);
+            end
             if (!valid && dout) begin
                 fail_sched = fail_sched + 1;
                 $display("  schedule: DOUT high before VALID at edge %0d", edge_n);
@@ -94,24 +124,31 @@ module tb_autir_cal;
     always @(negedge clk) begin : comparator
         integer w;
         real level;
-        bit d;
+        bit d, thon;
         w = edge_n;
         level = z - ($itor(trim) - 32.0) + (cal ? 0.5 : 0.0);
         d = (level + sigma * gauss()) > 0.0;
         if (w - 12 == force_w && (level < force_lim && level > -force_lim))
             d = ~d;
-        if (data_mode && w >= 26)
+        thon = (w >= 1 && w <= 511) ? (chist[w - 1] === 1'b0) : 1'b0;
+        // after CAL's fall: the window without the threshold reads '1' (first_bit), and
+        // the windows with it random data (dout) or empty, '0' (first_bit)
+        if (h1_mode && !cal)
+            d = !thon;
+        if (data_mode && !cal && thon)
             d = $random(seed) & 1;
         if (w >= 0 && w <= 511) begin
             dhist[w] = d;
             whist[w] = trim;
             chist[w] = cal;
+            thist[w] = thon;
         end
-        #0.3 cmp = d;         // the held decision settles after the latch
+        #0.3 cmp = (cmp_x_wait && w < 12) ? 1'bx : d;  // the held decision settles after the latch
     end
 
     // ---- one calibration ----------------------------------------------------------------
     real    t_en, t_valid;
+    logic   v_dout_rise;      // DOUT just after VALID's rising edge
     integer code;
 
     // Drop EN (if high), wait, and raise it at phase ph (ns after a pin CLK rise).
@@ -128,7 +165,7 @@ module tb_autir_cal;
 
     // Wait for VALID (at most 500 ns), then three more cycles; check the schedule.
     task automatic await_valid(output bit ok);
-        integer k, v_edge;
+        integer k, v_edge, k_cal;
         bit timed_out;
         timed_out = 1'b0;
         fork : wait_valid
@@ -138,15 +175,26 @@ module tb_autir_cal;
         t_valid = $realtime - t_en;
         v_edge = edge_n;
         ok = !timed_out;
+        #0.1 v_dout_rise = dout;                      // DOUT as VALID rises
         if (timed_out) begin
             fail_sched = fail_sched + 1;
             $display("  schedule: no VALID within 500 ns (z %0.3f LSB)", z);
         end else begin
             repeat (3) @(posedge clk);
             #0.2;
-            if (v_edge != 26) begin
+            if (v_edge != 27) begin
                 fail_sched = fail_sched + 1;
-                $display("  schedule: VALID at edge %0d, not 26", v_edge);
+                $display("  schedule: VALID at edge %0d, not 27", v_edge);
+            end
+            // CAL's fall: the first window with CAL low; VALID two edges later, with the
+            // decision of the window after it, the first with the threshold
+            k_cal = -1;
+            for (k = 1; k <= 30 && k_cal < 0; k = k + 1)
+                if (chist[k] === 1'b0) k_cal = k;
+            if (k_cal != 25 || v_edge != k_cal + 2) begin
+                fail_sched = fail_sched + 1;
+                $display("  schedule: CAL low from window %0d, VALID at edge %0d (want 25, 27)",
+                         k_cal, v_edge);
             end
             if (whist[12] != 32) begin
                 fail_sched = fail_sched + 1;
@@ -157,7 +205,8 @@ module tb_autir_cal;
                     fail_sched = fail_sched + 1;
                     $display("  schedule: CAL low in window %0d", k);
                 end
-            if (chist[25] !== 1'b0 || cal !== 1'b0 || valid !== 1'b1) begin
+            if (chist[25] !== 1'b0 || chist[26] !== 1'b0 || thist[26] !== 1'b1
+                    || cal !== 1'b0 || valid !== 1'b1) begin
                 fail_sched = fail_sched + 1;
                 $display("  schedule: CAL/VALID wrong after the search");
             end
@@ -181,8 +230,39 @@ module tb_autir_cal;
     real    zz, res, ph, worst_res, worst_t;
     bit     ok;
 
+    // the outputs known and at their reset values; a failure of the reset case if not
+    task automatic check_reset(input string when);
+        if (((^{trim, cal, valid, dout}) === 1'bx) || trim !== 6'd32 || cal !== 1'b1
+                || valid !== 1'b0 || dout !== 1'b0) begin
+            fail_reset = fail_reset + 1;
+            $display("  reset: %s: trim %b cal %b valid %b dout %b", when, trim, cal, valid, dout);
+        end
+    endtask
+
     initial begin
         seed = 1;
+
+        // reset: EN unknown at power-up (every flop unknown), then low
+        #1.3;
+        en = 1'b0;
+        #0.01;
+        check_reset("EN low after power-up");
+        #40;                                           // CLK toggling at the pin, stopped by EN
+        check_reset("40 ns later, EN still low");
+        cmp_x_wait = 1'b1;
+        calibrate(2.7, 0.0, 3.1, 0, res, ok);          // every edge checked for unknowns
+        cmp_x_wait = 1'b0;
+        if (!ok || res > 0.5 + 1e-9 || res < -0.5 - 1e-9) begin
+            fail_reset = fail_reset + 1;
+            $display("  reset: calibration after power-up: code %0d residual %0.3f", code, res);
+        end
+        repeat (5) @(posedge clk);
+        #2.2;
+        en = 1'b0;
+        #0.01;
+        check_reset("EN low after VALID");
+        $display("case reset: EN unknown then low, outputs checked at once and 40 ns later, a calibration with cmp unknown in the bias wait, EN low after VALID, %0d failed",
+                 fail_reset);
 
         // convergence over the code range, no noise
         n = 0; worst_res = 0.0;
@@ -333,6 +413,34 @@ module tb_autir_cal;
         $display("case dout: %0d edges checked after VALID (8 runs, 60 random windows each), %0d failed",
                  n_dout_checks, fail_dout);
 
+        // design review H1: the window right after CAL's fall has no threshold charge and
+        // decides '1' here; the windows after it are empty and decide '0'
+        h1_mode = 1'b1;
+        n = 0;
+        for (i = 0; i < 16; i = i + 1) begin
+            calibrate(-6.2 + 0.83 * i, 0.0, 0.6 * i, i % 2, res, ok);
+            n = n + 1;
+            // calibrate returned 3 edges after VALID's: look back at the VALID-rise edge
+            if (!ok || dhist[25] !== 1'b1 || v_dout_rise !== 1'b0) begin
+                fail_first = fail_first + 1;
+                $display("  first_bit: run %0d: DOUT at VALID's rise %b (window 25 decided %b)",
+                         i, v_dout_rise, dhist[25]);
+            end
+            checks_on = 1;
+            for (k = 1; k <= 5; k = k + 1) begin
+                @(posedge clk);
+                #0.2;
+                if (dout !== 1'b0) begin
+                    fail_first = fail_first + 1;
+                    $display("  first_bit: run %0d: DOUT %b at edge %0d, an empty window", i, dout, edge_n);
+                end
+            end
+            checks_on = 0;
+        end
+        h1_mode = 1'b0;
+        $display("case first_bit: %0d runs (window E25 without threshold decides 1, later windows 0), %0d failed",
+                 n, fail_first);
+
         // EN to VALID over the CLK phase at EN
         n_time = 0; worst_t = 0.0;
         for (i = 0; i < 80; i = i + 1) begin
@@ -361,8 +469,11 @@ module tb_autir_cal;
         $display("noise_tail_runs = %0d", noise_tail);
         $display("noise_tail_runs_of = %0d", noise_runs);
         $display("residual_999_lsb = %0.4f", res999);
+        $display("case unknown: any output x or z at a CLK edge, checked in every run above, %0d failed",
+                 fail_unknown);
         $display("failures = %0d",
-                 fail_sched + fail_conv + fail_noise + fail_coarse + fail_glitch + fail_dout + fail_time);
+                 fail_reset + fail_unknown + fail_sched + fail_conv + fail_noise + fail_coarse
+                 + fail_glitch + fail_dout + fail_first + fail_time);
         $finish(0);
     end
 

@@ -9,7 +9,10 @@
 // 32: the search ends at 32, as rx's does at typical), while CAL is low it is the window's
 // data bit, rx's 32 bits (benches/rx_stimulus.inc) in cycles 32 to 63, 0 around them.
 // Prints gate_trim_code (at 300 ns), gate_t_valid_ns (EN to VALID) and gate_dout_errors
-// (DOUT 5 ns after each register edge against the bits; VALID low counts as an error).
+// (DOUT 5 ns after each register edge against the window's bit, VALID low counting as an
+// error, from the decision at VALID's rise on: window 26's, an empty one, read at 275 ns
+// after VALID's rise at the 27th CLK edge (architecture, Timing; design review H1), then
+// the empty windows 27 to 31 and the 32 data bits).
 `timescale 1ns/1ps
 module tb_activity;
     localparam logic [31:0] BITS = 32'b11011110110001101001011101110011;  // bit 31 is cycle 32's
@@ -41,7 +44,7 @@ module tb_activity;
     initial t_valid = -1.0;
     always @(posedge valid) if (t_valid < 0) t_valid = $realtime;
 
-    integer k, errors;
+    integer w, errors;
     logic [5:0] code_300;
     string vcd_path;
     initial begin
@@ -53,9 +56,9 @@ module tb_activity;
     end
     initial begin
         errors = 0;
-        for (k = 0; k < 32; k = k + 1) begin
-            #(((33 + k) * 10 + 5) - $realtime);
-            if (valid !== 1'b1 || dout !== BITS[31 - k]) errors = errors + 1;
+        for (w = 26; w < 64; w = w + 1) begin
+            #(((w + 1) * 10 + 5) - $realtime);
+            if (valid !== 1'b1 || dout !== bit_of(w)) errors = errors + 1;
         end
         #(650 - $realtime);
         $display("gate_trim_code = %0d", code_300);

@@ -45,7 +45,8 @@ NOISE_SIGMA = math.sqrt(4 * 1.380649e-23 * 290.0 * 50.0 * 10 ** (NF_DB / 10) / (
 SEED = {"rx": 1001, "mc": 1002, "rx_late": 1003, "sat": 1004}   # named: "RF noise of bench NAME"
 
 SETS = {
-    # name: (first data cycle, bits, amplitudes); rx: after VALID (at most 261 ns after EN at 7 ns)
+    # name: (first data cycle, bits, amplitudes); rx and mc: after VALID (the 27th CLK edge,
+    # 270 ns, about 264 ns after EN at 7 ns)
     "rx": (32, prbs7(32, state=0x5A), [0.010] * 16 + [0.070] * 16),  # seed named: "rx pattern 0x5A"
     "mc": (28, [0, 1, 0, 1, 1, 0, 1, 0], [0.010] * 8),
     # review run of design review R7: the rx data set from 1 us on

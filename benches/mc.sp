@@ -1,9 +1,10 @@
 AUTIR mc: one mismatch seed - calibrate, then four empty and four 10 mV windows
 * The whole macro (spice/autir_rx.spice) at typical with the kit's mismatch models (signoff
 * draws one sample per seed), the same bench as rx (see benches/rx.sp) and the same seeded
-* noise. EN rises at 7 ns; after VALID (at most 261 ns) the windows of cycles 28 to 35 carry
-* 0 1 0 1 1 0 1 0 at 10 mV (benches/mc_stimulus.inc, generated). VTH then drops to 0 V, so
-* that the four empty windows of cycles 37 to 40 show the zero-level left by the trim.
+* noise. EN rises at 7 ns; after VALID (the 27th CLK edge, about 271 ns, with cycle 26's
+* decision) the windows of cycles 28 to 35 carry 0 1 0 1 1 0 1 0 at 10 mV
+* (benches/mc_stimulus.inc, generated). VTH then drops to 0 V, so that the four empty
+* windows of cycles 37 to 40 show the zero-level left by the trim.
 * VTH 0.50 V, as rx (the derivation is in benches/rx.sp). Seeded noise as rx: the RF noise
 * in the generated source around each pulse, white 0.73 uA per 250 ps and 0.27 uA per cycle
 * at iop/ion (bbnoise's largest corners).

@@ -48,8 +48,8 @@ Bqrn xrx.vin 0 I = 50f / 20p * v(qr) / 2
 
 .save v(vdd) v(en) v(valid) v(xrx.vip) v(xrx.vin) v(xrx.cal)
 .save v(xrx.t0) v(xrx.t1) v(xrx.t2) v(xrx.t3) v(xrx.t4) v(xrx.t5)
-* VALID about 261 ns; the 12th empty window after it latches at about 375 ns, the
-* reference charge's windows at 395 to 415 ns
+* VALID about 271 ns (the 27th CLK edge); the 12th empty window after it latches at about
+* 385 ns, the reference charge's windows at 395 to 415 ns
 .tran 10p 418n 0 50p
 
 .control

@@ -15,8 +15,9 @@ and no single threshold fits both ends of the window budget.
 
 Held for the plan. Fixed in the controller (``rtl/autir_cal.sv``): after bit 2 the code is
 lowered by 2 and the 4-LSB step is repeated on a majority of three windows, then bits 1 and
-0 are decided on a majority of three each; VALID comes 26 gated CLK edges after EN (at most
-260.7 ns with the 0.7 ns output delay). Shown by the controller's bench (command bench
+0 are decided on a majority of three each; VALID comes 27 gated CLK edges after EN (at most
+270.7 ns with the 0.7 ns output delay; 26 edges until the fix of design review H1, which
+holds VALID one cycle more so that its first decision is a window with the threshold). Shown by the controller's bench (command bench
 ``logic``, case ``coarse_error``: bit 5 forced wrong for a zero-level from -2.45 to +1.45 LSB,
 and each of bits 5 to 2 forced wrong within 1.5 LSB of its decision, 2524 runs, largest
 residual 0.500 LSB, 0 failed); a copy of the controller without the redundant step failed the

@@ -79,7 +79,7 @@ PINS = {
     "clk": ("CLK", "in", "digital", "100 MHz, one bit a cycle; gated at the pin by EN"),
     "gate": ("GATE", "in", "digital", "1.0 ns high each cycle, centred on the pulse as it reaches the integrator; gated at the pin by EN"),
     "vth": ("VTH", "in", "analog (voltage)", "decision threshold, referred to VSS, acting as a fixed charge per window; replaced by its zero reference while calibrating"),
-    "dout": ("DOUT", "out", "digital", "decision of window n, registered at the CLK rising edge after it; meaningful while VALID is high"),
+    "dout": ("DOUT", "out", "digital", "decision of window n, registered at the CLK rising edge after it; meaningful while VALID is high, where every one is a decision taken with the threshold on"),
     "valid": ("VALID", "out", "digital", "high once calibration is done; low while EN is low"),
 }
 
@@ -1136,9 +1136,11 @@ def build(run, out, run_name, allowed, here):
     L.append("Wake-up: EN rises and the bias turns on at once; the controller leaves reset after two CLK "
              "edges, waits 10 cycles for the bias, then searches the trim code from 32, MSB first (bits 5 "
              "to 2 on one empty window each, the code lowered by 2 and the 4-LSB step repeated on a majority "
-             "of three, bits 1 and 0 on a majority of three), with CAL high; it then drops CAL, waits one "
-             "cycle and raises VALID. EN low at any time resets the controller and powers the macro down. "
-             "Send no pulse before VALID.")
+             "of three, bits 1 and 0 on a majority of three), with CAL high; it then drops CAL and raises "
+             "VALID two cycles later, at the 27th CLK edge after EN, with the decision of the first window "
+             "that has the threshold's charge (an empty window, so DOUT reads '0' as VALID rises): every "
+             "DOUT sampled while VALID is high is a decision with the threshold on. EN low at any time "
+             "resets the controller and powers the macro down. Send no pulse before VALID.")
     L.append("")
     tvs = ", ".join(f"{fmt(e['value'])} ns at {e['where']}" for e in values["t_valid"])
     L.append(f"EN to VALID (wake bench, {mark('t_valid')}): {tvs}; final trim code at typ "

@@ -5,7 +5,9 @@ Bit k of a data set lies in CLK cycle first + k; its decision is registered at t
 rising edge that ends the cycle and appears on DOUT after the controller's output delay.
 DOUT is sampled mid-way through the next cycle. A decision is missing, and counts as an
 error, where VALID is low at the sample, DOUT lies between 10% and 90% of VDD, or the
-waveform ends before the sample.
+waveform ends before the sample. The decision that DOUT holds as VALID rises is a bit too
+(architecture, Macro ports: every DOUT sampled while VALID is high is a decision): its
+window and the empty ones up to the data are read as '0' bits (frame_decisions).
 """
 import numpy as np
 
@@ -43,6 +45,29 @@ def decisions(t, dout, valid, vdd, first, nbits, period=10e-9, offset=15e-9):
     got[~(ok > 0.5 * vdd)] = -1  # also NaN: past the end of the run
     got[np.isnan(d)] = -1
     return got
+
+
+def valid_rise_window(t, valid, vdd, period=10e-9):
+    """The window whose decision DOUT holds as VALID rises: VALID rises at a register edge (a
+    CLK rise, at a multiple of the period) plus the controller's output delay (under a
+    period), and that edge registers the decision of the cycle before it. Raises ValueError
+    when VALID never rises."""
+    t_valid = crossing(t, valid, 0.5 * vdd)
+    if not np.isfinite(t_valid):
+        raise ValueError("VALID did not rise")
+    return int(np.floor(t_valid / period)) - 1
+
+
+def frame_decisions(t, dout, valid, vdd, first, bits, period=10e-9, offset=15e-9):
+    """Every decision from the one at VALID's rise to the last bit of a data set whose bit k
+    lies in cycle first + k: returns (window, expected, got). The windows from VALID's rise
+    window to first - 1 carry no pulse, so each is expected '0'; a VALID that rises after
+    first leaves no such window (the data decisions before it read as missing)."""
+    w0 = min(valid_rise_window(t, valid, vdd, period), first)
+    bits = np.asarray(bits)
+    expected = np.concatenate([np.zeros(first - w0, dtype=int), bits])
+    got = decisions(t, dout, valid, vdd, w0, len(expected), period, offset)
+    return w0, expected, got
 
 
 def count_errors(expected, got):

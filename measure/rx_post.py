@@ -1,11 +1,11 @@
 """Post script of the rx bench: reads rx_wave.txt from the run folder and prints figures.
 
 Run by signoff after each rx run (cwd: the project's root, run folder in $SIGNOFF_DIR).
-Figures: errors_10mv, errors_70mv, power_mw (the VDD pin's power_vdd_mw plus the controller's
-logic_power_mw, below), t_valid_ns, c_int_ff, q10_fc, q_th_fc,
-q1_min_fc, q0_max_fc, residual_fc, margin1_sigma, margin0_sigma, isi_fc, trim_code,
-cm_end_v. See
-benches/rx.sp.
+Figures: errors_10mv, errors_70mv (the decision at VALID's rise and the empty windows up to
+the data count in errors_10mv: bit_errors, below), lead_errors, valid_rise_window,
+valid_rise_bit, power_mw (the VDD pin's power_vdd_mw plus the controller's logic_power_mw,
+below), t_valid_ns, c_int_ff, q10_fc, q_th_fc, q1_min_fc, q0_max_fc, residual_fc,
+margin1_sigma, margin0_sigma, isi_fc, trim_code, cm_end_v. See benches/rx.sp.
 Exits non-zero when the waveform file is missing or malformed.
 """
 import os
@@ -39,6 +39,24 @@ def expected_bits(name="rx"):
     return np.array([int(c) for c in line.split(":")[1].strip()])
 
 
+def bit_errors(t, w, vdd, bits, first):
+    """Bit errors of the frame: the decision at VALID's rise and the empty windows after it up
+    to the data (each an empty window, so '0'; design review H1), then the data bits.
+    errors_10mv counts the leading empty windows and the first 16 bits (the first part of
+    the frame, at 10 mV), errors_70mv the last 16. Returns (figures, expected, got)."""
+    w0, expected, got = d.frame_decisions(t, w["dout"][1], w["valid"][1], vdd, first, bits)
+    lead = first - w0
+    errors_lead = d.count_errors(expected[:lead], got[:lead])
+    figures = {
+        "errors_10mv": errors_lead + d.count_errors(expected[lead:lead + 16], got[lead:lead + 16]),
+        "errors_70mv": d.count_errors(expected[lead + 16:], got[lead + 16:]),
+        "lead_errors": errors_lead,
+        "valid_rise_window": w0,
+        "valid_rise_bit": got[0],
+    }
+    return figures, expected, got
+
+
 def main(argv):
     """argv: [STIMULUS FIRST] for a variant of the rx bench (default: rx 32)."""
     stimulus, first = (argv[0], int(argv[1])) if argv else ("rx", FIRST)
@@ -47,9 +65,7 @@ def main(argv):
     t = w["en"][0]
     vdd = float(np.median(w["vdd"][1]))
     bits = expected_bits(stimulus)
-    got = d.decisions(t, w["dout"][1], w["valid"][1], vdd, first, len(bits))
-    errors_10mv = d.count_errors(bits[:16], got[:16])
-    errors_70mv = d.count_errors(bits[16:], got[16:])
+    errs, expected, got = bit_errors(t, w, vdd, bits, first)
     t_en = d.crossing(t, w["en"][1], vdd / 2)
     t_valid = d.crossing(t, w["valid"][1], vdd / 2, after=t_en)
     power_vdd_mw = -d.average(t, w["idd"][1], first * 10e-9, (first + 32) * 10e-9) * vdd * 1e3
@@ -77,8 +93,7 @@ def main(argv):
     if len(after1) == 0 or len(others) == 0:
         raise ValueError("the pattern has no empty window after a 70 mV '1', or no other")
     figures = {
-        "errors_10mv": errors_10mv,
-        "errors_70mv": errors_70mv,
+        **errs,
         "power_mw": power_vdd_mw + logic_power_mw,
         "power_vdd_mw": power_vdd_mw,
         "logic_power_mw": logic_power_mw,
@@ -95,8 +110,9 @@ def main(argv):
         "trim_code": code,
         "cm_end_v": cm_end,
     }
+    print(f"bits read from window {errs['valid_rise_window']} (VALID's rise) on:")
     print("bits read:     " + "".join("x" if g < 0 else str(g) for g in got))
-    print("bits expected: " + "".join(map(str, bits)))
+    print("bits expected: " + "".join(map(str, expected)))
     return 0 if d.print_figures(figures) else 1
 
 

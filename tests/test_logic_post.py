@@ -23,7 +23,7 @@ def waves(out_delay=0.6e-9, dout_bits=None, idd=-100e-6):
     """A controller that calibrates to code 32 and then echoes rx's bits on DOUT, each output
     out_delay after its CLK edge."""
     bits = expected_bits("rx") if dout_bits is None else dout_bits
-    w = {"clk": clock(), "en": step(7e-9), "valid": step(26 * P + out_delay),
+    w = {"clk": clock(), "en": step(7e-9), "valid": step(27 * P + out_delay),
          "cal": VDD - step(25 * P + out_delay)}
     # trim: 32 from the start, one trial at 48 (edge 12 to 13) so that t4 moves
     w["t5"] = np.full_like(T, VDD)
@@ -46,7 +46,7 @@ def test_figures_of_a_right_controller():
     assert f["trim_code"] == 32
     assert f["t_clk_out_ns"] == pytest.approx(0.6 + 0.025, abs=0.01)
     assert f["logic_power_mw"] == pytest.approx(0.12, rel=1e-3)
-    assert f["t_valid_ns"] == pytest.approx(260.6 - 7.025, abs=0.05)
+    assert f["t_valid_ns"] == pytest.approx(270.6 - 7.025, abs=0.05)
 
 
 def test_wrong_dout_bit_is_counted():

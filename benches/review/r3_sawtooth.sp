@@ -5,9 +5,9 @@ AUTIR review R3: calibration rounding, offset swept over three LSB in seven cali
 * run, not a sign-off bench.
 * The wake bench (benches/wake.sp: same sources, bench reference, VTH at 0 V, seeded noise
 * n_white 0.73 uA and n_samp 0.27 uA) with seven calibrations in
-* one transient: EN rises at 7 ns and then every 350 ns (CLK low), falls 310 ns after each
-* rise, after VALID and six empty windows, and stays low 40 ns (power-down) before the
-* next. The offset is the macro's i_os source (spice/autir_rx.spice: a current of i_os
+* one transient: EN rises at 7 ns and then every 360 ns (CLK low), falls 320 ns after each
+* rise, after VALID (the 27th CLK edge, about 264 ns after EN) and six empty windows, and
+* stays low 40 ns (power-down) before the next. The offset is the macro's i_os source (spice/autir_rx.spice: a current of i_os
 * drawn from iop while the gated GATE is high), placed here at the bench on the macro's
 * nets with the same equation, because it must change between calibrations: an
 * alterparam + reset loop does not work with the controller in d_cosim (after a reset
@@ -30,11 +30,11 @@ AUTIR review R3: calibration rounding, offset swept over three LSB in seven cali
 Vdd vdd 0 {vdd}
 Vclk clk 0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
 Vgate gate 0 PULSE(0 {vdd} 1.5n 50p 50p 0.95n 10n)
-Ven en 0 PWL(0 0 7n 0 7.05n {vdd} 317n {vdd} 317.05n 0 357n 0
-+ 357.05n {vdd} 667n {vdd} 667.05n 0 707n 0 707.05n {vdd} 1017n {vdd}
-+ 1017.05n 0 1057n 0 1057.05n {vdd} 1367n {vdd} 1367.05n 0 1407n 0
-+ 1407.05n {vdd} 1717n {vdd} 1717.05n 0 1757n 0 1757.05n {vdd} 2067n {vdd}
-+ 2067.05n 0 2107n 0 2107.05n {vdd} 2467n {vdd} 2467.05n 0)
+Ven en 0 PWL(0 0 7n 0 7.05n {vdd} 327n {vdd} 327.05n 0 367n 0
++ 367.05n {vdd} 687n {vdd} 687.05n 0 727n 0 727.05n {vdd} 1047n {vdd}
++ 1047.05n 0 1087n 0 1087.05n {vdd} 1407n {vdd} 1407.05n 0 1447n 0
++ 1447.05n {vdd} 1767n {vdd} 1767.05n 0 1807n 0 1807.05n {vdd} 2127n {vdd}
++ 2127.05n 0 2167n 0 2167.05n {vdd} 2537n {vdd} 2537.05n 0)
 Vth vth 0 0
 * bench reference: own supply, 50 uA with a compliance of a few tens of mV
 Vrs vrs 0 {vdd}
@@ -45,27 +45,27 @@ Rs rfin 0 50
 Xrx vdd 0 rfin iref en clk gate vth dout valid autir_rx n_white=0.73u n_samp=0.27u
 
 * the offset (uA), stepped in the EN-low gaps, and the macro's i_os equation on its nets
-Vios ios 0 PWL(0 -2.4 334n -2.4 335n -1.6 684n -1.6 685n -0.8 1034n -0.8
-+ 1035n 0 1384n 0 1385n 0.8 1734n 0.8 1735n 1.6 2084n 1.6
-+ 2085n 2.4)
+Vios ios 0 PWL(0 -2.4 344n -2.4 345n -1.6 704n -1.6 705n -0.8 1064n -0.8
++ 1065n 0 1424n 0 1425n 0.8 1784n 0.8 1785n 1.6 2144n 1.6
++ 2145n 2.4)
 Bos xrx.iop 0 I = 1u * v(ios) * v(xrx.gate_g) / {vdd}
 
 * C_int, the integration node's capacitance at the latch: a reference charge of 50 fC put
-* on vip/vin in the hold of cycle 244 (at 2444.0 ns), over the change of vip - vin against
-* cycles 243 and 245
-Vqr qr 0 PWL(0 0 2443.995n 0 2444.005n 1 2444.015n 1 2444.025n 0)
+* on vip/vin in the hold of cycle 250 (at 2504.0 ns), over the change of vip - vin against
+* cycles 249 and 251 (after the last calibration's six empty windows, 243 to 248)
+Vqr qr 0 PWL(0 0 2503.995n 0 2504.005n 1 2504.015n 1 2504.025n 0)
 Bqrp 0 xrx.vip I = 50f / 20p * v(qr) / 2
 Bqrn xrx.vin 0 I = 50f / 20p * v(qr) / 2
 .save v(vdd) v(en) v(valid) v(xrx.vip) v(xrx.vin) v(xrx.cal) v(ios)
 .save v(xrx.t0) v(xrx.t1) v(xrx.t2) v(xrx.t3) v(xrx.t4) v(xrx.t5)
-.tran 10p 2458n 0 50p
+.tran 10p 2518n 0 50p
 
 .control
 run
 let vd = v(xrx.vip) - v(xrx.vin)
-meas tran vqa find vd at=2434.9n
-meas tran vqr find vd at=2444.9n
-meas tran vqb find vd at=2454.9n
+meas tran vqa find vd at=2494.9n
+meas tran vqr find vd at=2504.9n
+meas tran vqb find vd at=2514.9n
 let c_int_ff = 50 / abs(vqr - (vqa + vqb) / 2)
 print c_int_ff
 * waveforms for measure/review_post.py on a 10 ps grid

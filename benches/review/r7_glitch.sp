@@ -4,7 +4,7 @@ AUTIR review R7: a 30 ns EN-low glitch in the middle of the search, then a fresh
 * The wake bench (benches/wake.sp: same sources, bench reference, VTH at 0 V, seeded noise)
 * with EN: rising at 7 ns; low from 177 to 207 ns (CLK low at both edges), in the search's
 * sixth window (the search runs over the cycles from 120 to 250 ns); high again until
-* 527 ns, after the second VALID (about 461 ns), four empty windows and the reference charge's
+* 527 ns, after the second VALID (about 471 ns), four empty windows and the reference charge's
 * three; then low again,
 * where VALID must fall. VALID is still low at the glitch (it rises only after the
 * search), so its fall is measured at the second EN fall.

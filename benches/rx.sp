@@ -19,7 +19,8 @@ AUTIR rx: wake-up, calibration, then 16 PRBS bits at 10 mV and 16 at 70 mV on tr
 * residual's 99.9 % point plus 5 sigma_n and Q10 less 5 sigma_n, each bound at its own worst
 * corner, with the cap_cmim corner in Q_th (runs of 2026-12-21, merged extracted cores):
 *   lower bound: the controller's bench at the largest sigma_n / LSB (0.36) gives a 99.9 %
-*     point of 1.19 LSB; one LSB is 1.35 fC at fast_hot (int_weight), so 1.61 fC; plus
+*     point of 1.19 LSB (1.09 LSB in its run with VALID at the 27th edge, whose noise draws
+*     fall differently; the larger is kept); one LSB is 1.35 fC at fast_hot (int_weight), so 1.61 fC; plus
 *     5 sigma_n (0.449 fC, bbnoise's largest) = 3.9 fC;
 *   upper bound: Q10 at slow_hot (the lowest, 27.8 fC) less 5 sigma_n = 25.6 fC;
 *   Q_th per volt of VTH (rx at 0.30 V): 20.0 fC/V at fast_hot (cap bcs), 22.6 at typ,

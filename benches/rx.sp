@@ -5,7 +5,7 @@ AUTIR rx: wake-up, calibration, then 16 PRBS bits at 10 mV and 16 at 70 mV on tr
 * IREF 50 uA from the bench's own supply through a source with about 30 mV of compliance,
 * EN rising at 7 ns (CLK low). VALID rises at the 27th CLK edge (270 ns) with the decision of
 * cycle 26's window, the first with the threshold's charge (design review H1); cycles 26 to 31
-* are empty. Data from cycle 32 on (320 ns, five cycles after VALID), one bit a cycle;
+* carry no pulse. Data from cycle 32 on (320 ns, five cycles after VALID), one bit a cycle;
 * each pulse is centred 2.14 ns after the CLK rise, so that its charge reaches the squarer's
 * outputs at the centre of the gate as the integration switch sees it (the derivation is in
 * benches/gen_rx_stimulus.py; this bench prints t_gate_switch_ps, the GATE pin to the switch).
@@ -36,9 +36,9 @@ AUTIR rx: wake-up, calibration, then 16 PRBS bits at 10 mV and 16 at 70 mV on tr
 * Figures (measure/rx_post.py, run by signoff as this bench's post): errors_10mv and
 * errors_70mv (DOUT sampled mid-cycle after the register edge that follows each window; a
 * missing decision - VALID low, or DOUT between 10% and 90% of VDD - counts as an error;
-* the decision at VALID's rise and the empty windows after it up to the data are bits that
-* must read '0', counted in errors_10mv and printed as lead_errors, valid_rise_window and
-* valid_rise_bit),
+* the decision at VALID's rise, cycle 26's empty window, is a bit that must read '0',
+* counted in errors_10mv and printed as valid_rise_window and valid_rise_bit; the empty
+* windows 27 to 31 are not counted, as cycle 29's carries the reference charge below),
 * power_mw (VDD pin, data part, plus the controller's share, which d_cosim does not draw:
 * the logic_power bench's figure at the corner, added by measure/rx_post.py; power_vdd_mw
 * and logic_power_mw print the two parts), t_valid_ns (EN to VALID at 50%), c_int_ff

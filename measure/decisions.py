@@ -6,8 +6,8 @@ rising edge that ends the cycle and appears on DOUT after the controller's outpu
 DOUT is sampled mid-way through the next cycle. A decision is missing, and counts as an
 error, where VALID is low at the sample, DOUT lies between 10% and 90% of VDD, or the
 waveform ends before the sample. The decision that DOUT holds as VALID rises is a bit too
-(architecture, Macro ports: every DOUT sampled while VALID is high is a decision): its
-window and the empty ones up to the data are read as '0' bits (frame_decisions).
+(architecture, Macro ports: every DOUT sampled while VALID is high is a decision), of an
+empty window before the data, so '0' (frame_decisions).
 """
 import numpy as np
 
@@ -59,15 +59,18 @@ def valid_rise_window(t, valid, vdd, period=10e-9):
 
 
 def frame_decisions(t, dout, valid, vdd, first, bits, period=10e-9, offset=15e-9):
-    """Every decision from the one at VALID's rise to the last bit of a data set whose bit k
-    lies in cycle first + k: returns (window, expected, got). The windows from VALID's rise
-    window to first - 1 carry no pulse, so each is expected '0'; a VALID that rises after
-    first leaves no such window (the data decisions before it read as missing)."""
-    w0 = min(valid_rise_window(t, valid, vdd, period), first)
-    bits = np.asarray(bits)
-    expected = np.concatenate([np.zeros(first - w0, dtype=int), bits])
-    got = decisions(t, dout, valid, vdd, w0, len(expected), period, offset)
-    return w0, expected, got
+    """The decision at VALID's rise and those of a data set whose bit k lies in cycle
+    first + k: returns (window, expected, got), window being VALID's rise window and the
+    first entry of expected and got its decision, an empty window's, so '0'. A VALID that
+    rises at or after the first data window makes its decision a data bit: then expected
+    and got hold the data alone (the data decisions before VALID read as missing)."""
+    w0 = valid_rise_window(t, valid, vdd, period)
+    bits = np.asarray(bits, dtype=int)
+    got = decisions(t, dout, valid, vdd, first, len(bits), period, offset)
+    if w0 >= first:
+        return w0, bits, got
+    rise = decisions(t, dout, valid, vdd, w0, 1, period, offset)
+    return w0, np.concatenate([[0], bits]), np.concatenate([rise, got])
 
 
 def count_errors(expected, got):

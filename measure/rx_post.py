@@ -1,9 +1,8 @@
 """Post script of the rx bench: reads rx_wave.txt from the run folder and prints figures.
 
 Run by signoff after each rx run (cwd: the project's root, run folder in $SIGNOFF_DIR).
-Figures: errors_10mv, errors_70mv (the decision at VALID's rise and the empty windows up to
-the data count in errors_10mv: bit_errors, below), lead_errors, valid_rise_window,
-valid_rise_bit, power_mw (the VDD pin's power_vdd_mw plus the controller's logic_power_mw,
+Figures: errors_10mv, errors_70mv (the decision at VALID's rise counts in errors_10mv:
+bit_errors, below), valid_rise_window, valid_rise_bit, power_mw (the VDD pin's power_vdd_mw plus the controller's logic_power_mw,
 below), t_valid_ns, c_int_ff, q10_fc, q_th_fc, q1_min_fc, q0_max_fc, residual_fc,
 margin1_sigma, margin0_sigma, isi_fc, trim_code, cm_end_v. See benches/rx.sp.
 Exits non-zero when the waveform file is missing or malformed.
@@ -27,9 +26,9 @@ SIGMA_N_FC = 0.449
 # d_cosim, which draws nothing from VDD, so power_mw is the VDD pin's average (power_vdd_mw)
 # plus the logic_power bench's logic_power_mw at the same corner: the flow's netlist on
 # transistors alone, through a calibration and rx's 32 data bits, over the same cycles
-# (signoff sim logic_power at each corner, 2026-12-21, on the netlist whose cal and trim[5]
-# registers drive their pins from Q_N; renew these with the netlist).
-LOGIC_POWER_MW = {"typ": 0.10506, "slow_cold": 0.081868, "slow_hot": 0.081381, "fast_hot": 0.14091}
+# (signoff sim logic_power at each corner, 2026-12-21, on the netlist of the controller that
+# raises VALID at the 27th CLK edge, cal and trim[5] from Q_N; renew these with the netlist).
+LOGIC_POWER_MW = {"typ": 0.10349, "slow_cold": 0.080626, "slow_hot": 0.080128, "fast_hot": 0.13876}
 
 
 def expected_bits(name="rx"):
@@ -40,19 +39,18 @@ def expected_bits(name="rx"):
 
 
 def bit_errors(t, w, vdd, bits, first):
-    """Bit errors of the frame: the decision at VALID's rise and the empty windows after it up
-    to the data (each an empty window, so '0'; design review H1), then the data bits.
-    errors_10mv counts the leading empty windows and the first 16 bits (the first part of
-    the frame, at 10 mV), errors_70mv the last 16. Returns (figures, expected, got)."""
+    """Bit errors of the frame: the decision at VALID's rise (an empty window before the data,
+    so '0'; design review H1), then the data bits. errors_10mv counts the VALID-rise
+    decision and the first 16 bits (the first part of the frame, at 10 mV), errors_70mv the
+    last 16. The empty windows between the two are not counted: the bench puts its reference
+    charge for C_int into one of them (benches/rx.sp). Returns (figures, expected, got)."""
     w0, expected, got = d.frame_decisions(t, w["dout"][1], w["valid"][1], vdd, first, bits)
-    lead = first - w0
-    errors_lead = d.count_errors(expected[:lead], got[:lead])
+    n = len(expected) - len(bits)    # 1 with a VALID-rise decision before the data, else 0
     figures = {
-        "errors_10mv": errors_lead + d.count_errors(expected[lead:lead + 16], got[lead:lead + 16]),
-        "errors_70mv": d.count_errors(expected[lead + 16:], got[lead + 16:]),
-        "lead_errors": errors_lead,
+        "errors_10mv": d.count_errors(expected[:n + 16], got[:n + 16]),
+        "errors_70mv": d.count_errors(expected[n + 16:], got[n + 16:]),
         "valid_rise_window": w0,
-        "valid_rise_bit": got[0],
+        "valid_rise_bit": got[0] if n else (got[w0 - first] if w0 - first < len(got) else -1),
     }
     return figures, expected, got
 
@@ -110,7 +108,7 @@ def main(argv):
         "trim_code": code,
         "cm_end_v": cm_end,
     }
-    print(f"bits read from window {errs['valid_rise_window']} (VALID's rise) on:")
+    print(f"bits read: window {errs['valid_rise_window']} (VALID's rise), then cycles {first} on")
     print("bits read:     " + "".join("x" if g < 0 else str(g) for g in got))
     print("bits expected: " + "".join(map(str, expected)))
     return 0 if d.print_figures(figures) else 1

@@ -40,7 +40,7 @@ def figures(w):
 
 def test_right_frame_has_no_error():
     f = figures(waves())
-    assert f["errors_10mv"] == 0 and f["errors_70mv"] == 0 and f["lead_errors"] == 0
+    assert f["errors_10mv"] == 0 and f["errors_70mv"] == 0
     assert f["valid_rise_window"] == 26
     assert f["valid_rise_bit"] == 0
 
@@ -51,7 +51,6 @@ def test_valid_rise_decision_of_one_is_an_error():
     w = waves(decided={26: 1})
     f = figures(w)
     assert f["valid_rise_bit"] == 1
-    assert f["lead_errors"] == 1
     assert f["errors_10mv"] == 1 and f["errors_70mv"] == 0
     skipped = d.decisions(T, w["dout"][1], w["valid"][1], VDD, FIRST, 32)
     assert d.count_errors(expected_bits("rx"), skipped) == 0
@@ -59,11 +58,11 @@ def test_valid_rise_decision_of_one_is_an_error():
 
 def test_valid_rise_decision_is_read_from_its_own_window():
     """A '1' in the window before VALID's rise window (window 25, never under VALID) or in the
-    one after it must not be taken for the VALID-rise decision."""
-    f = figures(waves(decided={25: 1}))
-    assert f["valid_rise_bit"] == 0 and f["errors_10mv"] == 0
-    f = figures(waves(decided={27: 1}))
-    assert f["valid_rise_bit"] == 0 and f["lead_errors"] == 1
+    one after it (window 27, which the count leaves out with the other windows before the
+    data) must not be taken for the VALID-rise decision."""
+    for other in (25, 27):
+        f = figures(waves(decided={other: 1}))
+        assert f["valid_rise_bit"] == 0 and f["errors_10mv"] == 0
 
 
 def test_valid_rise_window_follows_valid():
@@ -89,13 +88,15 @@ def test_data_errors_keep_their_half():
     bits = expected_bits("rx")
     w = waves(decided={FIRST + 20: 1 - int(bits[20]), FIRST + 3: 1 - int(bits[3])})
     f = figures(w)
-    assert f["errors_10mv"] == 1 and f["errors_70mv"] == 1 and f["lead_errors"] == 0
+    assert f["errors_10mv"] == 1 and f["errors_70mv"] == 1
 
 
 def test_late_valid_counts_data_as_missing():
-    """VALID after the first data window: no leading window, the data before it missing."""
+    """VALID after the first data window: its decision is a data bit, and the data before it
+    are missing."""
     f = figures(waves(valid_edge=35))
-    assert f["valid_rise_window"] == FIRST
+    assert f["valid_rise_window"] == 34
+    assert f["valid_rise_bit"] == int(expected_bits("rx")[2])
     assert f["errors_10mv"] == 2   # windows 32 and 33 are read before VALID
 
 

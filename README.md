@@ -98,6 +98,21 @@ The logic_power figure of each corner is added to rx's power_mw by `measure/rx_p
 (rx itself runs the controller through d_cosim: `notes/rx-logic-power.md`); OpenSTA's power
 for the same activity is 0.207 mW at the typical Liberty (flow bench).
 
+Since that run the controller raises VALID one cycle later, at the 27th CLK edge after EN,
+with the decision of the first window that has the threshold's charge; the window right
+after CAL's fall, which decided at the bare zero-level, is no longer under VALID (design
+review H1, `notes/first-bit-without-threshold.md`), and rx counts the decision at VALID's
+rise as a bit ('0', an empty window). Runs of 2026-12-21 on that controller (commits
+bdabb61 and cb5bda5, not a whole CI): `signoff sim signoff/autir.toml wake` EN to VALID
+263.82 ns at typ, 263.90 at slow_cold, 263.87 at slow_hot, 263.79 at fast_hot; `logic` 0
+failures; `flow` (5 % derate) setup / hold slack +0.059 / +0.246 ns at the slow Liberty,
++0.430 / +0.075 ns at the fast one, 0 DRC, 278 cells; `pd` 6.21 uA at fast_hot;
+`logic_power` 0.103 mW at typ; `rx` at typ 0 errors at 10 and 70 mV, the VALID-rise
+decision '0' (window 26 at -10.9 fC at the latch, as the later empty windows, where
+window 25, the first after CAL's fall, sat at -0.05 fC); `make logic-layout` SIGNOFF PASS
+(LVS 2258 devices and 14 ports, the layout's power 0.117 mW at typ, 0 DOUT errors, latest
+output 0.469 ns after CLK).
+
 The controller through the flow (flow bench, same run): 276 cells, 3705 um^2 of cells in a
 12616 um^2 outline; CAL and trim[5] drive their pins from an sg13g2_dfrbp_2's Q_N
 (`flow/post_cts.tcl`). Its routed layout as a cell (`signoff run signoff/autir_cal.toml`,

@@ -18,7 +18,12 @@
   the threshold (case schedule), and a window without it that decides '1' (case
   first_bit): the old controller failed that case in all 16 runs and the schedule checks
   in every run; the new one passes (signoff sim logic, 2026-12-21). rx counts the decision
-  at VALID's rise and the empty windows up to the data as '0' bits in errors_10mv
-  (measure/rx_post.py, tests/test_rx_post.py).
+  at VALID's rise as a '0' bit in errors_10mv (measure/rx_post.py, tests/test_rx_post.py).
+  rx at typ (signoff sim rx --corner typ, 2026-12-21): VALID at 263.82 ns after EN,
+  window 26 at -10.93 fC at the latch (the later empty windows -10.8 to -11.6 fC), window
+  25 at -0.05 fC; the VALID-rise decision read '0', 0 errors at 10 and 70 mV.
+- Also seen: a first count of every window from VALID's rise to the data read cycle 29 as
+  '1': rx puts its 50 fC reference charge for C_int into that window's hold. The count
+  keeps the VALID-rise decision and the data; the windows between are not bits.
 - Also seen: Icarus Verilog 13's `$isunknown` returns 1 on a concatenation of known values,
   so the bench tests for unknown outputs with `(^{...}) === 1'bx`.

@@ -107,9 +107,11 @@ bdabb61 and cb5bda5, not a whole CI): `signoff sim signoff/autir.toml wake` EN t
 263.82 ns at typ, 263.90 at slow_cold, 263.87 at slow_hot, 263.79 at fast_hot; `logic` 0
 failures; `flow` (5 % derate) setup / hold slack +0.059 / +0.246 ns at the slow Liberty,
 +0.430 / +0.075 ns at the fast one, 0 DRC, 278 cells; `pd` 6.21 uA at fast_hot;
-`logic_power` 0.103 mW at typ; `rx` at typ 0 errors at 10 and 70 mV, the VALID-rise
-decision '0' (window 26 at -10.9 fC at the latch, as the later empty windows, where
-window 25, the first after CAL's fall, sat at -0.05 fC); `make logic-layout` SIGNOFF PASS
+`logic_power` 0.103 mW at typ (0.081, 0.080 and 0.139 mW at slow_cold, slow_hot and
+fast_hot, the figures rx_post adds); `rx` 0 errors at 10 and 70 mV at each of the four
+corners, the VALID-rise decision '0' at each (at typ window 26 at -10.9 fC at the latch,
+as the later empty windows, where window 25, the first after CAL's fall, sat at
+-0.05 fC); `make logic-layout` SIGNOFF PASS
 (LVS 2258 devices and 14 ports, the layout's power 0.117 mW at typ, 0 DOUT errors, latest
 output 0.469 ns after CLK).
 

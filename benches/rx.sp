@@ -3,7 +3,9 @@ AUTIR rx: wake-up, calibration, then 16 PRBS bits at 10 mV and 16 at 70 mV on tr
 * Bench: 50 ohm RF source swinging twice the available voltage (benches/rx_stimulus.inc,
 * generated), CLK 100 MHz with 50 ps edges, GATE 1.0 ns from 1.5 ns after each CLK rise,
 * IREF 50 uA from the bench's own supply through a source with about 30 mV of compliance,
-* EN rising at 7 ns (CLK low). Data from cycle 32 on (320 ns, after VALID), one bit a cycle;
+* EN rising at 7 ns (CLK low). VALID rises at the 27th CLK edge (270 ns) with the decision of
+* cycle 26's window, the first with the threshold's charge (design review H1); cycles 26 to 31
+* carry no pulse. Data from cycle 32 on (320 ns, five cycles after VALID), one bit a cycle;
 * each pulse is centred 2.14 ns after the CLK rise, so that its charge reaches the squarer's
 * outputs at the centre of the gate as the integration switch sees it (the derivation is in
 * benches/gen_rx_stimulus.py; this bench prints t_gate_switch_ps, the GATE pin to the switch).
@@ -17,7 +19,8 @@ AUTIR rx: wake-up, calibration, then 16 PRBS bits at 10 mV and 16 at 70 mV on tr
 * residual's 99.9 % point plus 5 sigma_n and Q10 less 5 sigma_n, each bound at its own worst
 * corner, with the cap_cmim corner in Q_th (runs of 2026-12-21, merged extracted cores):
 *   lower bound: the controller's bench at the largest sigma_n / LSB (0.36) gives a 99.9 %
-*     point of 1.19 LSB; one LSB is 1.35 fC at fast_hot (int_weight), so 1.61 fC; plus
+*     point of 1.19 LSB (1.09 LSB in its run with VALID at the 27th edge, whose noise draws
+*     fall differently; the larger is kept); one LSB is 1.35 fC at fast_hot (int_weight), so 1.61 fC; plus
 *     5 sigma_n (0.449 fC, bbnoise's largest) = 3.9 fC;
 *   upper bound: Q10 at slow_hot (the lowest, 27.8 fC) less 5 sigma_n = 25.6 fC;
 *   Q_th per volt of VTH (rx at 0.30 V): 20.0 fC/V at fast_hot (cap bcs), 22.6 at typ,
@@ -32,7 +35,10 @@ AUTIR rx: wake-up, calibration, then 16 PRBS bits at 10 mV and 16 at 70 mV on tr
 *     above 13 sigma_n.
 * Figures (measure/rx_post.py, run by signoff as this bench's post): errors_10mv and
 * errors_70mv (DOUT sampled mid-cycle after the register edge that follows each window; a
-* missing decision - VALID low, or DOUT between 10% and 90% of VDD - counts as an error),
+* missing decision - VALID low, or DOUT between 10% and 90% of VDD - counts as an error;
+* the decision at VALID's rise, cycle 26's empty window, is a bit that must read '0',
+* counted in errors_10mv and printed as valid_rise_window and valid_rise_bit; the empty
+* windows 27 to 31 are not counted, as cycle 29's carries the reference charge below),
 * power_vdd_mw (the board supply into both VDD pads over the data part, with the controller
 * in d_cosim, which draws nothing: the whole macro's power is rx_cells'), supply_ripple_mv
 * (VDD - VSS at the macro, peak to peak over the data part), t_valid_ns (EN to VALID at 50%), c_int_ff

@@ -5,7 +5,9 @@ Bit k of a data set lies in CLK cycle first + k; its decision is registered at t
 rising edge that ends the cycle and appears on DOUT after the controller's output delay.
 DOUT is sampled mid-way through the next cycle. A decision is missing, and counts as an
 error, where VALID is low at the sample, DOUT lies between 10% and 90% of VDD, or the
-waveform ends before the sample.
+waveform ends before the sample. The decision that DOUT holds as VALID rises is a bit too
+(architecture, Macro ports: every DOUT sampled while VALID is high is a decision), of an
+empty window before the data, so '0' (frame_decisions).
 """
 import numpy as np
 
@@ -43,6 +45,32 @@ def decisions(t, dout, valid, vdd, first, nbits, period=10e-9, offset=15e-9):
     got[~(ok > 0.5 * vdd)] = -1  # also NaN: past the end of the run
     got[np.isnan(d)] = -1
     return got
+
+
+def valid_rise_window(t, valid, vdd, period=10e-9):
+    """The window whose decision DOUT holds as VALID rises: VALID rises at a register edge (a
+    CLK rise, at a multiple of the period) plus the controller's output delay (under a
+    period), and that edge registers the decision of the cycle before it. Raises ValueError
+    when VALID never rises."""
+    t_valid = crossing(t, valid, 0.5 * vdd)
+    if not np.isfinite(t_valid):
+        raise ValueError("VALID did not rise")
+    return int(np.floor(t_valid / period)) - 1
+
+
+def frame_decisions(t, dout, valid, vdd, first, bits, period=10e-9, offset=15e-9):
+    """The decision at VALID's rise and those of a data set whose bit k lies in cycle
+    first + k: returns (window, expected, got), window being VALID's rise window and the
+    first entry of expected and got its decision, an empty window's, so '0'. A VALID that
+    rises at or after the first data window makes its decision a data bit: then expected
+    and got hold the data alone (the data decisions before VALID read as missing)."""
+    w0 = valid_rise_window(t, valid, vdd, period)
+    bits = np.asarray(bits, dtype=int)
+    got = decisions(t, dout, valid, vdd, first, len(bits), period, offset)
+    if w0 >= first:
+        return w0, bits, got
+    rise = decisions(t, dout, valid, vdd, w0, 1, period, offset)
+    return w0, np.concatenate([[0], bits]), np.concatenate([rise, got])
 
 
 def count_errors(expected, got):

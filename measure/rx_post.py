@@ -1,12 +1,12 @@
 """Post script of the rx bench: reads rx_wave.txt from the run folder and prints figures.
 
 Run by signoff after each rx run (cwd: the project's root, run folder in $SIGNOFF_DIR).
-Figures: errors_10mv, errors_70mv, power_vdd_mw (the board supply into the VDD pads over the
-data part; the controller runs in d_cosim and draws nothing), supply_ripple_mv (VDD - VSS at
-the macro, peak to peak over the data part), t_valid_ns, c_int_ff, q10_fc, q_th_fc,
-q1_min_fc, q0_max_fc, residual_fc, margin1_sigma, margin0_sigma, isi_fc, trim_code,
-cm_end_v. See
-benches/rx.sp.
+Figures: errors_10mv, errors_70mv (the decision at VALID's rise counts in errors_10mv:
+bit_errors, below), valid_rise_window, valid_rise_bit, power_vdd_mw (the board supply into
+the VDD pads over the data part; the controller runs in d_cosim and draws nothing),
+supply_ripple_mv (VDD - VSS at the macro, peak to peak over the data part), t_valid_ns,
+c_int_ff, q10_fc, q_th_fc, q1_min_fc, q0_max_fc, residual_fc, margin1_sigma, margin0_sigma,
+isi_fc, trim_code, cm_end_v. See benches/rx.sp.
 Exits non-zero when the waveform file is missing or malformed.
 """
 import os
@@ -33,6 +33,23 @@ def expected_bits(name="rx"):
     return np.array([int(c) for c in line.split(":")[1].strip()])
 
 
+def bit_errors(t, w, vdd, bits, first):
+    """Bit errors of the frame: the decision at VALID's rise (an empty window before the data,
+    so '0'; design review H1), then the data bits. errors_10mv counts the VALID-rise
+    decision and the first 16 bits (the first part of the frame, at 10 mV), errors_70mv the
+    last 16. The empty windows between the two are not counted: the bench puts its reference
+    charge for C_int into one of them (benches/rx.sp). Returns (figures, expected, got)."""
+    w0, expected, got = d.frame_decisions(t, w["dout"][1], w["valid"][1], vdd, first, bits)
+    n = len(expected) - len(bits)    # 1 with a VALID-rise decision before the data, else 0
+    figures = {
+        "errors_10mv": d.count_errors(expected[:n + 16], got[:n + 16]),
+        "errors_70mv": d.count_errors(expected[n + 16:], got[n + 16:]),
+        "valid_rise_window": w0,
+        "valid_rise_bit": got[0] if n else (got[w0 - first] if w0 - first < len(got) else -1),
+    }
+    return figures, expected, got
+
+
 def main(argv):
     """argv: [STIMULUS FIRST] for a variant of the rx bench (default: rx 32)."""
     stimulus, first = (argv[0], int(argv[1])) if argv else ("rx", FIRST)
@@ -41,9 +58,7 @@ def main(argv):
     t = w["en"][0]
     vdd = float(np.median(w["vsup"][1]))
     bits = expected_bits(stimulus)
-    got = d.decisions(t, w["dout"][1], w["valid"][1], vdd, first, len(bits))
-    errors_10mv = d.count_errors(bits[:16], got[:16])
-    errors_70mv = d.count_errors(bits[16:], got[16:])
+    errs, expected, got = bit_errors(t, w, vdd, bits, first)
     t_en = d.crossing(t, w["en"][1], vdd / 2)
     t_valid = d.crossing(t, w["valid"][1], vdd / 2, after=t_en)
     # the board supply's power (its own voltage, the bond wires' loss included) over the data part
@@ -71,8 +86,7 @@ def main(argv):
     if len(after1) == 0 or len(others) == 0:
         raise ValueError("the pattern has no empty window after a 70 mV '1', or no other")
     figures = {
-        "errors_10mv": errors_10mv,
-        "errors_70mv": errors_70mv,
+        **errs,
         "power_vdd_mw": power_vdd_mw,
         "supply_ripple_mv": ripple_mv,
         "t_valid_ns": (t_valid - t_en) * 1e9,
@@ -88,8 +102,9 @@ def main(argv):
         "trim_code": code,
         "cm_end_v": cm_end,
     }
+    print(f"bits read: window {errs['valid_rise_window']} (VALID's rise), then cycles {first} on")
     print("bits read:     " + "".join("x" if g < 0 else str(g) for g in got))
-    print("bits expected: " + "".join(map(str, bits)))
+    print("bits expected: " + "".join(map(str, expected)))
     return 0 if d.print_figures(figures) else 1
 
 

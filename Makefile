@@ -1,8 +1,9 @@
 # AUTIR receiver macro: the project's commands. Run from the project's root.
 #   make typ      the rx bench at typical (the whole receiver on transistors), its figures
 #                 and doc/rx_typ.png (RFIN, sq_in, vip - vin, DOUT)
-#   make corners  every bench at every corner, and the mismatch bench over its 30 seeds at
-#                 typical and 10 at slow_hot (the corner of the lowest Q10)
+#   make corners  every bench at every corner, rx_cells (the controller on transistors) at
+#                 typical, and the mismatch bench over its 30 seeds at typical and 10 at
+#                 slow_hot (the corner of the lowest Q10)
 #   make test     pytest, then signoff run (the sign-off, whose last line is the verdict),
 #                 then the list of what is still open (signoff/pending)
 #   make layout   the drawn cells (layout/CELL.tcl, Magic Tcl from the kit's generators)
@@ -49,8 +50,9 @@ typ: rtl extracted
 	signoff sim $(CONFIG) rx --corner typ
 	$(PYTHON) measure/plot_rx.py build/signoff/autir.sim.rx/spec/rx/typ/rx_wave.txt doc/rx_typ.png
 
-corners: rtl
+corners: rtl extracted
 	signoff sim $(CONFIG) $(SIM_BENCHES) --corner $(CORNERS)
+	signoff sim $(CONFIG) rx_cells --corner typ
 	signoff sim $(CONFIG) mc --corner typ --samples 30
 	signoff sim $(CONFIG) mc --corner slow_hot --samples 10
 	signoff sim $(CONFIG) logic

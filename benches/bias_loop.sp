@@ -40,8 +40,8 @@ bias loop bench: loop gain and phase margin of the bias block's LNA replica loop
 * bias_mirror_long. A 1 % step of IREF in a transient (scratch, the same loads) overshoots
 * nb_lna by 2.0 to 3.8 % (3.8 % at fast_hot, the lowest margin) once, with no swing back
 * past the final value, and the LNA's current does not overshoot.
-* Package: the supplies are ideal, as in bias_block; the package model goes between
-* VDDL, VDDB, VDDS (one VDD net at the macro) and the board supply, and on VSS.
+* Package: the blocks on the macro's pads through the package's bond wires and the macro's
+* supply network, as in the receiver; the injection and the opening return to the macro's VSS.
 .include spice/lna.spice
 .include benches/package.spice
 

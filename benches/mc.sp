@@ -25,7 +25,12 @@ Xpkg brd_vdd brd_rfin vdd vdd_lna vss vss2 rfin package
 Vclk clk 0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
 Vgate gate 0 PULSE(0 {vdd} 1.5n 50p 50p 0.95n 10n)
 Ven en 0 PWL(0 0 7n 0 7.05n {vdd})
-Vth vth 0 PWL(0 0.50 362n 0.50 362.1n 0)
+* VTH from the bench, referred to the macro's VSS pad as the pin is (architecture, Macro
+* ports), through a source resistance of 1 kOhm: the threshold plate's 30 fF charges through
+* it in tens of ps; an ideal source on the pin stopped the transient at fast_hot on the
+* package (notes/vth-ideal-source-timestep.md)
+Rvth vth_src vth 1k
+Vth vth_src vss PWL(0 0.50 362n 0.50 362.1n 0)
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))
 Rs rf_open brd_rfin 50

@@ -1,5 +1,6 @@
 AUTIR rx: wake-up, calibration, then 16 PRBS bits at 10 mV and 16 at 70 mV on transistors
-* The whole macro (spice/autir_rx.spice) with the controller in d_cosim (make rtl builds it).
+* The whole macro (spice/autir_rx.spice) with the controller in d_cosim (make rtl builds it),
+* on its package: every pad through its bond wire from the board (benches/package.spice).
 * Bench: 50 ohm RF source swinging twice the available voltage (benches/rx_stimulus.inc,
 * generated), CLK 100 MHz with 50 ps edges, GATE 1.0 ns from 1.5 ns after each CLK rise,
 * IREF 50 uA from the bench's own supply through a source with about 30 mV of compliance,
@@ -64,7 +65,12 @@ Vgate gate 0 PULSE(0 {vdd} 1.5n 50p 50p 0.95n 10n)
 Ven en 0 PWL(0 0 7n 0 7.05n {vdd})
 * VTH 0.50 V; after the last data window (cycle 63) it drops to 0 V, so that the four empty
 * windows of cycles 65 to 68 show the level at which the comparator decides (the residual)
-Vth vth 0 PWL(0 0.50 646n 0.50 646.1n 0)
+* VTH from the bench, referred to the macro's VSS pad as the pin is (architecture, Macro
+* ports), through a source resistance of 1 kOhm: the threshold plate's 30 fF charges through
+* it in tens of ps; an ideal source on the pin stopped the transient at fast_hot on the
+* package (notes/vth-ideal-source-timestep.md)
+Rvth vth_src vth 1k
+Vth vth_src vss PWL(0 0.50 646n 0.50 646.1n 0)
 Vhalf vhalf 0 {vdd / 2}
 * bench reference: own supply, 50 uA with a compliance of a few tens of mV
 Vrs vrs 0 {vdd}

@@ -39,7 +39,12 @@ Ven en 0 PWL(0 0 7n 0 7.05n {vdd} 327n {vdd} 327.05n 0 367n 0
 + 1047.05n 0 1087n 0 1087.05n {vdd} 1407n {vdd} 1407.05n 0 1447n 0
 + 1447.05n {vdd} 1767n {vdd} 1767.05n 0 1807n 0 1807.05n {vdd} 2127n {vdd}
 + 2127.05n 0 2167n 0 2167.05n {vdd} 2537n {vdd} 2537.05n 0)
-Vth vth 0 0
+* VTH from the bench, referred to the macro's VSS pad as the pin is (architecture, Macro
+* ports), through a source resistance of 1 kOhm: the threshold plate's 30 fF charges through
+* it in tens of ps; an ideal source on the pin stopped the transient at fast_hot on the
+* package (notes/vth-ideal-source-timestep.md)
+Rvth vth_src vth 1k
+Vth vth_src vss 0
 * bench reference: own supply, 50 uA with a compliance of a few tens of mV
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))

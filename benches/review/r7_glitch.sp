@@ -28,7 +28,12 @@ Vclk clk 0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
 Vgate gate 0 PULSE(0 {vdd} 1.5n 50p 50p 0.95n 10n)
 Ven en 0 PWL(0 0 7n 0 7.05n {vdd} 177n {vdd} 177.05n 0 207n 0 207.05n {vdd}
 + 527n {vdd} 527.05n 0)
-Vth vth 0 0
+* VTH from the bench, referred to the macro's VSS pad as the pin is (architecture, Macro
+* ports), through a source resistance of 1 kOhm: the threshold plate's 30 fF charges through
+* it in tens of ps; an ideal source on the pin stopped the transient at fast_hot on the
+* package (notes/vth-ideal-source-timestep.md)
+Rvth vth_src vth 1k
+Vth vth_src vss 0
 * bench reference: own supply, 50 uA with a compliance of a few tens of mV
 Vrs vrs 0 {vdd}
 Biref vrs iref I = 50u * (1 - exp(-max(v(vrs) - v(iref), 0) / 0.03))

@@ -59,7 +59,12 @@ Vgate gate 0 PULSE(0 {vdd} 1.5n 50p 50p 0.95n 10n)
 Ven en 0 PWL(0 0 7n 0 7.05n {vdd})
 * VTH 0.50 V; after the last data window (cycle 131) it drops to 0 V, so that the four empty
 * windows of cycles 133 to 136 show the level at which the comparator decides (the residual)
-Vth vth 0 PWL(0 0.50 1326n 0.50 1326.1n 0)
+* VTH from the bench, referred to the macro's VSS pad as the pin is (architecture, Macro
+* ports), through a source resistance of 1 kOhm: the threshold plate's 30 fF charges through
+* it in tens of ps; an ideal source on the pin stopped the transient at fast_hot on the
+* package (notes/vth-ideal-source-timestep.md)
+Rvth vth_src vth 1k
+Vth vth_src vss PWL(0 0.50 1326n 0.50 1326.1n 0)
 Vhalf vhalf 0 {vdd / 2}
 * bench reference: own supply, 50 uA with a compliance of a few tens of mV
 Vrs vrs 0 {vdd}

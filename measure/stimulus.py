@@ -46,7 +46,7 @@ def prbs7(n, state=0x7F):
 
 def pwl_card(name, node_p, node_n, pts):
     """An ngspice PWL voltage source card with continuation lines."""
-    body = "\n".join(f"+ {t:.5e} {v:.6e}" for t, v in pts)
+    body = "\n".join(f"+ {t:.9e} {v:.6e}" for t, v in pts)
     return f"{name} {node_p} {node_n} PWL(\n{body}\n+ )\n"
 
 

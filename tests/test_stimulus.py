@@ -42,3 +42,26 @@ def test_prbs7_is_the_maximal_sequence():
     bits = s.prbs7(254, state=0x5A)
     assert bits[:127] == bits[127:]
     assert sum(bits[:127]) == 64
+
+
+def _card_times(text):
+    """The time of each point of a PWL card written by pwl_card (continuation lines)."""
+    return [float(line.split()[1]) for line in text.splitlines() if line.startswith("+ ") and len(line.split()) == 3]
+
+
+def test_a_card_keeps_points_a_fraction_of_a_ps_apart_distinct_late_in_a_run():
+    # the pulse's 4 ps grid and the noise's 12.5 ps grid meet a fraction of a ps apart: points
+    # 0.25 ps apart near 700 ns, which six significant digits would merge (design review H13)
+    pts = [(0.0, 0.0)] + [(699.000e-9 + k * 0.25e-12, 0.001 * k) for k in range(8)]
+    ts = _card_times(s.pwl_card("Vrf", "a", "0", pts))
+    assert len(ts) == len(pts)
+    assert all(b > a for a, b in zip(ts, ts[1:]))
+
+
+@pytest.mark.parametrize("name", ["rx", "mc", "rx_late", "sat", "rx_cells"])
+def test_every_generated_source_has_strictly_increasing_times(name):
+    from pathlib import Path
+    text = (Path(__file__).resolve().parent.parent / "benches" / f"{name}_stimulus.inc").read_text()
+    ts = _card_times(text)
+    assert len(ts) > 100
+    assert all(b > a for a, b in zip(ts, ts[1:]))

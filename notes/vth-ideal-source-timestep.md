@@ -15,3 +15,8 @@
   at fast_hot ran through with 1 kOhm and with 50 ohm (scratch copies of its deck,
   2026-12-21), q_th_fc 9.80 and 9.82 fC, 0 errors in both. What source resistance the pin
   allows is the datasheet's to state (design review H4, listed as review-vth-drive).
+- Later: rx at typ and slow_hot stopped the same way in the next CI run, with the source
+  resistance in place; that cause was the RF source's coinciding time points
+  (notes/rx-pwl-points-on-the-package.md). The rx stop at fast_hot above fell inside a
+  pulse's noise span too, so it may have been the same; wake, which sends no pulse, was
+  mended by the VSS reference alone.

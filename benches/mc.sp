@@ -44,15 +44,15 @@ Vqr qr 0 PWL(0 0 273.995n 0 274.005n 1 274.015n 1 274.025n 0)
 Bqrp 0 xrx.vip I = 50f / 20p * v(qr) / 2
 Bqrn xrx.vin 0 I = 50f / 20p * v(qr) / 2
 
-
+* 1 aF from every node to ground (cshunt; a minimum-size gate here is some 0.2 fF): on
+* the package the macro's potential against the board is held by the bond wires, whose
+* conductance h/L vanishes as a time step shrinks, and Sparse 1.3 (KLU alike) stopped single
+* seeds at typ and slow_hot with "timestep too small" (node vss or vth#branch), most right
+* after a source's breakpoint; the shunt capacitance keeps every node's diagonal at C/h
+* there, and each stopped deck ran through with it (notes/mc-vss-newton-tolerance.md).
+.option cshunt=1e-18
 .save v(vdd) v(en) v(valid) v(dout) v(xrx.vip) v(xrx.vin) i(Vdd)
 .save v(xrx.t0) v(xrx.t1) v(xrx.t2) v(xrx.t3) v(xrx.t4) v(xrx.t5)
-* A 1 Tohm shunt from every node to ground for the operating point (EN low at t = 0, where
-* many nodes of the power-down state sit on leakage alone): at slow_hot seed 10 ngspice
-* found none without it (gmin and source stepping and the transient operating point failed;
-* CI run of 2026-12-21 at 8471d30, notes/mc-seed-operating-point.md). It draws 1 pA per volt,
-* some 1e-20 C over a window, against the fC charges the bench decides on.
-.option rshunt=1e12
 .tran 10p 415n 0 50p
 
 .control

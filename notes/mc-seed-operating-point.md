@@ -17,3 +17,8 @@
   2026-12-21). signoff sim mc at 73990c5 (2026-12-21): slow_hot, 10 seeds: 0 wrong decisions
   in every seed, codes 27 to 36, margins 30.6 to 42.7 (one) and 22.0 to 24.4 (zero) sigma;
   typ, 30 seeds: 0 wrong decisions in every seed. The whole CI was not rerun after it.
+- Later: on the package, with the receiver's later blocks, the shunt itself was in the way:
+  seeds at typ stopped mid-run with it (Sparse 1.3, node vss), and without it every seed
+  found its operating point by dynamic gmin stepping (30 at typ, 10 at slow_hot, signoff sim
+  mc, 2026-12-21). The deck dropped it and runs with KLU
+  (notes/mc-vss-newton-tolerance.md).

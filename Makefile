@@ -118,7 +118,7 @@ ber: extracted
 # spec/values.csv and the benches' run folders, with the drawn cells' runs beside it; it
 # links doc/ber.png (make ber) and the layout pictures. RUN_NAME names the run (default:
 # report.json's time and the commit of RUN's project). It stops, naming what is missing,
-# when the run lacks a figure, file or corner the datasheet needs; ALLOW_MISSING (model,
+# when the run lacks a figure, file or corner the datasheet needs; ALLOW_MISSING (model, pd,
 # ber, nf_curve) writes such an item as not built yet instead, and says so in the
 # datasheet's first line.
 RUN ?= build/signoff/autir

@@ -33,8 +33,9 @@ folder or waveform file, a printed figure, doc/ber.png) stops the script with a 
 naming it and exit status 1: no entry is left blank, zero or out. --allow-missing ITEM lets
 one item through, written in the datasheet as not built yet (or not in the run) and named
 in its first line: ITEM is model (the model bench's rows and figures), ber (the ber bench's
-rows and figures and doc/ber.png) or nf_curve (the noise bench's noise_sweep.txt, which the
-noise bench writes since its sweep was added). A row whose bench the configuration does not
+rows and figures and doc/ber.png), nf_curve (the noise bench's noise_sweep.txt, which the
+noise bench writes since its sweep was added) or pd (the pd bench's figures, when its run
+gave none). A row whose bench the configuration does not
 hold yet is written as not built yet when the pending list names it (autir:spec:ROW), and
 stops the script otherwise (the run's report must hold each such row failed and pending).
 """
@@ -64,6 +65,7 @@ ALLOWABLE = {
     "model": "the model bench",
     "ber": "the ber bench and doc/ber.png (make ber)",
     "nf_curve": "noise_sweep.txt, the noise bench's .noise over 1 to 8 GHz",
+    "pd": "the pd bench's figures (its run gave none: it did not finish)",
 }
 BAND = (3.1e9, 5.0e9)
 
@@ -472,11 +474,12 @@ def summarise(row, values, corners, run, allowed):
             "single": len(wheres) == 1}
 
 
-def row_line(row, s, state):
+def row_line(row, s, state, allowed=()):
     """A table line: parameter, conditions, min, typ, max, limit, unit, mark, state."""
     if s is None:
+        why = "not in the run" if row["bench"] in allowed else "not built yet"
         return (f"| {row['about']} | | | | | {limit_text(row)} | {row['unit']} | | "
-                f"not built yet ({row['bench']}) |")
+                f"{why} ({row['bench']}) |")
     if s["single"]:
         v = fmt(s["min"][0])
         if s["typ"] is not None:
@@ -848,11 +851,18 @@ def build(run, out, run_name, allowed, here):
             folder = run_folder(run, bench, c)
             if not folder.exists():
                 continue
-            figs = bench_figures(folder)
+            try:
+                figs = bench_figures(folder)
+            except Missing:
+                if bench in allowed:
+                    continue
+                raise
             if fig not in figs:
+                if bench in allowed:
+                    continue
                 raise Missing(f"{bench} at {c}: figure {fig} not printed")
             at[c] = (figs[fig], netlist_mark(bench, folder))
-        if not at:
+        if not at and bench not in allowed:
             raise Missing(f"bench {bench}: no run at a corner of {names}")
         if "{controller}" in what:
             what = what.format(controller=controller_text(run, bench))
@@ -947,7 +957,8 @@ def build(run, out, run_name, allowed, here):
 
     L = []
     allowed_used = sorted(a for a in allowed if (
-        (a == "model" and not model) or (a == "ber" and (not ber or not ber_png.exists())) or (a == "nf_curve" and nf is None)))
+        (a == "model" and not model) or (a == "ber" and (not ber or not ber_png.exists())) or (a == "nf_curve" and nf is None)
+        or (a == "pd" and summary["idd_pd"] is None)))
     note = ""
     if allowed_used:
         note = (" Written with --allow-missing " + " ".join(allowed_used) + ": not in the run are "
@@ -1003,9 +1014,12 @@ def build(run, out, run_name, allowed, here):
         rx_power = next(at for b, f, _, _, at in further if (b, f) == ("rx", "power_vdd_mw"))
         active = (f"Active power: the specification's row reads the bench {by_name['power']['bench']}, not built "
                   f"yet; the rx bench gives {fmt(rx_power['typ'][0])} mW at typ ({controller_text(run, 'rx')})")
-    L.append(f"- {active}; "
-             f"power-down current {fmt(summary['idd_pd']['min'][0])} uA at fast_hot "
-             f"({controller_text(run, 'pd')}).")
+    if summary["idd_pd"] is not None:
+        pd_text = (f"power-down current {fmt(summary['idd_pd']['min'][0])} uA at fast_hot "
+                   f"({controller_text(run, 'pd')})")
+    else:
+        pd_text = "power-down current: not in the run (its pd run gave no figure)"
+    L.append(f"- {active}; {pd_text}.")
     L.append("- Drawn: " + ", ".join(f"{c} {fmt(a)} um^2" for c, (_, a) in cells.items()) + ".")
     L.append("")
 
@@ -1073,19 +1087,20 @@ def build(run, out, run_name, allowed, here):
         L += head
         for r in rs:
             s = summary[r["name"]]
-            L.append(row_line(r, s, states.get(r["name"], "not built yet")))
+            L.append(row_line(r, s, states.get(r["name"], "not built yet"), allowed))
         L.append("")
     L.append("### Further figures the benches print")
     L.append("")
     L.append("| figure | bench | " + " | ".join(names) + " | unit | netlist |")
     L.append("|---|---|" + "---|" * len(names) + "---|---|")
     for bench, fig, unit, what, at in further:
-        cols = [fmt(at[c][0]) if c in at else "(not run)" for c in names]
+        cols = [fmt(at[c][0]) if c in at else
+                "(no value)" if run_folder(run, bench, c).exists() else "(not run)" for c in names]
         marks = sorted({m for _, m in at.values()})
         L.append(f"| {what} | {bench} | " + " | ".join(cols) + f" | {unit} | {', '.join(marks)} |")
     L.append("")
-    partial = sorted({(b, ", ".join(c for c in names if c in at)) for b, _, _, _, at in further
-                      if len(at) < len(names)})
+    ran = {b: [c for c in names if run_folder(run, b, c).exists()] for b, _, _, _, _ in further}
+    partial = sorted({(b, ", ".join(ran[b])) for b in ran if len(ran[b]) < len(names)})
     if partial:
         L.append("Benches run at fewer corners (those their rows name): "
                  + "; ".join(f"{b} at {cs}" for b, cs in partial) + ".")

@@ -149,6 +149,19 @@ def test_the_models_rows_stop_it_unless_allowed(run):
                      v, CORNERS, run, {"model"})
 
 
+def test_an_unfinished_pd_passes_only_when_allowed_and_reads_not_in_the_run(run):
+    v = ds.read_values(run / "spec" / "values.csv")
+    r = row("idd_pd", "pd.idd_ua", max=10, unit="uA", corners=["slow"])
+    with pytest.raises(ds.Missing, match="idd_pd"):
+        ds.summarise(r, v, CORNERS, run, set())
+    assert ds.summarise(r, v, CORNERS, run, {"pd"}) is None
+    assert "not in the run (pd)" in ds.row_line(r, None, "failed", {"pd"})
+    assert "not built yet (pd)" in ds.row_line(r, None, "not built yet")
+    # allowing pd lets the model's rows through no more
+    with pytest.raises(ds.Missing, match="model_error"):
+        ds.summarise(row("model_error", "model.error_pct", max=15, unit="%"), v, CORNERS, run, {"pd"})
+
+
 def test_model_figures_are_marked_model(run):
     folder = run / "spec" / "model" / "typ"
     folder.mkdir(parents=True)

@@ -7,10 +7,12 @@ error-free reception from 10 mV peak over corners and mismatch. It runs from one
 on sg13_lv MOS, wakes and calibrates its own offset after EN, and draws microamps in
 power-down. Circuits are hand-written SPICE, the calibration controller is SystemVerilog.
 
-This is the third cut: the behavioural model and its BER sweep, the controller through the
-OpenROAD flow (its routed layout checked as a cell), the synthesised controller on
-transistors in power-down, and the datasheet (`doc/datasheet.md`, generated). What is open,
-the specification's rows that have no bench yet among them, is listed in `signoff/pending`.
+This is the third cut on its package: the macro judged through its bond wires (every pad
+through 1 nH and 0.2 ohm, `benches/package.spice`), the LNA stable there on its own supply pad
+and decoupling, the bias loop and start-up shown, the first bit under VALID decided with the
+threshold, the whole macro on transistors at typical (`rx_cells`), the behavioural model and
+its BER sweep, the controller through the OpenROAD flow (its routed layout checked as a cell),
+and the datasheet (`doc/datasheet.md`, generated). What is open is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -37,104 +39,97 @@ RFIN --[band-pass LC ladder]--[lna_core]--sq_in--[squarer]==iop/ion==[integrator
 ## Results
 
 All figures below come from one run, the "CI run": `bash .ci/run` on a fresh clone of commit
-ba32c59 on 2026-12-21, with an empty HOME, 8 cores: exit status 0 after 3665 s (61 minutes).
-pytest: 171 passed. `signoff run signoff/autir.toml -j 8` ended **SIGNOFF OPEN** (spec 30 of
-33 items passed, every failing item on the pending list; faults 4 of 4 caught; lock passed);
-beside it `signoff run signoff/autir_cal.toml` (the controller's routed layout) and then
-`signoff/lna_core.toml` and `signoff/squarer.toml` (the drawn cells) each ended SIGNOFF PASS.
-The three open items are rows of the specification whose benches are not built in this cut:
-`power` and `function_typ` read the bench `rx_cells` (the whole macro with the controller on
-transistors), `stability` the bench `bias_loop`. Every bench in this run drives the macro from
-an ideal supply (no package model: listed as `package` in `signoff/pending`). Corners: typ (tt,
-1.2 V, 25 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C), fast_hot (ff, 1.32 V,
-85 C). The LNA core and the squarer are simulated extracted (Magic, capacitance only, parallel
-fingers merged into one device); the integrator, trim DAC, comparator and bias on their
-schematics (not drawn); the gain, S11 and NF rows run on the drawn cells alone and are judged
-extracted.
+1f86c39 on 2026-12-22, with an empty HOME, 8 cores, with other simulations on the same machine
+beside it for most of the run: exit status 2 after 5395 s (90 minutes). pytest passed.
+`signoff run signoff/autir.toml -j 8` ended **SIGNOFF FAIL** on one item: idd_pd, whose pd run
+at fast_hot had not finished after signoff's default 30 minutes (13 minutes of one core alone;
+`notes/pd-runtime-timeout.md`). Every other item passed: spec 33 of 34, faults 6 of 6, lock.
+Beside it `signoff run signoff/autir_cal.toml` (the controller's routed layout) ended SIGNOFF
+PASS; the drawn cells' configurations, which make runs after it, did not run after the
+failure: run on the CI run's clone afterwards (`signoff run signoff/lna_core.toml`, then
+`squarer.toml`, 2026-12-22), each ended SIGNOFF PASS. Since then pd has `minutes = 60`; the
+pd bench by itself on that commit's deck (`signoff sim signoff/autir.toml pd --corner
+fast_hot`, 2026-12-22, 16 minutes with other runs on the machine): idd_ua 6.20 uA, row idd_pd
+met. The whole CI was not rerun.
+
+The macro is on its package in every bench that holds the LNA. Corners: typ (tt, 1.2 V, 25 C),
+slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C), fast_hot (ff, 1.32 V, 85 C). The
+LNA core and the squarer are simulated extracted (Magic, capacitance only, parallel fingers
+merged into one device); the integrator, trim DAC, comparator, bias and supply network on their
+schematics (not drawn); the controller through d_cosim in rx, wake and mc, and as the flow's
+netlist of kit cells on transistors in pd and rx_cells.
 
 | row (specification) | limit | typ | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|
-| gain, source's available voltage to sq_in, lowest over 3.1 to 5.0 GHz | >= 10 dB | 23.91 | 24.38 | 22.72 | 22.80 | met (extracted) |
-| S11, highest over 3.1 to 5.0 GHz | <= -7 dB | -10.47 | -10.40 | -10.40 | -10.72 | met (extracted) |
-| noise figure at 4 GHz, squarer as load | <= 5.0 dB | 1.91 | 1.64 | 2.28 | 2.28 | met (extracted) |
-| bit errors, 16 PRBS bits at 10 mV | 0 | 0 | 0 | 0 | 0 | met |
+| gain, source's available voltage to sq_in, lowest over 3.1 to 5.0 GHz | >= 10 dB | 23.82 | 24.37 | 22.69 | 22.60 | met |
+| S11, highest over 3.1 to 5.0 GHz | <= -7 dB | -10.48 | -10.58 | -10.63 | -10.23 | met |
+| noise figure at 4 GHz, squarer as load | <= 5.0 dB | 1.97 | 1.67 | 2.33 | 2.38 | met |
+| bit errors at 10 mV (16 PRBS bits and the decision at VALID's rise) | 0 | 0 | 0 | 0 | 0 | met |
 | bit errors, 16 PRBS bits at 70 mV | 0 | 0 | 0 | 0 | 0 | met |
 | mismatch bench, wrong decisions of 8 windows, 30 seeds at typ | 0 | 0 in every seed | | | | met |
-| EN to VALID | <= 300 ns | 253.8 | 253.9 | 253.9 | 253.8 | met |
-| power-down supply current, the controller on transistors | <= 10 uA | | | | 6.24 | met |
-| active power, rx_cells (the whole macro with the controller on transistors) | <= 20 mW | | | | | not built (pending); rx gives 8.63 mW at typ (8.52 at the VDD pin with the controller in d_cosim, plus 0.105 from the logic_power bench) |
-| bit errors with the controller on transistors, rx_cells | 0 | | | | | not built (pending) |
-| model against transistors, charge at the window's end | <= 15 % | 0.98 | 3.68 | 2.39 | 0.28 | met |
-| the bias replica loop's phase margin, bias_loop | >= 60 deg | | | | | not built (pending) |
-| EN to the LNA's current within 1 % (bias_block) | <= 60 ns | 34.8 | 43.6 | 40.7 | 25.6 | met (schematic) |
-| EN to nb_sq within 1 % (bias_block) | <= 60 ns | 40.5 | 48.5 | 47.0 | 41.3 | met (schematic) |
+| EN to VALID | <= 300 ns | 263.8 | 263.9 | 263.9 | 263.8 | met |
+| power-down supply current, the controller on transistors | <= 10 uA | | | | 6.20 (the pd bench by itself, after the CI run) | met there; no value in the CI run (time-out) |
+| active power, rx_cells (the whole macro, the controller on transistors, VDD pin over the data part) | <= 20 mW | 8.62 | | | | met |
+| bit errors with the controller on transistors, rx_cells (1010 at 10 mV, 1010 at 70 mV, the VALID-rise decision) | 0 | 0 | | | | met |
+| model against transistors, charge at the window's end | <= 15 % | 3.38 | 4.61 | 4.07 | 1.88 | met |
+| the bias replica loop's phase margin, bias_loop | >= 60 deg | 73.9 | 75.8 | 75.4 | 71.7 | met |
+| EN to the LNA's current within 1 % (bias_block) | <= 60 ns | 34.8 | 43.6 | 40.7 | 25.6 | met |
+| EN to nb_sq within 1 % (bias_block) | <= 60 ns | 40.5 | 48.5 | 47.1 | 41.3 | met |
 | the controller's bench: failed checks | 0 | 0 | | | | met |
-| routed controller, setup / hold slack at the kit's slow Liberty (1.08 V, 125 C), 5 % derate | >= 0 ns | +0.062 / +0.201 | | | | met |
-| the same at the fast Liberty (1.32 V, -40 C), 5 % derate | >= 0 ns | +0.432 / +0.057 | | | | met |
+| routed controller, setup / hold slack at the kit's slow Liberty (1.08 V, 125 C), 5 % derate | >= 0 ns | +0.059 / +0.246 | | | | met |
+| the same at the fast Liberty (1.32 V, -40 C), 5 % derate | >= 0 ns | +0.430 / +0.075 | | | | met |
 | the detailed router's DRC count | 0 | 0 | | | | met |
-| stretch: NF at typical | <= 3.5 dB | 1.91 (extracted) | | | | met |
-| stretch: the model's BER reaches 1e-3 at | <= 5 mV | 4.76 | | | | met |
+| stretch: NF at typical | <= 3.5 dB | 1.97 | | | | met |
+| stretch: the model's BER reaches 1e-3 at | <= 5 mV | 4.81 | | | | met |
 
 The project's own rows (the architecture's budgets and the design reviews), same run:
 
 | row | limit | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| window_q10: a 10 mV pulse's charge on C_int, pulse centred in the gate | >= 6 fC | 49.0 | 65.1 | 27.8 | 28.7 |
+| lna_stability: mu_min, 0.1 to 20 GHz, on the package | >= 1 | 1.055 | 1.047 | 1.062 | 1.070 |
+| window_q10: a 10 mV pulse's charge on C_int, pulse centred in the gate | >= 6 fC | 47.1 | 64.2 | 26.9 | 27.3 |
 | window_sigma_n: one window's noise on C_int (bbnoise) | <= 0.5 fC | 0.415 | 0.405 | 0.449 | 0.430 |
-| margin_one: mean 10 mV '1' above the decision, in sigma_n | >= 5 | 85.0 | 122.6 | 38.6 | 42.3 |
-| margin_zero: decision above the mean empty window, in sigma_n | >= 5 | 24.2 | 22.3 | 23.2 | 21.6 |
+| margin_one: mean 10 mV '1' above the decision, in sigma_n | >= 5 | 80.6 | 120.8 | 36.7 | 39.3 |
+| margin_zero: decision above the mean empty window, in sigma_n | >= 5 | 24.3 | 22.2 | 23.2 | 21.6 |
 | int_kept: least kept fraction of a charge in the gate (int_weight) | >= 0.6 | 0.708 | 0.686 | 0.692 | 0.707 |
 | int_flatness: least over most kept fraction | >= 0.85 | 0.942 | 0.945 | 0.954 | 0.946 |
 | int_droop: window end to latch | <= 0.05 | 0.0020 | 0.0008 | 0.0008 | 0.0024 |
-| sat_min: smallest Vds - Vdsat on the signal path (sat) | >= 50 mV | 108.1 | 65.0 | 87.3 | 86.7 |
+| sat_min: smallest Vds - Vdsat on the signal path (sat) | >= 50 mV | 108.0 | 64.9 | 87.1 | 86.6 |
 | mismatch_errors_weak: 10 seeds at slow_hot | 0 | | | 0 in every seed | |
 | coarse_recovery: the controller's bench | 0 | 0 | | | |
 | logic_spice_current, logic_gate_errors: the committed transistor netlist is the flow's; the final netlist's DOUT errors | 0, 0 | 0, 0 | | | |
-| logic_power: the controller on transistors through rx's data part | <= 0.3 mW | 0.105 | | | |
-| printed: isi_fc, the window after a 70 mV '1' (budget 0.1 fC) | listed miss | 0.21 | 0.64 | 0.40 | 0.20 |
+| logic_power: the controller on transistors through rx's data part | <= 0.3 mW | 0.103 | | | |
+| printed: supply_ripple_mv, VDD - VSS at the macro over the data part (rx; rx_cells at typ 6.00) | | 4.74 | 4.49 | 4.36 | 4.68 |
+| printed: rx's VDD pin, the controller in d_cosim (it draws nothing there) | mW | 8.52 | 7.20 | 7.35 | 9.85 |
+| printed: isi_fc, the window after a 70 mV '1' (budget 0.1 fC) | listed miss | 0.20 | 0.64 | 0.39 | 0.18 |
 
-Trim codes after calibration: 28 to 37 over the 30 seeds at typ (margins 76.7 to 89.6 sigma
-for a '1', 22.0 to 25.6 for a '0'), 27 to 36 over the 10 seeds at slow_hot (30.6 to 42.7 and
-22.0 to 24.4). VTH is 0.50 V at every corner and seed (derivation in `benches/rx.sp`;
-`notes/ber-stretch-threshold.md`). The model's BER (`make ber` on the CI run's clone, the
-four corners, 2026-12-21) reaches 1e-3 at 4.76 mV at typ (the CI run's figure), 3.79 mV at
-slow_cold, 6.17 at slow_hot and 5.99 at fast_hot; the stretch row is judged at typ. In the
-CI run the benches wake and mc converged their operating point only by ngspice's transient
-fallback (listed: `review-operating-point`).
+Trim codes after calibration: 30 to 35 over the 30 seeds at typ (margins 73.2 to 84.5 sigma
+for a '1', 23.0 to 26.3 for a '0'), 30 to 37 over the 10 seeds at slow_hot (29.5 to 41.6 and
+22.5 to 25.2); 32 at every corner in rx, VALID-rise decision '0' (window 26) at every corner.
+VTH is 0.50 V at every corner and seed (derivation in `benches/rx.sp`;
+`notes/ber-stretch-threshold.md`), driven through 1 kOhm from a source referred to VSS. Every
+bench found its operating point by dynamic gmin stepping (logic_power by source stepping); the
+mismatch bench runs with 1 aF on every node, which single seeds needed on the package
+(`notes/mc-vss-newton-tolerance.md`). The model's BER (`make ber` on the CI run's clone,
+2026-12-22) reaches 1e-3 at 4.81 mV at typ (the CI run's figure), 3.81 mV at slow_cold, 6.25 at
+slow_hot and 6.11 at fast_hot; the stretch row is judged at typ. The package network:
+supply impedance at the macro peaks at 2.9 / 2.8 / 3.1 / 3.1 ohm (VDD) and 5.2 / 4.9 / 5.6 /
+5.5 ohm (the LNA's pad), lna bench.
 
-Since that run the controller raises VALID one cycle later, at the 27th CLK edge after EN,
-with the decision of the first window that has the threshold's charge; the window right
-after CAL's fall, which decided at the bare zero-level, is no longer under VALID (design
-review H1, `notes/first-bit-without-threshold.md`), and rx counts the decision at VALID's
-rise as a bit ('0', an empty window). Runs of 2026-12-21 on that controller (commits
-bdabb61 and cb5bda5, not a whole CI): `signoff sim signoff/autir.toml wake` EN to VALID
-263.82 ns at typ, 263.90 at slow_cold, 263.87 at slow_hot, 263.79 at fast_hot; `logic` 0
-failures; `flow` (5 % derate) setup / hold slack +0.059 / +0.246 ns at the slow Liberty,
-+0.430 / +0.075 ns at the fast one, 0 DRC, 278 cells; `pd` 6.21 uA at fast_hot;
-`logic_power` 0.103 mW at typ (0.081, 0.080 and 0.139 mW at slow_cold, slow_hot and
-fast_hot, the figures rx_post adds); `rx` 0 errors at 10 and 70 mV at each of the four
-corners, the VALID-rise decision '0' at each (at typ window 26 at -10.9 fC at the latch,
-as the later empty windows, where window 25, the first after CAL's fall, sat at
--0.05 fC); `make logic-layout` SIGNOFF PASS
-(LVS 2258 devices and 14 ports, the layout's power 0.117 mW at typ, 0 DOUT errors, latest
-output 0.469 ns after CLK).
-
-The controller through the flow (flow bench, same run): 276 cells, 3705 um^2 of cells in a
-12616 um^2 outline; CAL and trim[5] drive their pins from an sg13g2_dfrbp_2's Q_N
-(`flow/post_cts.tcl`); OpenSTA's power for rx's activity 0.207 mW at the typical Liberty.
-Its routed layout as a cell (`signoff run signoff/autir_cal.toml`, same run, SIGNOFF PASS):
-the kit's KLayout DRC deck without violation, LVS against the flow's netlist, the extraction,
-and the controller's power on it (bench logic_layout, coupling capacitance grounded:
-`notes/logic-layout-coupling-runtime.md`). On transistors with that wiring the latest output
-comes 0.775 ns after CLK at slow_cold (`signoff sim signoff/autir_cal.toml logic_layout
---corner slow_cold`, 2026-12-21 at 916a306), past the architecture's 0.7 ns: listed miss
-`logic-output-delay-wiring`. The drawn cells (same run): lna_core 4354 um^2 and squarer
-3079 um^2, each SIGNOFF PASS in its own configuration (DRC, LVS, extraction, its row).
-`doc/datasheet.md` is generated from this run (`make datasheet`, by `measure/datasheet.py` as
-of commit 6390cad: ba32c59's generator with two fixes found on this run, merged into main);
-`doc/review.md` has the design reviews' tests and runs; `doc/rx_typ.png` is the rx bench at
-typical of this run, `doc/ber.png` the `make ber` run above, and `doc/lna_core_layout.png`,
-`doc/squarer_layout.png` the layouts:
+The controller through the flow (flow bench, same run): 278 cells; CAL and trim[5] drive their
+pins from an sg13g2_dfrbp_2's Q_N (`flow/post_cts.tcl`); OpenSTA's power for rx's activity at
+the slow and fast Liberty 0.166 and 0.249 mW. Its routed layout as a cell (`signoff run
+signoff/autir_cal.toml`, same run, SIGNOFF PASS): the kit's KLayout DRC deck without
+violation, LVS against the flow's netlist, the extraction, and the controller's power on it
+(bench logic_layout, coupling capacitance grounded: `notes/logic-layout-coupling-runtime.md`).
+On transistors with that wiring the latest output comes 0.775 ns after CLK at slow_cold
+(`signoff sim signoff/autir_cal.toml logic_layout --corner slow_cold`, 2026-12-21 at 916a306),
+past the architecture's 0.7 ns: listed miss `logic-output-delay-wiring`. The drawn cells:
+lna_core 4354 um^2 and squarer 3079 um^2. `doc/datasheet.md` is generated from this run (`make
+datasheet ALLOW_MISSING=pd`, by `measure/datasheet.py`: the power-down figures are marked as
+not in the run); `doc/review.md` has the design reviews' tests and
+runs; `doc/rx_typ.png` is the rx bench at typical of this run, `doc/ber.png` the `make ber` run
+above, and `doc/lna_core_layout.png`, `doc/squarer_layout.png` the layouts:
 
 ![rx at typical](doc/rx_typ.png)
 

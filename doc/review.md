@@ -37,6 +37,35 @@ cap_cmim (0.6 pF a side) with the comparator's input and the switches in paralle
 each receiving bench measures with a reference charge (0.68 to 0.79 pF over the corners).
 sigma_n is one window's noise on it (bbnoise), 0.449 fC at the largest corner.
 
+## Review of the second cut and of the plan revised for the package
+
+The findings of "Review of the second cut" (H1 to H14) and "Review of the plan revised for
+the package" (I1 to I5), each with the test or run that covers it in this cut, its result
+and its state. "CI run of 1f86c39" is `bash .ci/run` on a fresh clone of commit 1f86c39 on
+2026-12-21 (the README's Results); other runs are named.
+
+| finding | test or run | result | state |
+|---|---|---|---|
+| H1 the first DOUT under VALID decided without the threshold | The controller holds VALID one cycle more (VALID at the 27th CLK edge after EN, `rtl/autir_cal.sv`); `logic` checks at every edge under VALID that DOUT's window had the threshold (case schedule) and that a window without it deciding '1' is never under VALID (case first_bit); `rx` counts the decision at VALID's rise as a '0' bit in errors_10mv (`notes/first-bit-without-threshold.md`) | CI run of 1f86c39: logic 0 failures; rx's VALID-rise decision '0' at every corner (window 26, the first with the threshold, at every corner); EN to VALID 263.81 / 263.88 / 263.88 / 263.79 ns (wake, typ / slow_cold / slow_hot / fast_hot) | closed (rows logic_failures, errors_10mv, t_valid) |
+| H2 a strong pulse gives less charge than a weak one | - | not built: the datasheet does not state the transfer over amplitude | open: `review-transfer-amplitude` in signoff/pending |
+| H3 sampled noise injected where the auto-zero removes it | - | not built | open: `review-noise-where-it-acts` |
+| H4 VTH a switched-capacitor load | Every receiving bench drives VTH through 1 kOhm from a source referred to VSS (`notes/vth-ideal-source-timestep.md`) | no source limit stated yet | open: `review-vth-drive` |
+| H5 on a bonded supply the LNA oscillated | The package model (`benches/package.spice`: every pad through 1 nH and 0.2 ohm, two VSS pads, the LNA's own VDD pad) in every bench that holds the LNA; the LNA's drain and cascode loop closed on the macro by CDL with a damping leg (`spice/lna.spice`), the macro's supply decoupled and damped (`spice/supply.spice`); the ladder searched again with RFIN's wire (`notes/lna-package-oscillation.md`, `notes/lna-package-ladder-retune.md`). `lna` prints mu_min (row lna_stability, >= 1), `rx` and `rx_cells` the supply ripple; planted fault lna_local_decoupling_out | CI run of 1f86c39: mu_min 1.055 / 1.047 / 1.062 / 1.070 (each at 20 GHz, the sweep's top); rx 0 errors at 10 and 70 mV at every corner, Q10 47.1 / 64.2 / 26.9 / 27.3 fC; supply ripple 4.74 / 4.49 / 4.36 / 4.68 mV (rx), 6.00 mV (rx_cells); the fault caught at every corner (faults 6 of 6) | closed (rows) |
+| H6 IREF's power-down switch and the reference's rail | - | not built | open: `review-iref-rail` |
+| H7 the model on ideal bias | - | not built | open: `review-model-bias` |
+| H8 the BER on one noiseless calibration | - | not built | open: `review-ber-residual` |
+| H9 measurements without a test that can fail | Known-answer tests for the new post scripts (`tests/test_rx_cells_post.py`, `tests/test_stimulus.py`) | the older scripts not yet | open: `review-measure-tests` |
+| H10 figures copied from other runs | rx's power no longer adds another bench's figure: the whole macro's power is rx_cells' own run | margins and injected noise still copied | open: `review-copied-figures` |
+| H11 the specification's check not complete | The lock's new rows copied into `signoff/` (stability, startup_lna, startup_squarer, the controller's rows, function_typ, power from rx_cells); the flow's slack with a 5 % derate (`flow/report_corners.tcl`); `make typ` builds the extracted cores first; bench `bias_loop` and `bias_block` in CI | CI run of 1f86c39: every locked row measured and met but idd_pd, whose run timed out there (6.20 uA in the pd bench by itself after it; README, Results) | open for the layout fault and the one review table: `review-check-complete` |
+| H12 CI two to three times its aim | rx_cells at typ only and as short as its rows allow, on KLU | CI run of 1f86c39: 5395 s (90 minutes), with other simulations on the same machine beside it; idd_pd timed out there (`notes/pd-runtime-timeout.md`) | open: `review-ci-time` |
+| H13 the RF stimulus's coinciding time points | `measure/stimulus.py` prints ten significant digits; `tests/test_stimulus.py` checks that every generated source's times strictly increase (`notes/rx-pwl-points-on-the-package.md`) | no PWL warning in the CI run of 1f86c39 | closed |
+| H14 two benches start without an operating point | The mc deck without the 1 Tohm shunt it took before the package, with 1 aF on every node (`notes/mc-vss-newton-tolerance.md`) | CI run of 1f86c39: every bench found its operating point by dynamic gmin stepping (logic_power by source stepping), none by ngspice's transient fallback | open: the node that stopped wake's and mc's operating point before was not identified (`review-operating-point`) |
+| I1 a ground wire in the LNA's degeneration | As H5: the LNA's loop closes on the macro through CDL; two VSS pads; RFIN's wire in the package and in the ladder's tuning | CI run of 1f86c39: S11 -10.48 / -10.58 / -10.63 / -10.23 dB, gain 23.82 / 24.37 / 22.69 / 22.60 dB (typ / slow_cold / slow_hot / fast_hot) | closed (rows s11, gain) |
+| I2 a few pF cannot damp 2 nH | Damping legs: RDL + CDLD beside the LNA's CDL, XRD + XCD beside the macro's CU (`spice/lna.spice`, `spice/supply.spice`); the supply ripple printed by rx and rx_cells | CI run of 1f86c39 (lna): the supply's impedance at the macro peaks at 2.9 / 2.8 / 3.1 / 3.1 ohm (VDD) and 5.2 / 4.9 / 5.6 / 5.5 ohm (the LNA's pad); VDD - VSS ripple as H5 | closed |
+| I3 the lock reads power and typical function from rx_cells | Bench `rx_cells`: the macro on its package with the controller as the flow's kit cells, wake-up, calibration and 1010 at 10 mV and 1010 at 70 mV, 368 ns at typ, KLU (`notes/rx-cells-operating-point.md`); `rx` keeps the controller in d_cosim at four corners | CI run of 1f86c39: power 8.62 mW, 0 errors, ripple 6.00 mV, 51 minutes of one core in that run (35 alone); it started 21 minutes into the sign-off | closed (rows power, function_typ); started first in CI: not met (`review-ci-time`) |
+| I4 CI cannot reach 30 minutes without cutting mc | - | not built | open: `review-ci-time` |
+| I5 the threshold's upper bound without the residual's tail | - | not built | open: `review-threshold-bound` |
+
 ## Review of the first cut
 
 | finding | test or run | result (CI run unless named) | state |
@@ -93,6 +122,17 @@ R3 is closed as the rounding's sawtooth; the calibration's tail under search noi
 listed miss `logic-noise-tail` (G5).
 
 ## Simulation time
+
+The CI run of 1f86c39 (2026-12-22, the macro on its package) took 5395 s (90 minutes) with
+other simulations on the same 8 cores beside it for most of its run, so its times are long
+against a quiet machine: each run's time from its deck to its log was rx 508 to 531 s a corner,
+wake 171 to 219 s, one mc seed 225 to 855 s (40 seeds, 252 CPU-minutes in all), the model 219
+to 254 s a corner, logic_power 1285 s, rx_cells 3081 s (1939 s in a signoff sim of 2026-12-21), pd at
+fast_hot more than 1800 s (it timed out: `notes/pd-runtime-timeout.md`); the faults 1035 s,
+most of it the model's planted fault, which runs the model at four corners on one core.
+rx_cells started 21 minutes into the sign-off: signoff starts a configuration's runs in the
+order of its rows, the locked file's first, and the locked power row comes after lna, noise,
+rx, mc's 30 seeds, wake and pd (listed: `review-ci-time`).
 
 The CI run of ba32c59 took 3665 s (61 minutes); its spec check 2920 s, the faults 701 s,
 and its last 20 minutes the logic_power bench at typ alone. The CI run of 8471d30 took 5358 s (89 minutes) against the architecture's 90: its spec check

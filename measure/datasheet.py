@@ -79,7 +79,8 @@ PINS = {
     "vss2": ("VSS2", "supply", "ground", "0 V, a second ground pad and bond wire, joined to VSS on the macro"),
     "rfin": ("RFIN", "in", "RF", "RF input for a 50 ohm source; DC-blocked by the ladder's series capacitor"),
     "iref": ("IREF", "in", "analog (current)", "50 uA from a reference on its own supply; opened in power-down"),
-    "en": ("EN", "in", "digital, asynchronous", "high: bias on, calibrate, receive; low: power-down and logic reset"),
+    "en": ("EN", "in", "digital, asynchronous", "high: bias on, calibrate, receive; low: power-down; hold low until VDD is within its "
+           "range; EN low is the controller's only reset"),
     "clk": ("CLK", "in", "digital", "100 MHz, one bit a cycle; gated at the pin by EN"),
     "gate": ("GATE", "in", "digital", "1.0 ns high each cycle, centred on the pulse as it reaches the integrator; gated at the pin by EN"),
     "vth": ("VTH", "in", "analog (voltage)", "decision threshold, referred to VSS, acting as a fixed charge per window; replaced by its zero reference while calibrating"),
@@ -1051,6 +1052,8 @@ def build(run, out, run_name, allowed, here):
     vdds = [c["vdd"] for c in corners]
     temps = [c["temp"] for c in corners]
     L.append(f"Supply {fmt(min(vdds))} to {fmt(max(vdds))} V, {fmt(min(temps))} to {fmt(max(temps))} C. "
+             "At -20 C with a 1.32 V supply the comparator stays powered down and every decision is "
+             "wrong (tt, ss and ff); this is open (signoff/pending). "
              "The benches drive the pins as follows (the rx bench's deck at typ, as run):")
     L.append("")
     L.append("- Package: every pad (VDD, VDD_LNA, VSS, VSS2 and RFIN) reaches the board through its own bond "
@@ -1154,7 +1157,7 @@ def build(run, out, run_name, allowed, here):
              "before the next gate; the controller registers the decision at the next CLK rise, so DOUT "
              "lags its window by one cycle.")
     L.append("")
-    L.append("Wake-up: EN rises and the bias turns on at once; the controller leaves reset after two CLK "
+    L.append("Wake-up: EN must be low while VDD comes up. EN rises and the bias turns on at once; the controller leaves reset after two CLK "
              "edges, waits 10 cycles for the bias, then searches the trim code from 32, MSB first (bits 5 "
              "to 2 on one empty window each, the code lowered by 2 and the 4-LSB step repeated on a majority "
              "of three, bits 1 and 0 on a majority of three), with CAL high; it then drops CAL and raises "

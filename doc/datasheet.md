@@ -31,7 +31,7 @@ The ports of the macro's subcircuit `autir_rx` (spice/autir_rx.spice), in its or
 | VSS2 | supply | ground | 0 V, a second ground pad and bond wire, joined to VSS on the macro |
 | RFIN | in | RF | RF input for a 50 ohm source; DC-blocked by the ladder's series capacitor |
 | IREF | in | analog (current) | 50 uA from a reference on its own supply; opened in power-down |
-| EN | in | digital, asynchronous | high: bias on, calibrate, receive; low: power-down and logic reset |
+| EN | in | digital, asynchronous | high: bias on, calibrate, receive; low: power-down; hold low until VDD is within its range; EN low is the controller's only reset |
 | CLK | in | digital | 100 MHz, one bit a cycle; gated at the pin by EN |
 | GATE | in | digital | 1.0 ns high each cycle, centred on the pulse as it reaches the integrator; gated at the pin by EN |
 | VTH | in | analog (voltage) | decision threshold, referred to VSS, acting as a fixed charge per window; replaced by its zero reference while calibrating |
@@ -49,7 +49,7 @@ The specification's corners (signoff/autir.limits.toml); each row is judged at e
 | slow_hot | ss | 1.08 | 85 | wcs, wcs |
 | fast_hot | ff | 1.32 | 85 | bcs, bcs |
 
-Supply 1.08 to 1.32 V, -20 to 85 C. The benches drive the pins as follows (the rx bench's deck at typ, as run):
+Supply 1.08 to 1.32 V, -20 to 85 C. At -20 C with a 1.32 V supply the comparator stays powered down and every decision is wrong (tt, ss and ff); this is open (signoff/pending). The benches drive the pins as follows (the rx bench's deck at typ, as run):
 
 - Package: every pad (VDD, VDD_LNA, VSS, VSS2 and RFIN) reaches the board through its own bond wire, 1 nH in series with 0.2 ohm, from an ideal board supply with no decoupling at the macro but its own (benches/package.spice); every bench with the LNA powers the macro so.
 - CLK: 100 MHz, 50 ps edges, rising at 0 ns; the comparator latches at its fall.
@@ -246,7 +246,7 @@ Bit error rate against amplitude on the model, one curve a corner, with the idea
 
 Each bit is one CLK cycle (the architecture, Timing): CLK rises at 0; GATE is high for 1 ns from 1.5 ns, with the pulse at its centre as it reaches the integrator; the integrator holds from the gate's end; the comparator latches at the CLK fall (5 ns); the dump follows, ending before the next gate; the controller registers the decision at the next CLK rise, so DOUT lags its window by one cycle.
 
-Wake-up: EN rises and the bias turns on at once; the controller leaves reset after two CLK edges, waits 10 cycles for the bias, then searches the trim code from 32, MSB first (bits 5 to 2 on one empty window each, the code lowered by 2 and the 4-LSB step repeated on a majority of three, bits 1 and 0 on a majority of three), with CAL high; it then drops CAL and raises VALID two cycles later, at the 27th CLK edge after EN, with the decision of the first window that has the threshold's charge (an empty window, so DOUT reads '0' as VALID rises): every DOUT sampled while VALID is high is a decision with the threshold on. EN low at any time resets the controller and powers the macro down. Send no pulse before VALID.
+Wake-up: EN must be low while VDD comes up. EN rises and the bias turns on at once; the controller leaves reset after two CLK edges, waits 10 cycles for the bias, then searches the trim code from 32, MSB first (bits 5 to 2 on one empty window each, the code lowered by 2 and the 4-LSB step repeated on a majority of three, bits 1 and 0 on a majority of three), with CAL high; it then drops CAL and raises VALID two cycles later, at the 27th CLK edge after EN, with the decision of the first window that has the threshold's charge (an empty window, so DOUT reads '0' as VALID rises): every DOUT sampled while VALID is high is a decision with the threshold on. EN low at any time resets the controller and powers the macro down. Send no pulse before VALID.
 
 EN to VALID (wake bench, schematic): 263.8 ns at typ, 263.9 ns at slow_cold, 263.9 ns at slow_hot, 263.8 ns at fast_hot; final trim code at typ 32.
 
@@ -306,4 +306,4 @@ The project's pending list (signoff/pending, as committed with this datasheet):
 - **logic-output-delay-wiring**: listed miss of the controller's routed layout on transistors: CLK to the latest output 0.775 ns at slow_cold against the architecture's 0.7 ns (signoff sim signoff/autir_cal.toml logic_layout --corner slow_cold, 2026-12-21 at 916a306: the flow's layout extracted by Magic, coupling capacitance grounded; 57 min on a loaded machine, so no row runs it at the slow corners in CI); without the wiring (logic_power) 0.689 ns at slow_cold and 0.680 ns at slow_hot, and 0.474 ns at typ on the layout (logic_layout in the CI run of 2026-12-21 at 8471d30). OpenSTA at the kit's slow Liberty (1.08 V, 125 C) with the routed parasitics gives 0.607 ns (flow bench, setup slack +0.093 ns): the ss transistor models are some 30 % slower than that Liberty on this path. Four recorded attempts on the output budget (notes/flow-output-budget-clock-tree.md: port buffers off, a denser core, the output registers on a branch of their own, the and2_2 pin gate, Q_N outputs for CAL and trim[5]); the CLK pin gate alone takes about 0.2 ns at slow_cold; the receiver benches run the controller as d_cosim with its outputs 0.7 ns after CLK, so they do not see the 75 ps beyond it
 - **logic-noise-tail**: listed miss of the controller's bench, case noise at the receiver's largest sigma_n / LSB (0.36, slow_hot): 11 of 4000 noisy calibrations end beyond +-1 LSB (the 99.9 % point 1.09 LSB; logic in the CI run of 2026-12-22 at 1f86c39, VALID at the 27th CLK edge); majority votes can't remove the tail (notes/cal-residual-noise-tail.md); counted apart from the row logic_failures
 - **rx-memory-isi**: listed miss of rx (design review F3): the empty window after a 70 mV '1' reads above the other empty windows by 0.20 fC at typ, 0.64 fC at slow_cold, 0.39 fC at slow_hot, 0.18 fC at fast_hot (isi_fc, CI run of 2026-12-22 at 1f86c39, the macro on its package), against the architecture's 0.1 fC; every bit is still decided right; two recorded attempts (notes/rx-memory-after-strong-one.md), the cause narrowed to the comparator in the receiver
-- **comparator-cold-high-supply**: open: the comparator holds itself powered down, with its bias present, cold at a high supply: at ss 1.32 V -20 C and sf 1.2 V -20 C its preamp's gain fell to about 1e-9 and every decision of cmp_block was wrong (crossing runs of the block benches outside CI, 2026-12-22), and the same at tt 1.32 V -20 C (a scratch run); at the four sign-off corners it works. Its power-down detector's always-on pull-up (0.15/4 um) outweighs the sink meant to overpower it there; a mend (a 2/1 um sink, a 0.15/12 um pull-up) passed every block row at nine crossings and the four corners in those runs, and is not yet in this cut: the receiving benches have not run on it
+- **comparator-cold-high-supply**: open: the comparator holds itself powered down, with its bias present, cold at a high supply, and every decision is wrong: at tt, ss and ff at 1.32 V -20 C on the macro in its package with the code held at 32 (empty, 10 mV and 70 mV windows; right at 1.08 V -20 C and at 85 C; a run outside CI, 2026-12-22), and in cmp_block at ss 1.32 V -20 C and sf 1.2 V -20 C, its preamp's gain about 1e-9 (crossing runs of the block benches outside CI, 2026-12-22); at the four sign-off corners it works. Its power-down detector's always-on pull-up (0.15/4 um) outweighs the sink meant to overpower it there; a mend (a 2/1 um sink, a 0.15/12 um pull-up) passed every block row at nine crossings and the four corners in those runs, and is not yet in this cut: the receiving benches have not run on it

@@ -300,7 +300,7 @@ The project's pending list (signoff/pending, as committed with this datasheet):
 - **review-measure-tests**: not built yet (design review H9): the post scripts that feed binding rows (rx_post, mc_post, wake_post, decisions, rf, stimulus, logic_post, the model) lack known-answer tests that catch a factor of 2, a swapped order or a shifted window
 - **review-copied-figures**: not built yet (design review H10): rx's margins divide by a sigma_n copied from a bbnoise run (measure/rx_post.py), and the injected noise (benches/rx.sp, gen_rx_stimulus.py) uses an NF and currents of other benches' runs; rx's power no longer adds another bench's figure (the whole macro's power is rx_cells' own)
 - **review-check-complete**: not built yet (design review H11): no planted fault in a drawn cell's layout; doc/design_review.rst and doc/review.md are two review files, not the one review table the specification names (the lock's new rows are copied in, the flow's slack is derated by 5 %)
-- **review-ci-time**: listed miss (design review H12, I3, I4): CI took 90 minutes on 8 cores in the CI run of 2026-12-22 at 1f86c39 (with other simulations on the same machine beside it for most of its run; 84 minutes in the CI run of 7f730fb), against the specification's aim of 30 minutes and 240 CPU-minutes. rx_cells (51 minutes of one core in that run, 35 alone) does not start first: signoff starts a configuration's runs in the order of its rows, the locked file's first, and the locked row power, which reads rx_cells, comes after the rows of lna, noise, rx, mc's 30 seeds, wake and pd, so it started 21 minutes into the sign-off; the planted fault of the model then runs the model bench at four corners on one core (about 16 minutes)
+- **review-ci-time**: listed miss (design review H12, I3, I4): CI took 123.5 minutes and 619 CPU-minutes on 8 cores, with no other load, in a CI run of 2026-12-22 at 0e89c86 (over the two-hour limit), and 90 minutes in the CI run of 2026-12-22 at 1f86c39 (with other simulations on the same machine beside it for most of its run; 84 minutes in the CI run of 7f730fb), against the specification's aim of 30 minutes and 240 CPU-minutes. rx_cells (51 minutes of one core in that run, 35 alone) does not start first: signoff starts a configuration's runs in the order of its rows, the locked file's first, and the locked row power, which reads rx_cells, comes after the rows of lna, noise, rx, mc's 30 seeds, wake and pd, so it started 21 minutes into the sign-off; the planted fault of the model then runs the model bench at four corners on one core (about 16 minutes)
 - **review-operating-point**: open (design review H14): in the CI run of 2026-12-22 at 1f86c39 every bench found its operating point by dynamic gmin stepping (logic_power by source stepping), none by ngspice's transient fallback, and mc without the 1 Tohm shunt it needed before the package (notes/mc-vss-newton-tolerance.md); the node that stopped wake's and mc's operating point in the CI run at ba32c59 was not identified
 - **review-threshold-bound**: not built yet (design review I5): VTH's upper bound in benches/rx.sp is Q10 less 5 sigma_n, without the residual's tail; the controller's noise case runs at sigma_n / LSB 0.36, not the budget's 0.41
 - **logic-output-delay-wiring**: listed miss of the controller's routed layout on transistors: CLK to the latest output 0.775 ns at slow_cold against the architecture's 0.7 ns (signoff sim signoff/autir_cal.toml logic_layout --corner slow_cold, 2026-12-21 at 916a306: the flow's layout extracted by Magic, coupling capacitance grounded; 57 min on a loaded machine, so no row runs it at the slow corners in CI); without the wiring (logic_power) 0.689 ns at slow_cold and 0.680 ns at slow_hot, and 0.474 ns at typ on the layout (logic_layout in the CI run of 2026-12-21 at 8471d30). OpenSTA at the kit's slow Liberty (1.08 V, 125 C) with the routed parasitics gives 0.607 ns (flow bench, setup slack +0.093 ns): the ss transistor models are some 30 % slower than that Liberty on this path. Four recorded attempts on the output budget (notes/flow-output-budget-clock-tree.md: port buffers off, a denser core, the output registers on a branch of their own, the and2_2 pin gate, Q_N outputs for CAL and trim[5]); the CLK pin gate alone takes about 0.2 ns at slow_cold; the receiver benches run the controller as d_cosim with its outputs 0.7 ns after CLK, so they do not see the 75 ps beyond it

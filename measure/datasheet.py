@@ -1052,8 +1052,10 @@ def build(run, out, run_name, allowed, here):
     vdds = [c["vdd"] for c in corners]
     temps = [c["temp"] for c in corners]
     L.append(f"Supply {fmt(min(vdds))} to {fmt(max(vdds))} V, {fmt(min(temps))} to {fmt(max(temps))} C. "
-             "At -20 C with a 1.32 V supply the comparator stays powered down and every decision is "
-             "wrong (tt, ss and ff); this is open (signoff/pending). "
+             "Cold at a high supply the comparator's power-down detector holds it partly or wholly "
+             "powered down, and decisions are lost: every decision is wrong at -20 C with 1.26 and "
+             "1.32 V and at 0 C with 1.32 V (tt and ss, and ff at 1.32 V and -20 C), and 70 mV '1's "
+             "are lost at -20 C with 1.2 V (ss). This is open (signoff/pending). "
              "The benches drive the pins as follows (the rx bench's deck at typ, as run):")
     L.append("")
     L.append("- Package: every pad (VDD, VDD_LNA, VSS, VSS2 and RFIN) reaches the board through its own bond "

@@ -49,7 +49,7 @@ The specification's corners (signoff/autir.limits.toml); each row is judged at e
 | slow_hot | ss | 1.08 | 85 | wcs, wcs |
 | fast_hot | ff | 1.32 | 85 | bcs, bcs |
 
-Supply 1.08 to 1.32 V, -20 to 85 C. At -20 C with a 1.32 V supply the comparator stays powered down and every decision is wrong (tt, ss and ff); this is open (signoff/pending). The benches drive the pins as follows (the rx bench's deck at typ, as run):
+Supply 1.08 to 1.32 V, -20 to 85 C. Cold at a high supply the comparator's power-down detector holds it partly or wholly powered down, and decisions are lost: every decision is wrong at -20 C with 1.26 and 1.32 V and at 0 C with 1.32 V (tt and ss, and ff at 1.32 V and -20 C), and 70 mV '1's are lost at -20 C with 1.2 V (ss). This is open (signoff/pending). The benches drive the pins as follows (the rx bench's deck at typ, as run):
 
 - Package: every pad (VDD, VDD_LNA, VSS, VSS2 and RFIN) reaches the board through its own bond wire, 1 nH in series with 0.2 ohm, from an ideal board supply with no decoupling at the macro but its own (benches/package.spice); every bench with the LNA powers the macro so.
 - CLK: 100 MHz, 50 ps edges, rising at 0 ns; the comparator latches at its fall.
@@ -306,4 +306,4 @@ The project's pending list (signoff/pending, as committed with this datasheet):
 - **logic-output-delay-wiring**: listed miss of the controller's routed layout on transistors: CLK to the latest output 0.775 ns at slow_cold against the architecture's 0.7 ns (signoff sim signoff/autir_cal.toml logic_layout --corner slow_cold, 2026-12-21 at 916a306: the flow's layout extracted by Magic, coupling capacitance grounded; 57 min on a loaded machine, so no row runs it at the slow corners in CI); without the wiring (logic_power) 0.689 ns at slow_cold and 0.680 ns at slow_hot, and 0.474 ns at typ on the layout (logic_layout in the CI run of 2026-12-21 at 8471d30). OpenSTA at the kit's slow Liberty (1.08 V, 125 C) with the routed parasitics gives 0.607 ns (flow bench, setup slack +0.093 ns): the ss transistor models are some 30 % slower than that Liberty on this path. Four recorded attempts on the output budget (notes/flow-output-budget-clock-tree.md: port buffers off, a denser core, the output registers on a branch of their own, the and2_2 pin gate, Q_N outputs for CAL and trim[5]); the CLK pin gate alone takes about 0.2 ns at slow_cold; the receiver benches run the controller as d_cosim with its outputs 0.7 ns after CLK, so they do not see the 75 ps beyond it
 - **logic-noise-tail**: listed miss of the controller's bench, case noise at the receiver's largest sigma_n / LSB (0.36, slow_hot): 11 of 4000 noisy calibrations end beyond +-1 LSB (the 99.9 % point 1.09 LSB; logic in the CI run of 2026-12-22 at 1f86c39, VALID at the 27th CLK edge); majority votes can't remove the tail (notes/cal-residual-noise-tail.md); counted apart from the row logic_failures
 - **rx-memory-isi**: listed miss of rx (design review F3): the empty window after a 70 mV '1' reads above the other empty windows by 0.20 fC at typ, 0.64 fC at slow_cold, 0.39 fC at slow_hot, 0.18 fC at fast_hot (isi_fc, CI run of 2026-12-22 at 1f86c39, the macro on its package), against the architecture's 0.1 fC; every bit is still decided right; two recorded attempts (notes/rx-memory-after-strong-one.md), the cause narrowed to the comparator in the receiver
-- **comparator-cold-high-supply**: open: the comparator holds itself powered down, with its bias present, cold at a high supply, and every decision is wrong: at tt, ss and ff at 1.32 V -20 C on the macro in its package with the code held at 32 (empty, 10 mV and 70 mV windows; right at 1.08 V -20 C and at 85 C; a run outside CI, 2026-12-22), and in cmp_block at ss 1.32 V -20 C and sf 1.2 V -20 C, its preamp's gain about 1e-9 (crossing runs of the block benches outside CI, 2026-12-22); at the four sign-off corners it works. Its power-down detector's always-on pull-up (0.15/4 um) outweighs the sink meant to overpower it there; a mend (a 2/1 um sink, a 0.15/12 um pull-up) passed every block row at nine crossings and the four corners in those runs, and is not yet in this cut: the receiving benches have not run on it
+- **comparator-cold-high-supply**: open: cold at a high supply the comparator's power-down detector holds it partly or wholly powered down, with its bias present, and decisions are lost, on the macro in its package (runs outside CI, 2026-12-22): every decision wrong (empty, 10 mV and 70 mV windows) with the code held at 32 at tt, ss and ff at 1.32 V -20 C, at tt and ss at 1.26 V -20 C and at tt and ss at 1.32 V 0 C, and at ss 1.26 V -20 C woken by EN the search ends at code 0 and every 10 mV and 70 mV '1' is lost; at ss 1.2 V -20 C, woken by EN and calibrated (code 32), two of eight 70 mV '1's are lost, the detector's node pdx near half the supply so that its inverter's output dips and holds the latch in precharge; right at 1.08 V -20 C, at ff 1.26 V -20 C, at tt and ff 1.2 V -20 C, at tt and ss 1.32 V 25 C and at 85 C; and in cmp_block at ss 1.32 V -20 C and sf 1.2 V -20 C, its preamp's gain about 1e-9 (crossing runs of the block benches outside CI, 2026-12-22); at the four sign-off corners it works. Its power-down detector's always-on pull-up (0.15/4 um) outweighs the sink meant to overpower it there; a mend (a 2/1 um sink, a 0.15/12 um pull-up) passed every block row at nine crossings and the four corners in those runs, and is not yet in this cut: the receiving benches have not run on it

@@ -65,7 +65,7 @@ and its state. "CI run of 1f86c39" is `bash .ci/run` on a fresh clone of commit 
 | I3 the lock reads power and typical function from rx_cells | Bench `rx_cells`: the macro on its package with the controller as the flow's kit cells, wake-up, calibration and 1010 at 10 mV and 1010 at 70 mV, 368 ns at typ, KLU (`notes/rx-cells-operating-point.md`); `rx` keeps the controller in d_cosim at four corners | CI run of 1f86c39: power 8.62 mW, 0 errors, ripple 6.00 mV, 51 minutes of one core in that run (35 alone); it started 21 minutes into the sign-off | closed (rows power, function_typ); started first in CI: not met (`review-ci-time`) |
 | I4 CI cannot reach 30 minutes without cutting mc | - | not built | open: `review-ci-time` |
 | I5 the threshold's upper bound without the residual's tail | - | not built | open: `review-threshold-bound` |
-| datasheet silent on the cold high-supply failure and EN at power-up | Operating conditions, EN's pin row and wake-up paragraph state both (`measure/datasheet.py`) | decisions wrong at tt, ss and ff, 1.32 V -20 C (run outside CI, 2026-12-22) | open: `comparator-cold-high-supply` |
+| datasheet silent on the cold high-supply failure and EN at power-up | Operating conditions, EN's pin row and wake-up paragraph (`measure/datasheet.py`) | decisions lost at -20 C (1.2 to 1.32 V) and 0 C (1.32 V); runs outside CI, 2026-12-22 | open: `comparator-cold-high-supply` |
 
 ## Review of the first cut
 
